@@ -1,0 +1,73 @@
+"""Reading and checking designs/KIT/design.toml."""
+
+import tomllib
+from pathlib import Path
+
+
+class DesignError(Exception):
+    pass
+
+
+# what the termination cell needs, and the kind of each value
+TERMINATION = {
+    "z0_ohm": float, "k": float, "replica_ratio": int, "finger_w_um": float,
+    "ma1_current_ma": float, "rds_ohm": float, "rg_ohm": float,
+}
+DEVICE = {"model": str, "l_um": float, "fingers": int}
+RESISTOR = {"model": str, "w_um": float, "l_um": float}
+KINDS = {int: "an integer", float: "a number", str: "a string"}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot be read ({error.strerror})") from None
+    try:
+        design = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    check(design, path)
+    return design
+
+
+def check(design, path="design"):
+    termination = _table(design, "termination", path)
+    _fields(termination, TERMINATION, f"{path} [termination]")
+    for name in ("ma1", "ma2"):
+        _fields(_table(termination, name, path), DEVICE, f"{path} [termination.{name}]")
+    _fields(_table(termination, "rg", path), RESISTOR, f"{path} [termination.rg]")
+    replica = _table(termination, "replica", path)
+    _fields(replica, {"fingers": int}, f"{path} [termination.replica]")
+
+    # the replica is one unit of the same array, so the ratio follows from the finger counts
+    ma1, ma2 = termination["ma1"], termination["ma2"]
+    if ma1["fingers"] != ma2["fingers"]:
+        raise DesignError(f"{path}: Ma1 and Ma2 share one diffusion, so they need equal finger counts")
+    if ma1["fingers"] % 2 or replica["fingers"] % 2:
+        raise DesignError(f"{path}: the array is mirrored, so finger counts must be even")
+    if ma1["fingers"] != termination["replica_ratio"] * replica["fingers"]:
+        raise DesignError(f"{path}: {ma1['fingers']} Ma1 fingers over {replica['fingers']} replica fingers "
+                          f"is not the replica ratio {termination['replica_ratio']}")
+    for name in ("ma1", "ma2"):
+        if termination[name]["l_um"] < 0.15:
+            raise DesignError(f"{path}: {name} length {termination[name]['l_um']} um is under the kit's 0.15 um")
+
+
+def _table(parent, name, path):
+    if not isinstance(parent.get(name), dict):
+        raise DesignError(f"{path}: table [{name}] is missing")
+    return parent[name]
+
+
+def _fields(table, wanted, where):
+    for key, kind in wanted.items():
+        if key not in table:
+            raise DesignError(f"{where}: {key} is missing")
+        value = table[key]
+        ok = isinstance(value, kind) or (kind is float and isinstance(value, int))
+        if not ok or isinstance(value, bool):
+            raise DesignError(f"{where}: {key} = {value!r} is not {KINDS[kind]}")
+        if kind in (int, float) and value <= 0:
+            raise DesignError(f"{where}: {key} = {value!r} must be positive")

@@ -1,0 +1,3 @@
+# kit set-up first, then the project's own symbols
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

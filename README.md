@@ -1,0 +1,38 @@
+# reed-match
+
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The first cell built is the termination (Ma1 on Ma2 with its replica, and Rg), which is laid out, extracted and signed off in CI.
+
+## Set-up and use
+
+On a fresh machine of the project's kind (Debian 13 with the open EDA tools and the SKY130 PDK under `$PDK_ROOT`), two commands do everything:
+
+```sh
+make signoff    # builds the netlists and layouts from source, then runs the sign-off
+make test       # installs the Python packages and runs the tests
+```
+
+Both install the Python packages (numpy, scipy, scikit-rf, jinja2, pytest) on first use. CI runs `.ci/run`, which installs the Debian packages it needs, runs `make test` and then the whole sign-off.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction, the benches at every corner and the mismatch samples. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands in `signoff/pending`. |
+| xschem | Schematics and their netlists |
+| Magic | Layout (`layout/sky130/*.tcl`) and GDS |
+| ngspice | Benches |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `designs/sky130/design.toml` | Sizes of the stage |
+| `reed_match/` | The Python package: design checks and emitted views |
+| `xschem/sky130/` | Schematics and symbols |
+| `layout/sky130/` | Magic scripts of the layout |
+| `benches/` | Bench decks, and in `benches/lib/` the load subcircuits they share |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design notes and the design review |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+
+The open items, including every part of the stage not built yet, are in `signoff/pending`, which CI prints.
