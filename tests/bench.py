@@ -1,0 +1,33 @@
+"""Running the project's decks outside signoff, for the tests."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run_deck(deck, folder, replace=None, corner="tt"):
+    """Run benches/DECK at tt with includes made absolute, and return the printed 'name = value' figures."""
+    path = ROOT / "benches" / deck
+    text = path.read_text()
+    for old, new in (replace or {}).items():
+        assert old in text, f"{old} is not in {deck}"
+        text = text.replace(old, new)
+
+    def absolute(match):
+        return f"{match[1]}{(path.parent / match[2]).resolve()}"
+
+    text = re.sub(r"(?m)^(\.include\s+)(\S+)", absolute, text)
+    title, body = text.split("\n", 1)
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(f"{title}\n.lib {MODELS} {corner}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output
+    assert not re.search(r"(?im)^error", output), output
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}

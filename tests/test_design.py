@@ -1,0 +1,87 @@
+import re
+import tomllib
+
+import pytest
+
+from bench import ROOT
+from reed_match import design, emit
+from reed_match.cli import main
+
+DESIGN = ROOT / "designs/sky130/design.toml"
+
+
+def edited(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert old in text
+    path = tmp_path / "design.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_committed_design_loads():
+    loaded = design.load(DESIGN)
+    assert loaded["termination"]["ma1"]["fingers"] == 50
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot be read"):
+        design.load(tmp_path / "design.toml")
+
+
+def test_garbled_file(tmp_path):
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(edited(tmp_path, "l_um = 0.3", "l_um = = 0.3"))
+
+
+def test_missing_value(tmp_path):
+    with pytest.raises(design.DesignError, match="rg_ohm is missing"):
+        design.load(edited(tmp_path, "rg_ohm = 250.0", ""))
+
+
+def test_value_of_wrong_kind(tmp_path):
+    with pytest.raises(design.DesignError, match="fingers = '50' is not an integer"):
+        design.load(edited(tmp_path, "fingers = 50\n\n[termination.ma2]", "fingers = '50'\n\n[termination.ma2]"))
+
+
+def test_replica_ratio_must_follow_fingers(tmp_path):
+    with pytest.raises(design.DesignError, match="not the replica ratio"):
+        design.load(edited(tmp_path, "replica_ratio = 25", "replica_ratio = 24"))
+
+
+def test_length_just_under_kit_minimum(tmp_path):
+    with pytest.raises(design.DesignError, match="under the kit"):
+        design.load(edited(tmp_path, "l_um = 0.15", "l_um = 0.149"))
+
+
+def test_length_at_kit_minimum(tmp_path):
+    design.load(edited(tmp_path, "l_um = 0.3", "l_um = 0.15"))
+
+
+def test_emitted_views(tmp_path):
+    sizes = tmp_path / "sizes.tcl"
+    params = tmp_path / "params.spice"
+    assert main(["layout-sizes", str(DESIGN), str(sizes)]) == 0
+    assert main(["bench-params", str(DESIGN), str(params)]) == 0
+    assert "set sizes(ma1_l) 0.3" in sizes.read_text()
+    assert ".param ma1_current=0.012" in params.read_text()
+    assert ".param replica_w=10" in params.read_text()
+
+
+def test_bad_design_is_an_error_on_the_command_line(tmp_path, capsys):
+    assert main(["layout-sizes", str(tmp_path / "none.toml"), str(tmp_path / "out.tcl")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+
+
+def test_schematic_holds_the_design():
+    # the netlist that xschem wrote from the schematic carries the design's sizes
+    sizes = tomllib.loads(DESIGN.read_text())["termination"]
+    netlist = (ROOT / "build/sky130/termination.spice").read_text()
+    devices = {line.split()[0]: dict(re.findall(r"(\w+)=(\S+)", line)) for line in netlist.splitlines() if line.startswith("X")}
+    width = sizes["finger_w_um"]
+    for name, key, fingers in (("XMA1", "ma1", "ma1"), ("XMA2", "ma2", "ma2"), ("XMR1", "ma1", "replica"), ("XMR2", "ma2", "replica")):
+        count = sizes[fingers]["fingers"]
+        assert float(devices[name]["L"]) == sizes[key]["l_um"], name
+        assert float(devices[name]["W"]) == pytest.approx(width * count), name
+        assert int(devices[name]["nf"]) == count, name
+    assert float(devices["XRG"]["L"]) == sizes["rg"]["l_um"]
+    assert sizes["rg"]["model"] in netlist
