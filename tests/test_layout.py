@@ -1,0 +1,43 @@
+import os
+import shutil
+import subprocess
+
+from bench import ROOT
+
+PARTS = ["designs", "reed_match", "layout", "xschem", "Makefile", "pyproject.toml"]
+PATCH = ROOT / "tests/faults/guard_ring_removed.patch"
+GDS = "build/sky130/termination.gds"
+
+
+def copy_project(folder):
+    for part in PARTS:
+        source = ROOT / part
+        if source.is_dir():
+            shutil.copytree(source, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy2(source, folder / part)
+
+
+def make_layout(folder):
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    done = subprocess.run(["make", "layout", "PYTHON=python3"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=600)
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_layout_builds(tmp_path):
+    copy_project(tmp_path)
+    code, output = make_layout(tmp_path)
+    assert code == 0, output
+    assert (tmp_path / GDS).stat().st_size > 0
+
+
+def test_removed_guard_ring_stops_layout(tmp_path):
+    copy_project(tmp_path)
+    with PATCH.open() as patch:
+        applied = subprocess.run(["patch", "-p1"], cwd=tmp_path, stdin=patch, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    code, output = make_layout(tmp_path)
+    assert code != 0
+    assert "guard ring missing" in output
+    assert not (tmp_path / GDS).exists()
