@@ -50,7 +50,7 @@ op
 let out_v = v(out)
 let vg_v = v(vg)
 let vb_v = v(vb)
-let rg_ma = 1000*(v(out) - v(vg))/(@r.xdut.xrg.x0.rbody[r] + @r.xdut.xrg.x0.rhead[r])
+let rg_ma = 1000*v(servo)
 print out_v vg_v vb_v rg_ma
 ac dec 50 10meg 2.5g
 
