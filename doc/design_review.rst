@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work started, and the plan was changed as each fix says. This table is the project's record of those findings. The last column names what covers each finding today, or the part that will cover it and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The servo could only add sink current, while the fixed sink already matched the Rg current at tt. At ss_hot with high resistors the servo would have had to source 0.59 mA, and Ma1 fell from 12 to 9.1 mA.
+     - One cascoded sink at Vg with a summed reference (constant part, minus Imod/k, plus the servo's correction), the constant part below the least need over corners, Imod and a laser supply within 5%.
+     - Not yet. The dc bench (correction current and margins at every corner) and a sizing-tool test of the range come with vg_sink and the sizing tool. See also DR13, which the same cell must answer.
+   * - DR2
+     - high
+     - Extra devices at Vg (an Imod/k PMOS source, the fixed sink, the bias-driver drain, the servo device) added 0.2 to 0.25 pF and pulled the worst return loss to 8.1 dB at ss_hot.
+     - Whole Vg capacitance in Zin(s) and in the Rg trade, one shared sink at Vg, and a budget of 0.1 pF beyond the gate of Ma1 on the extracted net.
+     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss. The 0.1 pF budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof.
+   * - DR3
+     - high
+     - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
+     - VIHREF from an on-switch replica on a replica tail sets the gate high level, and the switches are sized for 50 mV of Vds margin at OUT low at every corner.
+     - Not yet: switch_pair and the dc bench (Vds margins), then row 1 at ff_cold in both states.
+   * - DR4
+     - high
+     - With the laser supply up before VDD or the bias, or with RREF open, OUT rises to 2.1 V, over the 1.98 V limit of switch A and Ma1.
+     - Sequencing rule in the datasheet's absolute maximum ratings, a power-up bench in both orders and with RREF open, and a device-voltage check over every transient. The SG13G2 cascode removes the hazard there.
+     - Not yet: the powerup bench and the device-voltage check (release 2), and the datasheet.
+   * - DR5
+     - high
+     - An S-parameter port keeps its 50 ohm at DC. At the package plane it biases OUT to 0.46 V in the on state, and beside the laser it measures Zout in parallel with 25 ohm.
+     - The laser's DC (2.1 V behind 25 ohm) comes through an ideal bias tee and the port is AC-coupled.
+     - Partly. ``benches/lib/bias_tee.sp`` does this in the termination_cell bench, whose OUT sits at 1.73 V with the switch stand-in off. The test that the termination bench's operating point equals the dc bench's comes with those two benches.
+   * - DR6
+     - medium
+     - Ma1 at L = 0.15 um moved from 12 to 9.9 mA (tt) and 8.6 mA (ff_cold) between the data states, so Zin moved from 18.1 to 22.1 ohm, and a diode-connected replica under-read Ma1 by 15 to 33%.
+     - Ma1 long enough for under 5% current change, the replica's drain held near the mean of OUT, and the output conductance of Ma1 in k and the delivered share.
+     - Partly. Ma1 is at L = 0.3 um and the termination_cell bench holds the replica's drain at the low-passed OUT. Both static states run at every corner (sink_ma = 0 and 40), where \|Zout\| moves by 0.4 to 0.6 ohm. The tool test of the current change against ngspice comes with the sizing tool. L = 0.3 um costs return loss (DR12).
+   * - DR7
+     - high
+     - Rg falls about 16% at the low resistor corner and 0 C while k is a device ratio. At ff_cold with Rg = 168 ohm the delivered share is 78.6%.
+     - The tool sizes at the resistor corners and may raise Rg. Where rows 2 and 3 cannot both hold, k follows Rg through a resistor matched to Rg against RREF.
+     - Not yet: the prbs bench at ff_cold (row 3) and a tool test of the delivered-share formula at both resistor corners. The first cut takes Rg = 250 ohm for this reason.
+   * - DR8
+     - medium
+     - A bias driver at the switch's current density with Rs of 100 or 200 ohm switches only 92% or 71% of Imod/k with a 0.6 V swing.
+     - Bias driver at a third of the switch density or less, Rs Imod/(2k) near 0.15 V, and the switched share checked by the tool at 40 mA at every corner.
+     - Not yet: bias_driver, the tool's check and row 3.
+   * - DR9
+     - medium
+     - A 25 ohm dummy load left OUTB at 0.69 V and the tail at 0.41 V at ss_hot, so the mirror ran 6.6 to 9.1% low before mismatch.
+     - Dummy load of 12.5 ohm and an on-switch replica in the IMSET reference branch.
+     - Not yet: switch_pair and row 4 at every corner and at the fast-hot, low-supply crossing.
+   * - DR10
+     - medium
+     - Halving W of Ma1 raises Zout at 100 MHz to 36 ohm but also halves Cgs, so the worst return loss stays at 11.6 to 14.7 dB and row 2 may pass.
+     - None to the design. The fault entry for row 2 stays, and stands as a listed miss with this calculation if a healthy design does not catch it.
+     - Not yet: the [[fault]] entries of release 2, listed in ``signoff/pending``.
+   * - DR11
+     - medium
+     - The CI estimate counted 6 transients, where the locked table and the faults need 12 PRBS transients, about 126 termination runs and 3 rebuilds with extraction.
+     - Time one extracted PRBS run and one termination run on 2 cores in the first issues, and set the bench lengths from the counted runs.
+     - Partly: the termination_cell timing below. The PRBS run is timed when the prbs bench exists.
+
+DR11 timing
+-----------
+
+One extracted termination_cell run (operating point, then .ac at 50 points a decade from 10 MHz to 2.5 GHz) takes 1.3 s of wall time on one thread. That is the run deck that signoff wrote at tt with ``sink_ma`` = 0, run three times by ngspice 45 pinned to one core.
+
+A whole sign-off now makes 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracts the cell and rebuilds it once for the guard-ring fault. It took 55 s of wall time on two cores (``taskset -c 0,1 signoff run``, on the commit that added the termination layout). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
+
+Found while building the termination cell
+-----------------------------------------
+
+These came out of the termination_cell runs. They are in the same form as the review's findings, and each stands in ``signoff/pending`` until it is covered. The figures are from the sign-off run of the commit that added the termination layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR12
+     - high
+     - With Ma1 at L = 0.3 um (for DR6) and 12 mA, the extracted cell's least return loss is 5.0 dB at ss_hot, 5.8 dB at tt and 6.6 dB at ff_cold, each at 2.5 GHz, against 10 dB. By hand, Cgs of Ma1 is about 2/3 Cox W L = 0.42 pF (Cox about 8.3 fF/um², W = 250 um), so with gm about 62 mS its fT is near 24 GHz and the zero 1/(Cgs Rg) sits at 1.5 GHz. Below fT the reactance of Zin is about ω (Cgs/gm)(Rg - 1/gm), which is 25 ohm at 2.5 GHz with Rg = 250 ohm, and the bond wire adds 7.9 ohm. Ten decibels there allows about 10 ohm from Zin, which needs an fT near 58 GHz at Rg = 250 ohm or 46 GHz at 200 ohm. So no Rg in the planned range meets row 2 with L = 0.3 um. The budget of about 13 dB at tt holds only for Ma1 near L = 0.15 um, which DR6 ruled out.
+     - None in the first cut. The sizing tool weighs the ways out, each of which costs another row: a shorter Ma1 (row 1 between the data states, DR6), a lower Rg (row 3), a MIM capacitor across Rg to cap the inductive rise (rows 5 and 6, through the settling of Vg), or a higher current density in Ma1 (power).
+     - Row cell_return_loss of the termination_cell bench, listed in ``signoff/pending``, and the sizing tool's trade-off front.
+   * - DR13
+     - high
+     - In the on state at 40 mA, OUT sits at 0.83 V while Vg sits at 1.07 to 1.13 V (``sink_ma`` = 40, every corner), so Rg carries 1.0 to 1.1 mA from Vg to OUT. The bias driver is off in that state, so the Vg sink alone would have to supply that current, and a sink cannot. The architecture's own numbers (OUT from 0.85 to 1.75 V, Vg about 1.1 V) give the same: a sink-only Vg node needs OUT's low level above Vg at every Imod.
+     - For vg_sink to choose: a small cascoded source at Vg inside the 0.1 pF budget, a reference that may run both ways, or a lower Vg from a wider Ma1 (which costs return loss, DR12).
+     - The dc bench's correction current and its margins at 40 mA, when vg_sink exists. Listed under vg_sink in ``signoff/pending``.
+   * - DR14
+     - medium
+     - Ma2 shares Ma1's fingers (250 um at L = 0.15 um), so its gate must sit at 1.04 V (ff_cold), 1.15 V (tt) and 1.27 V (ss_hot) for 6.5 ohm. At ss_hot, with VDD at 1.62 V, a diode-connected Ms1 at that voltage leaves 0.35 V for the PMOS mirror of the constant-gm bias.
+     - For constant_gm and the sizing tool: size the mirror for that headroom, or give Ma2 its own wider fingers at a lower gate voltage.
+     - The constant-gm bench at ss_hot, when constant_gm exists. Listed under constant_gm in ``signoff/pending``.
