@@ -2,10 +2,11 @@ import os
 import shutil
 import subprocess
 
+import pytest
+
 from bench import ROOT
 
 PARTS = ["designs", "reed_match", "layout", "xschem", "Makefile", "pyproject.toml"]
-PATCH = ROOT / "tests/faults/guard_ring_removed.patch"
 GDS = "build/sky130/termination.gds"
 
 
@@ -32,12 +33,16 @@ def test_layout_builds(tmp_path):
     assert (tmp_path / GDS).stat().st_size > 0
 
 
-def test_removed_guard_ring_stops_layout(tmp_path):
+@pytest.mark.parametrize("patch_name, message", [
+    ("guard_ring_removed.patch", "guard ring missing: termination has no P+ tap"),
+    ("guard_ring_gap.patch", "guard ring missing: the P+ tap is open on the top side"),
+])
+def test_broken_guard_ring_stops_layout(tmp_path, patch_name, message):
     copy_project(tmp_path)
-    with PATCH.open() as patch:
+    with (ROOT / "tests/faults" / patch_name).open() as patch:
         applied = subprocess.run(["patch", "-p1"], cwd=tmp_path, stdin=patch, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     code, output = make_layout(tmp_path)
     assert code != 0
-    assert "guard ring missing" in output
+    assert message in output
     assert not (tmp_path / GDS).exists()
