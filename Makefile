@@ -28,14 +28,14 @@ $(BUILD)/termination_sizes.tcl: designs/sky130/design.toml reed_match/emit.py re
 	mkdir -p $(BUILD)
 	$(PYTHON) -m reed_match layout-sizes $< $@
 
+$(BUILD)/termination.gds: layout/sky130/termination.tcl $(wildcard layout/sky130/*.tcl) $(BUILD)/termination_sizes.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
 # bench parameters from the design
 params: $(BUILD)/termination_params.spice
 $(BUILD)/termination_params.spice: designs/sky130/design.toml reed_match/emit.py reed_match/design.py
 	mkdir -p $(BUILD)
 	$(PYTHON) -m reed_match bench-params $< $@
-
-$(BUILD)/termination.gds: layout/sky130/termination.tcl $(wildcard layout/sky130/*.tcl) $(BUILD)/termination_sizes.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 
 signoff: all deps
 	signoff run signoff/output_stage_sky130.toml

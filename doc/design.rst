@@ -64,7 +64,7 @@ The termination_cell bench
 Results
 ~~~~~~~
 
-The table gives the cell on its bench from the sign-off run of the commit that added the termination layout, on the schematic and on the netlist that Magic extracted with wire resistance (``parasitics = "rc"``). The off state has ``sink_ma`` = 0 and the on state ``sink_ma`` = 40.
+The table gives the cell on its bench from the sign-off run of the commit that set Ma2 to 6.5 ohm, on the schematic and on the netlist that Magic extracted with wire resistance (``parasitics = "rc"``). The off state has ``sink_ma`` = 0 and the on state ``sink_ma`` = 40.
 
 .. list-table:: termination_cell
    :header-rows: 1

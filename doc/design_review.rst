@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and the plan was changed as each fix says. This table is the project's record of those findings. The last column names what covers each finding today, or the part that will cover it and is listed in ``signoff/pending``.
+This table carries the findings DR1 to DR11 of the design review of the plan, which was held before design work started and changed the plan as each fix says. The last column names what covers each finding today, or the part that will cover it and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +73,12 @@ DR11 timing
 
 One extracted termination_cell run (operating point, then .ac at 50 points a decade from 10 MHz to 2.5 GHz) takes 1.3 s of wall time on one thread. That is the run deck that signoff wrote at tt with ``sink_ma`` = 0, run three times by ngspice 45 pinned to one core.
 
-A whole sign-off now makes 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracts the cell and rebuilds it once for the guard-ring fault. It took 55 s of wall time on two cores (``taskset -c 0,1 signoff run``, on the commit that added the termination layout). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
+A whole sign-off now makes 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracts the cell and rebuilds it once for the guard-ring fault. It took 55 s of wall time on two cores (``taskset -c 0,1 signoff run``, on the commit that set Ma2 to 6.5 ohm). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
 
 Found while building the termination cell
 -----------------------------------------
 
-These came out of the termination_cell runs. They are in the same form as the review's findings, and each stands in ``signoff/pending`` until it is covered. The figures are from the sign-off run of the commit that added the termination layout.
+These came out of the termination_cell runs. They are in the same form as the review's findings, and each stands in ``signoff/pending`` until it is covered. The figures are from the sign-off run of the commit that set Ma2 to 6.5 ohm.
 
 .. list-table::
    :header-rows: 1
