@@ -73,7 +73,7 @@ DR11 timing
 
 One extracted termination_cell run (operating point, then .ac at 50 points a decade from 10 MHz to 2.5 GHz) takes 1.3 s of wall time on one thread. That is the run deck that signoff wrote at tt with ``sink_ma`` = 0, run three times by ngspice 45 pinned to one core.
 
-A whole sign-off now makes 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracts the cell and rebuilds it once for the guard-ring fault. It took 55 s of wall time on two cores (``taskset -c 0,1 signoff run``, on the commit that set Ma2 to 6.5 ohm). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
+A whole sign-off makes 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracts the cell and rebuilds its layout once for each guard-ring fault. With one fault it took 55 s of wall time on two cores (``taskset -c 0,1 signoff run``, on the commit that set Ma2 to 6.5 ohm). The whole of ``.ci/run`` on a clean clone, with an empty HOME and pinned to two cores, took 1 min 17 s with both faults (the commit that named the runs behind the documented figures). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
 
 Found while building the termination cell
 -----------------------------------------
