@@ -28,29 +28,20 @@ def test_missing_file(tmp_path):
         design.load(tmp_path / "design.toml")
 
 
-def test_garbled_file(tmp_path):
-    with pytest.raises(design.DesignError, match="not valid TOML"):
-        design.load(edited(tmp_path, "l_um = 0.3", "l_um = = 0.3"))
+BAD_EDITS = [
+    ("garbled", "l_um = 0.3", "l_um = = 0.3", "not valid TOML"),
+    ("missing value", "rg_ohm = 250.0", "", "rg_ohm is missing"),
+    ("wrong kind", "fingers = 50\n\n[termination.ma2]", "fingers = '50'\n\n[termination.ma2]",
+     "fingers = '50' is not an integer"),
+    ("replica ratio", "replica_ratio = 25", "replica_ratio = 24", "not the replica ratio"),
+    ("length just under kit minimum", "l_um = 0.15", "l_um = 0.149", "under the kit"),
+]
 
 
-def test_missing_value(tmp_path):
-    with pytest.raises(design.DesignError, match="rg_ohm is missing"):
-        design.load(edited(tmp_path, "rg_ohm = 250.0", ""))
-
-
-def test_value_of_wrong_kind(tmp_path):
-    with pytest.raises(design.DesignError, match="fingers = '50' is not an integer"):
-        design.load(edited(tmp_path, "fingers = 50\n\n[termination.ma2]", "fingers = '50'\n\n[termination.ma2]"))
-
-
-def test_replica_ratio_must_follow_fingers(tmp_path):
-    with pytest.raises(design.DesignError, match="not the replica ratio"):
-        design.load(edited(tmp_path, "replica_ratio = 25", "replica_ratio = 24"))
-
-
-def test_length_just_under_kit_minimum(tmp_path):
-    with pytest.raises(design.DesignError, match="under the kit"):
-        design.load(edited(tmp_path, "l_um = 0.15", "l_um = 0.149"))
+@pytest.mark.parametrize("old, new, message", [case[1:] for case in BAD_EDITS], ids=[case[0] for case in BAD_EDITS])
+def test_bad_design(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(edited(tmp_path, old, new))
 
 
 def test_length_at_kit_minimum(tmp_path):
