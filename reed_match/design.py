@@ -10,10 +10,10 @@ class DesignError(Exception):
 
 # what the termination cell needs, and the kind of each value
 TERMINATION = {
-    "z0_ohm": float, "k": float, "replica_ratio": int, "finger_w_um": float,
+    "z0_ohm": float, "k": float, "replica_ratio": int,
     "ma1_current_ma": float, "rds_ohm": float, "rg_ohm": float,
 }
-DEVICE = {"model": str, "l_um": float, "fingers": int}
+DEVICE = {"model": str, "l_um": float, "finger_w_um": float, "fingers": int}
 RESISTOR = {"model": str, "w_um": float, "l_um": float}
 KINDS = {int: "an integer", float: "a number", str: "a string"}
 
@@ -50,6 +50,15 @@ def check(design, path="design"):
     if ma1["fingers"] != termination["replica_ratio"] * replica["fingers"]:
         raise DesignError(f"{path}: {ma1['fingers']} Ma1 fingers over {replica['fingers']} replica fingers "
                           f"is not the replica ratio {termination['replica_ratio']}")
+    if ma2["finger_w_um"] < ma1["finger_w_um"]:
+        raise DesignError(f"{path}: the diffusion steps up from Ma1 to Ma2, so Ma2's fingers "
+                          f"cannot be narrower than Ma1's")
+
+    # the bias driver's Imod/k only cancels the Rg current when k = 1 + Rg/Z0
+    k = 1 + termination["rg_ohm"] / termination["z0_ohm"]
+    if abs(termination["k"] - k) > 0.01 * k:
+        raise DesignError(f"{path}: k = {termination['k']} is not 1 + Rg/Z0 = {k:.3g}")
+
     for name in ("ma1", "ma2"):
         if termination[name]["l_um"] < 0.15:
             raise DesignError(f"{path}: {name} length {termination[name]['l_um']} um is under the kit's 0.15 um")

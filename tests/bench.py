@@ -10,8 +10,18 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combine
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def run_deck(deck, folder, replace=None, corner="tt"):
-    """Run benches/DECK at tt with includes made absolute, and return the printed 'name = value' figures."""
+def model_section(corner):
+    """The kit library's section for a corner, with its includes made absolute. ngspice's own
+    .lib reads the whole library file first, which takes seconds."""
+    lines = MODELS.read_text().splitlines()
+    start, end = lines.index(f".lib {corner}"), lines.index(f".endl {corner}")
+    section = "\n".join(lines[start + 1:end])
+    return re.sub(r"(?m)^(\.include\s+)(\S+)", lambda match: f"{match[1]}{MODELS.parent / match[2]}", section)
+
+
+def run_deck(deck, folder, replace=None, corner="tt", output_wanted=False):
+    """Run benches/DECK at tt with includes made absolute, and return the printed 'name = value' figures,
+    with ngspice's whole output too if asked."""
     path = ROOT / "benches" / deck
     text = path.read_text()
     for old, new in (replace or {}).items():
@@ -25,9 +35,10 @@ def run_deck(deck, folder, replace=None, corner="tt"):
     title, body = text.split("\n", 1)
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(f"{title}\n.lib {MODELS} {corner}\n{body}")
+    (folder / "run.sp").write_text(f"{title}\n{model_section(corner)}\n{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
     assert done.returncode == 0, output
     assert not re.search(r"(?im)^error", output), output
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
+    return (figures, output) if output_wanted else figures

@@ -46,3 +46,21 @@ def test_broken_guard_ring_stops_layout(tmp_path, patch_name, message):
     assert code != 0
     assert message in output
     assert not (tmp_path / GDS).exists()
+
+
+def test_ma2_narrower_than_ma1_stops_layout(tmp_path):
+    # design.py refuses this first, so the sizes file is edited after make wrote it
+    copy_project(tmp_path)
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
+    sizes = tmp_path / "build/sky130/termination_sizes.tcl"
+    done = subprocess.run(["make", str(sizes.relative_to(tmp_path)), "PYTHON=python3"], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = sizes.read_text()
+    assert "set sizes(ma2_finger_w) 10.0" in text
+    sizes.write_text(text.replace("set sizes(ma2_finger_w) 10.0", "set sizes(ma2_finger_w) 3.15"))
+
+    code, output = make_layout(tmp_path)
+    assert code != 0
+    assert "the diffusion only steps up to Ma2" in output
+    assert not (tmp_path / GDS).exists()

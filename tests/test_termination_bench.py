@@ -5,6 +5,11 @@ from bench import ROOT, run_deck
 
 BOND_WIRE = 0.5e-9
 PIN = 0.2e-12
+IMOD = 40e-3
+
+# what every stub's replica and the bench's laser DC come to
+REPLICA_GATE = 0.012 / 25 / 1e-3
+LASER = 3.3 - 1.2
 
 
 def package_plane(load, frequency):
@@ -22,9 +27,10 @@ def expected(load_of):
     return abs(z[-1]), return_loss.min(), frequency[return_loss.argmin()]
 
 
-def run_stub(tmp_path, stub):
+def run_stub(tmp_path, stub, sink_ma=0, output_wanted=False):
     include = ".include ../build/sky130/termination.spice"
-    return run_deck("termination_cell.sp", tmp_path, {include: f".include {ROOT / 'tests/cases' / stub}"})
+    replace = {include: f".include {ROOT / 'tests/cases' / stub}", ".param sink_ma=0": f".param sink_ma={sink_ma}"}
+    return run_deck("termination_cell.sp", tmp_path, replace, output_wanted=output_wanted)
 
 
 def test_resistive_load_worst_at_top_of_band(tmp_path):
@@ -33,6 +39,7 @@ def test_resistive_load_worst_at_top_of_band(tmp_path):
     figures = run_stub(tmp_path, "termination_stub_resistive.sp")
     assert figures["zout_100m_ohm"] == pytest.approx(zout, rel=1e-3)
     assert figures["rl_min_db"] == pytest.approx(least, abs=0.02)
+    assert figures["rl_min_hz"] == pytest.approx(2.5e9)
 
 
 def test_series_capacitor_worst_at_bottom_of_band(tmp_path):
@@ -41,6 +48,60 @@ def test_series_capacitor_worst_at_bottom_of_band(tmp_path):
     figures = run_stub(tmp_path, "termination_stub_series_c.sp")
     assert figures["zout_100m_ohm"] == pytest.approx(zout, rel=1e-3)
     assert figures["rl_min_db"] == pytest.approx(least, abs=0.02)
+    assert figures["rl_min_hz"] == pytest.approx(1e7)
+
+
+def test_loaded_variant_adds_half_a_picofarad_at_out(tmp_path):
+    _, least, _ = expected(lambda f: 1 / (1 / 20 + 2j * np.pi * f * 0.5e-12))
+    figures = run_stub(tmp_path, "termination_stub_resistive.sp")
+    assert figures["rl_loaded_min_db"] == pytest.approx(least, abs=0.02)
+
+
+@pytest.mark.parametrize("stub, farad", [("termination_stub_resistive.sp", 0), ("termination_stub_series_c.sp", 150e-15)])
+def test_capacitance_at_vg(tmp_path, stub, farad):
+    figures = run_stub(tmp_path, stub)
+    assert figures["vg_cap_ff"] == pytest.approx(farad * 1e15, abs=0.5)
+
+
+@pytest.mark.parametrize("sink_ma", [0, 40])
+def test_hold_and_share_by_hand(tmp_path, sink_ma):
+    # The stub's VG is 1 kohm to VSS and its replica gate settles at 0.48 V, so
+    # the hold that centres Vg on it over both states is 0.48 mA plus half of
+    # the bias-driver stand-in's Imod/k. OUT is 20 ohm behind the laser's 25 ohm.
+    figures = run_stub(tmp_path, "termination_stub_resistive.sp", sink_ma)
+    k = figures["k"]
+    assert figures["rg_ohm"] == pytest.approx(160, rel=0.05)
+    assert k == pytest.approx(1 + figures["rg_ohm"] / 25, rel=1e-6)
+    assert figures["hold_ma"] == pytest.approx(1e3 * (REPLICA_GATE / 1e3 + IMOD / (2 * k)), rel=1e-3)
+
+    high = LASER * 20 / 45
+    low = (LASER / 25 - IMOD) / (1 / 25 + 1 / 20)
+    share = ((LASER - low) - (LASER - high)) / 25 / IMOD
+    assert figures["share_pct"] == pytest.approx(100 * share, rel=1e-3)
+    assert figures["out_v"] == pytest.approx(low if sink_ma else high, rel=1e-3)
+    swing = 1e3 * IMOD / (2 * k)
+    assert figures["vg_v"] == pytest.approx(REPLICA_GATE + swing if sink_ma else REPLICA_GATE - swing, rel=1e-3)
+
+    # with Vg held at 0.48 V, VSS carries the OUT current and 0.48 mA through the stub's 1 kohm
+    high_current = high / 20 + REPLICA_GATE / 1e3
+    low_current = low / 20 + REPLICA_GATE / 1e3
+    assert figures["ma1_high_ma"] == pytest.approx(1e3 * high_current, rel=1e-3)
+    assert figures["ma1_step_pct"] == pytest.approx(100 * (high_current - low_current) / high_current, rel=1e-3)
+
+
+def test_laser_supply_moves_out(tmp_path):
+    include = ".include ../build/sky130/termination.spice"
+    replace = {include: f".include {ROOT / 'tests/cases/termination_stub_resistive.sp'}",
+               ".param laser_supply=3.3": ".param laser_supply=3.135"}
+    figures = run_deck("termination_cell.sp", tmp_path, replace)
+    assert figures["out_v"] == pytest.approx((3.135 - 1.2) * 20 / 45, rel=1e-3)
+
+
+def test_hold_that_cannot_move_vg_fails(tmp_path):
+    figures, output = run_stub(tmp_path, "termination_stub_vg_fixed.sp", output_wanted=True)
+    assert "hold search left" in output
+    assert "zout_100m_ohm" not in figures
+    assert "rl_min_db" not in figures
 
 
 def test_renormalisation_by_hand():

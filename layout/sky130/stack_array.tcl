@@ -6,19 +6,20 @@ proc stack_array_draw {parameters} {
     foreach key [dict keys $parameters] {
         set $key [dict get $parameters $key]
     }
-    set w $finger_w
+    set w $upper_w
 
     # Layout values
     set contact 0.17
     set contact_space 0.19    ;# between contact columns; Magic's extraction merges them at 0.17
     set gate_space 0.055      ;# diffusion contact to gate
-    set shared_w [expr {$contact + 2 * $gate_space}]   ;# node shared by the upper and lower gate
+    set step_space 0.075      ;# diffusion step to the upper gate's end cap
+    set step_enclosure 0.06   ;# diffusion step around the shared-node contacts
+    set shared_w [expr {$gate_space + $contact + $step_enclosure + $step_space}]
     set gate_extension 0.13
     set pad_min 0.27          ;# poly pad around a gate contact
     set pad_space 0.14        ;# diffusion edge to poly pad
     set strip_w 0.26          ;# metal1 over a contact row, narrow beside the gates
-    set strap_w 1.00          ;# metal1 from sources and drains to the buses
-    set strap_space 0.16      ;# strap end to the shared-node strips
+    set strap_w 0.90          ;# metal1 from sources and drains to the buses, clear of the shared-node strips
     set bus_via_w 1.20        ;# via1 block over each strap
     set track_h 0.40          ;# metal2 tracks over the diffusion
     set bus_h 4.00            ;# OUT and VSS buses
@@ -38,8 +39,8 @@ proc stack_array_draw {parameters} {
     set pad_mid [expr {($pad_in + $pad_out) / 2.0}]
     set gate_bus_in [expr {$pad_in - 0.01}]
     set gate_bus_out $pad_out
-    set vb_y1 [expr {$w + $gate_bus_in}]
-    set vb_y2 [expr {$w + $gate_bus_out}]
+    set vb_y1 [expr {$lower_w + $gate_bus_in}]
+    set vb_y2 [expr {$lower_w + $gate_bus_out}]
     set out_y1 [expr {$vb_y2 + $out_space}]
     set out_y2 [expr {$out_y1 + $bus_h}]
     set vg_y1 [expr {-$gate_bus_out}]
@@ -73,37 +74,65 @@ proc stack_array_draw {parameters} {
     }
     lappend sequence gate VSS $lower_l diff VSS $source_w
 
-    # Column positions
+    # Column positions, and the side of each shared node that faces Ma2
     set gates {}
     set diffs {}
     set x 0.0
+    set previous ""
     foreach {kind net width} $sequence {
         set x2 [expr {$x + $width}]
         if {$kind == "gate"} {
             lappend gates [list $net $x $x2]
+            set previous $net
         } else {
-            lappend diffs [list $net $x $x2]
+            set side none
+            if {$net in {MID MIDR}} {
+                set side [expr {$previous == "VB" ? "left" : "right"}]
+            }
+            lappend diffs [list $net $x $x2 $side]
         }
         set x $x2
     }
     set x_end $x
 
-    # Diffusion
-    paint_box ndiff 0 0 $x_end $w
+    # Diffusion, stepping up from Ma1's finger width to Ma2's at each shared node
+    foreach gate $gates {
+        lassign $gate net x1 x2
+        set height [expr {$net in {VG REPG} ? $upper_w : $lower_w}]
+        paint_box ndiff $x1 0 $x2 $height
+    }
+    foreach diff $diffs {
+        lassign $diff net x1 x2 side
+        switch $side {
+            left {
+                paint_box ndiff $x1 0 $x2 $upper_w
+                paint_box ndiff $x1 0 [expr {$x2 - $step_space}] $lower_w
+            }
+            right {
+                paint_box ndiff $x1 0 $x2 $upper_w
+                paint_box ndiff [expr {$x1 + $step_space}] 0 $x2 $lower_w
+            }
+            default {
+                set height [expr {$net == "VSS" ? $lower_w : $upper_w}]
+                paint_box ndiff $x1 0 $x2 $height
+            }
+        }
+    }
 
     # Gates and their contacts
     foreach gate $gates {
         lassign $gate net x1 x2
         set xc [expr {($x1 + $x2) / 2.0}]
         set pad_half [expr {max($x2 - $x1, $pad_min) / 2.0}]
+        set height [expr {$net in {VG REPG} ? $upper_w : $lower_w}]
         if {$net == "VB"} {
             set y1 [expr {-$gate_extension}]
-            set y2 [expr {$w + $pad_out}]
-            set py1 [expr {$w + $pad_in}]
+            set y2 [expr {$height + $pad_out}]
+            set py1 [expr {$height + $pad_in}]
             set py2 $y2
         } else {
             set y1 [expr {-$pad_out}]
-            set y2 [expr {$w + $gate_extension}]
+            set y2 [expr {$height + $gate_extension}]
             set py1 $y1
             set py2 [expr {-$pad_in}]
         }
@@ -125,17 +154,23 @@ proc stack_array_draw {parameters} {
         lappend gate_x($net) $xc
     }
 
-    # Diffusion contacts and metal1 strips
+    # Diffusion contacts and metal1 strips. A shared node has one contact
+    # column, on its Ma2 side, where the diffusion runs the full height.
     set cy1 0.06
-    set cy2 [expr {$w - 0.06}]
     foreach diff $diffs {
-        lassign $diff net x1 x2
+        lassign $diff net x1 x2 side
         set xc [expr {($x1 + $x2) / 2.0}]
+        switch $side {
+            left {set xc [expr {$x1 + $gate_space + $half}]}
+            right {set xc [expr {$x2 - $gate_space - $half}]}
+        }
         if {$net in {MID MIDR}} {
             set columns [list $xc]
         } else {
             set columns [list [expr {$xc - $column_offset}] [expr {$xc + $column_offset}]]
         }
+        set height [expr {$net in {OUT REPD} ? $upper_w : $lower_w}]
+        set cy2 [expr {$height - 0.06}]
         set row_half [expr {$xc - [lindex $columns 0] + $half}]
         foreach cx $columns {
             paint_box ndiffc [expr {$cx - $half}] $cy1 [expr {$cx + $half}] $cy2
@@ -152,15 +187,14 @@ proc stack_array_draw {parameters} {
         # stops short of the VG bus, and only the strip crosses under it,
         # to keep the VG capacitance down.
         set y1 [expr {$net == "VSS" ? $vss_y2 : 0}]
-        set y2 [expr {$net == "OUT" ? $out_y1 : $w}]
-        paint_box metal1 [expr {$xc - $strip_w / 2.0}] $y1 [expr {$xc + $strip_w / 2.0}] $y2
+        paint_box metal1 [expr {$xc - $strip_w / 2.0}] $y1 [expr {$xc + $strip_w / 2.0}] $height
         switch $net {
             VSS {
                 paint_box metal1 [expr {$xc - $strap_w / 2.0}] $vss_y2 \
                         [expr {$xc + $strap_w / 2.0}] [expr {$vg_y1 - $bus_space}]
             }
             OUT {
-                paint_box metal1 [expr {$xc - $strap_w / 2.0}] [expr {$w + $strap_space}] \
+                paint_box metal1 [expr {$xc - $strap_w / 2.0}] [expr {$height - 0.10}] \
                         [expr {$xc + $strap_w / 2.0}] $out_y1
             }
         }
@@ -229,7 +263,7 @@ proc stack_array_draw {parameters} {
             [expr {$x_end - 0.05}] [expr {$vss_y2 - 0.05}]
 
     return [dict create \
-            diffusion [list 0 0 $x_end $w] \
+            diffusion [list 0 0 $x_end $lower_w] \
             out_bus [list $out_x1 $out_y1 $out_x2 $out_y2] \
             vss_bus [list 0 $vss_y1 $x_end $vss_y2] \
             vg_bus [list $vg_x1 $vg_y1 $vg_x2 $vg_y2] \

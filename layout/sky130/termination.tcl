@@ -8,7 +8,7 @@ proc termination_draw {build_dir} {
     global sizes
 
     # Sizes
-    foreach name {finger_w ma1_l ma2_l main_fingers replica_fingers rg_model rg_w rg_l} {
+    foreach name {ma1_finger_w ma2_finger_w ma1_l ma2_l main_fingers replica_fingers rg_model rg_w rg_l} {
         if {![info exists sizes($name)]} {
             error "sizes($name) missing from $build_dir/termination_sizes.tcl"
         }
@@ -18,8 +18,11 @@ proc termination_draw {build_dir} {
             error "sizes($name) is $sizes($name); the array needs an even count of at least 2"
         }
     }
-    if {$sizes(finger_w) < 2.5} {
-        error "sizes(finger_w) is $sizes(finger_w); the metal2 tracks over the fingers need 2.5 um"
+    if {$sizes(ma1_finger_w) < 2.5} {
+        error "sizes(ma1_finger_w) is $sizes(ma1_finger_w); the metal2 tracks over the fingers need 2.5 um"
+    }
+    if {$sizes(ma2_finger_w) < $sizes(ma1_finger_w)} {
+        error "sizes(ma2_finger_w) is under sizes(ma1_finger_w); the diffusion only steps up to Ma2"
     }
 
     load termination
@@ -27,7 +30,8 @@ proc termination_draw {build_dir} {
 
     # Transistor array
     set array [stack_array_draw [dict create \
-            finger_w $sizes(finger_w) \
+            upper_w $sizes(ma1_finger_w) \
+            lower_w $sizes(ma2_finger_w) \
             upper_l $sizes(ma1_l) \
             lower_l $sizes(ma2_l) \
             main_units [expr {$sizes(main_fingers) / 2}] \

@@ -27,14 +27,14 @@ C {iopin.sym} -120 -110 0 0 {name=p4 lab=REPG}
 C {iopin.sym} -120 -80 0 0 {name=p5 lab=REPD}
 C {iopin.sym} -120 -50 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/res_high_po_5p73.sym} 150 -100 0 0 {name=RG
-L=3.13
+L=1.54
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 130 -100 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MA1
-L=0.3
-W=250
+L=0.18
+W=160
 nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ spiceprefix=X
 C {lab_pin.sym} 320 -100 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MA2
 L=0.15
-W=250
+W=500
 nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,8 +65,8 @@ C {lab_pin.sym} 280 0 0 0 {name=l3 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 30 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -100 0 0 {name=MR1
-L=0.3
-W=10
+L=0.18
+W=6.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,7 +83,7 @@ C {lab_pin.sym} 600 -100 0 0 {name=l7 sig_type=std_logic lab=REPG}
 C {lab_pin.sym} 640 -100 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=MR2
 L=0.15
-W=10
+W=20
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
