@@ -6,7 +6,7 @@ The termination cell
 
 The termination is the part of the output stage that gives OUT its 25 ohm source match. Ma1 sits on top of Ma2. Ma1's gate (VG) is tied back to OUT through Rg, and Ma2 runs in deep triode from a gate bias (VB) that the constant-gm bias will supply. For a wave coming back from the laser nothing drives VG, so VG follows OUT through Rg and Ma1 acts as a diode. The impedance at OUT is then about 1/gm of Ma1 plus the channel resistance of Ma2, and above the zero at 1/(Cgs Rg) it rises like an inductor (Active Back-Termination thesis, equation 3-9). For the data signal the bias driver holds VG still, so OUT sees only Rg in parallel with the line.
 
-A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC servo set Ma1's current. The servo compares VG with the replica's gate while the replica carries 1/25 of the wanted Ma1 current with its drain near the mean of OUT.
+A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC servo set Ma1's current. The servo compares VG with the replica's gate while the replica carries 1/25 of the wanted Ma1 current with its drain at the mean of OUT.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -16,7 +16,7 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC ser
    * - OUT
      - Output, towards the bond wire and the laser
    * - VG
-     - Gate of Ma1 and the low end of Rg, where the bias driver and the Vg sink connect
+     - Gate of Ma1 and the low end of Rg, where the bias driver and the Vg source and sink connect
    * - VB
      - Gate of Ma2 and of the replica's Ma2, from the constant-gm bias
    * - REPG, REPD
@@ -24,31 +24,78 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC ser
    * - VSS
      - Ground, also the guard ring
 
-The sizes are in ``designs/sky130/design.toml``. They are a first cut from the architecture's numbers, until the sizing tool takes over.
+The sizes are in ``designs/sky130/design.toml``, until the sizing tool takes over.
 
-.. list-table:: First-cut sizes
+.. list-table:: Sizes
    :header-rows: 1
 
    * - Device
      - Size
      - Note
    * - Ma1
-     - 50 fingers of 5 um, L = 0.3 um (nfet_01v8)
-     - 12 mA at tt. The length keeps the current within a few percent between the data states.
+     - 50 fingers of 3.2 um, L = 0.18 um (nfet_01v8), 160 um in all
+     - 12 mA at tt
    * - Ma2
-     - 50 fingers of 5 um, L = 0.15 um (nfet_01v8)
-     - Deep triode, 7.5 ohm at 90 mV
+     - 50 fingers of 10 um, L = 0.15 um (nfet_01v8), 500 um in all
+     - Deep triode, 5 ohm at 60 mV, VB from 0.90 V (ff_cold) to 1.04 V (ss_hot)
    * - Replica
      - one unit of the array, 2 fingers of each
      - r = 25, 0.48 mA
    * - Rg
-     - res_high_po_5p73, L = 3.13 um
-     - 250 ohm at tt, 27 C, so k = 11
+     - res_high_po_5p73, L = 1.54 um
+     - 160 ohm at tt, 27 C, so k = 7.4. 137 ohm at ff_cold, 184 ohm at ss_hot
+
+The re-cut
+~~~~~~~~~~
+
+The first cut had Ma1 at L = 0.3 um and reached only 5.0 dB of return loss at ss_hot after extraction, because Ma1's gate capacitance put the zero 1/(Cgs Rg) far below 2.5 GHz (DR12 in ``doc/design_review.rst``). Ma1 now sits at L = 0.18 um and 160 um, the first cut of the architecture, where its fT with all its gate capacitance is roughly twice as high.
+
+Ma1 and Ma2 still share one diffusion, but no longer one finger width. With Ma1's 160 um, Ma2 would need its gate at 1.80 V at tt for 5 ohm, and more than VDD at ss_hot (the termination_cell bench on the schematic at 7aa904a with Ma2's fingers set to 3.2 um), which leaves nothing for the constant-gm mirror (DR14). So Ma2 has its own 10 um fingers, and the diffusion steps up from Ma1's 3.2 um to Ma2's 10 um inside each shared node. VB now sits at 0.98 V at tt and 1.04 V at ss_hot, against 1.15 and 1.27 V before.
+
+Rg was chosen from the schematic runs below, each the termination_cell bench at commit 7aa904a (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0``) with Rg's length set in the schematic and in ``design.toml`` and k = 1 + Rg/Z0. Every figure is the worst over both data states and the three laser supplies. The share is the delivered share that the bench measures with its ideal switch and bias-driver stand-ins, so it already holds Ma1's output conductance and the resistor corners, with k following Rg.
+
+.. list-table:: Rg on the schematic, Ma1 160/0.18 um, Ma2 500/0.15 um at 5 ohm
+   :header-rows: 1
+
+   * - Rg, k
+     - Least return loss, ss_hot / tt / ff_cold
+     - Same at ss_hot, 0.5 pF more at OUT and 0.1 pF more at VG
+     - Share, ff_cold / tt
+     - \|Zout\| at 100 MHz
+   * - 130 ohm, 6.2
+     - 12.3 / 13.0 / 13.5 dB
+     - 13.4 dB
+     - 78.8 / 82.0%
+     - 21.8 to 26.7 ohm
+   * - 150 ohm, 7.0
+     - 11.5 / 12.4 / 13.0 dB
+     - 12.1 dB
+     - 80.8 / 83.8%
+     - 21.8 to 26.8 ohm
+   * - 160 ohm, 7.4
+     - 11.2 / 12.1 / 12.8 dB
+     - 11.6 dB
+     - 81.6 / 84.5%
+     - 21.7 to 26.8 ohm
+   * - 170 ohm, 7.8
+     - 10.9 / 11.8 / 12.6 dB
+     - 11.1 dB
+     - 82.3 / 85.2%
+     - 21.7 to 26.8 ohm
+   * - 200 ohm, 9.0
+     - 10.0 / 11.0 / 12.0 dB
+     - 9.8 dB
+     - 84.2 / 86.9%
+     - 21.7 to 26.8 ohm
+
+Each 10 ohm of Rg costs about 0.3 dB at ss_hot and gains about 0.8 points of share at ff_cold. At 150 ohm the share at ff_cold is 0.8 points over the 80% of row 3, and the bias driver's incomplete steering (up to 1 point in the budget) would take that. At 170 ohm the cell keeps 0.9 dB over 10 dB on the schematic, and extraction takes about 0.4 dB of that. We took 160 ohm, which keeps 1.6 points of share at ff_cold and 0.8 dB of return loss at ss_hot after extraction. The extra capacitance at VG favours the lower values. With 0.1 pF at VG and 0.5 pF at OUT the return loss still rises from the bare cell at 160 ohm, while at 200 ohm it falls.
+
+Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt after extraction, which adds about 1 ohm.
 
 Layout
 ~~~~~~
 
-The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing.
+The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The strip is 10 um tall under Ma2 and its sources and 3.2 um tall under Ma1 and its drains. Each shared node steps between the two heights 75 nm clear of Ma1's gate end cap, and its one contact column runs the full 10 um on the Ma2 side of the step. The OUT straps rise between the shared-node strips, so they are 0.9 um wide. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing, and it refuses Ma2 fingers narrower than Ma1's. The cell is 1859 um².
 
 The termination_cell bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -56,17 +103,22 @@ The termination_cell bench
 ``benches/termination_cell.sp`` holds the cell with ideal stand-ins for the parts of the stage that are not built yet.
 
 * The Ma2 gate comes from an ideal Rds regulator. A bench copy of the replica's Ma2 carries the replica current, and an ideal amplifier moves VB until that copy shows r x Rds. This is what the constant-gm bias is meant to do, so the corners show the cell rather than a fixed gate voltage.
-* The replica's drain follows a low-passed copy of OUT, and an ideal loop sets REPG so the replica carries 1/25 of 12 mA.
-* An ideal servo sinks or sources current at VG to hold VG at REPG, with a bandwidth far below 10 MHz. It stands in for the Vg sink, the servo amplifier and, at DC, the bias driver.
-* An ideal current sink at OUT stands in for the switch in the on state (``sink_ma`` = 40). With ``sink_ma`` = 0 the switch is off.
-* The laser's DC reaches the package plane through an ideal bias tee, and a 50 ohm port at the package plane measures the reflection, which the deck renormalises to 25 ohm. The bond wire and pin capacitance are in ``benches/lib/package.sp``.
+* An ideal loop sets REPG so the replica carries 1/25 of 12 mA, with REPD held at a source.
+* An ideal current sink at OUT stands in for switch A (``sink_ma`` = 40 in the on state, 0 in the off state).
+* An ideal current source draws Imod/k out of VG in the off state, standing in for the bias driver. k follows Rg: a bench copy of Rg gives Rg at the corner and k = 1 + Rg/Z0, as the first cut's bias driver will do with a resistor matched to Rg.
+* An ideal current into VG stands in for the servo and the Vg source and sink.
+* The laser's DC (``laser_supply`` less 1.2 V) reaches the package plane through an ideal bias tee, and a 50 ohm port at the package plane measures the reflection, which the deck renormalises to 25 ohm. The bond wire and pin capacitance are in ``benches/lib/package.sp``.
+
+The servo only holds the mean of VG while data runs, so the bench does not let it re-centre VG in each state. Each run first searches for the current into VG at which VG less REPG, averaged over the two states, is zero, with REPD at the mean of the two OUT levels. It then holds both there and analyses its own state. The search is a few secant steps on operating points and stops within 0.1 mV.
+
+Besides \|Zout\| at 100 MHz and the least return loss, the bench prints the frequency of the least return loss (``rl_min_hz``), the least return loss with 0.5 pF added at OUT and 0.1 pF at VG (``rl_loaded_min_db``, bench capacitors standing in for the switch drains and the Vg drains of the stage), the servo hold (``hold_ma``, into VG), the delivered share (``share_pct``, the laser current step between the two held states over Imod), Ma1's current in both states with VG and VB held (``ma1_high_ma``, ``ma1_step_pct``) and the capacitance at VG with OUT shorted for AC (``vg_cap_ff``, at 100 MHz). The tests in ``tests/test_termination_bench.py`` run the deck on stand-in cells whose figures are worked by hand.
 
 Results
 ~~~~~~~
 
-The table gives the cell on its bench from the sign-off run of the commit that set Ma2 to 6.5 ohm, on the schematic and on the netlist that Magic extracted with wire resistance (``parasitics = "rc"``). The off state has ``sink_ma`` = 0 and the on state ``sink_ma`` = 40.
+The figures come from the sign-off run of commit 7aa904a (``.ci/run`` on a clean clone, which runs ``signoff run signoff/output_stage_sky130.toml``), on the netlist that Magic extracted with wire resistance (``parasitics = "rc"``), and from ``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at the same commit. The laser supply is 3.3 V. The off state has ``sink_ma`` = 0 and the on state ``sink_ma`` = 40.
 
-.. list-table:: termination_cell
+.. list-table:: termination_cell, laser supply 3.3 V
    :header-rows: 1
 
    * - Corner
@@ -75,45 +127,83 @@ The table gives the cell on its bench from the sign-off run of the commit that s
      - \|Zout\| at 100 MHz, extracted
      - Least return loss, schematic
      - Least return loss, extracted
+     - Same with 0.5 pF at OUT and 0.1 pF at VG, extracted
    * - tt
      - off
-     - 25.1 ohm
-     - 26.3 ohm
-     - 6.1 dB
-     - 5.8 dB
+     - 23.5 ohm
+     - 24.6 ohm
+     - 12.1 dB
+     - 11.9 dB
+     - 12.8 dB
    * - tt
-     - on
-     - 25.6 ohm
-     - 26.8 ohm
-     - 6.3 dB
-     - 6.0 dB
-   * - ss_hot
-     - off
-     - 27.1 ohm
-     - 28.2 ohm
-     - 5.2 dB
-     - 5.0 dB
-   * - ss_hot
-     - on
-     - 27.6 ohm
-     - 28.8 ohm
-     - 5.4 dB
-     - 5.2 dB
-   * - ff_cold
-     - off
-     - 24.0 ohm
-     - 25.3 ohm
-     - 7.0 dB
-     - 6.6 dB
-   * - ff_cold
      - on
      - 24.4 ohm
-     - 25.7 ohm
-     - 7.1 dB
-     - 6.8 dB
+     - 25.4 ohm
+     - 12.1 dB
+     - 12.0 dB
+     - 12.9 dB
+   * - ss_hot
+     - off
+     - 25.6 ohm
+     - 26.7 ohm
+     - 11.2 dB
+     - 10.8 dB
+     - 10.9 dB
+   * - ss_hot
+     - on
+     - 26.6 ohm
+     - 27.5 ohm
+     - 11.2 dB
+     - 10.8 dB
+     - 10.9 dB
+   * - ff_cold
+     - off
+     - 21.9 ohm
+     - 23.1 ohm
+     - 12.8 dB
+     - 13.2 dB
+     - 15.3 dB
+   * - ff_cold
+     - on
+     - 22.9 ohm
+     - 24.2 ohm
+     - 13.0 dB
+     - 13.4 dB
+     - 15.5 dB
 
-Over 30 mismatch samples at tt the extracted cell stays between 26.1 and 27.0 ohm (sigma 0.13 ohm), because the replica and the Rds regulator take Ma1's current and Ma2's channel along with each sample.
+At laser supplies of 3.135 and 3.465 V the extracted cell stays between 22.9 and 27.7 ohm, and its least return loss is 10.77 dB (ss_hot, 3.135 V, off). With the added capacitors the least is 10.86 dB at the same point. Over 30 mismatch samples at tt the extracted cell stays between 24.4 and 25.7 ohm. The return loss is least at 2.5 GHz, the top of the band, at every corner, state and laser supply, so it is still falling there. Every row of the cell is met: ``cell_impedance``, ``cell_impedance_mismatch``, ``cell_return_loss`` and ``cell_return_loss_loaded``.
 
-The impedance holds the 20 to 30 ohm window at every corner with 1.2 ohm to spare at ss_hot. The return loss misses 10 dB by 3 to 5 dB everywhere, at 2.5 GHz. That is the cost of Ma1's length, as DR12 in ``doc/design_review.rst`` works out, and it stays open in ``signoff/pending`` until the sizing tool chooses a way out.
+The extracted wiring adds about 1 ohm to \|Zout\|, and takes 0.1 to 0.4 dB from the return loss except at ff_cold, where it adds 0.4 dB. At ss_hot, where Rg is highest, the added capacitors gain only 0.1 dB over the bare cell, while at tt and ff_cold they gain 0.9 to 2.1 dB.
 
-The extracted wiring adds about 1.2 ohm, nearly all of it in the source and shared-node paths. Resistance on Ma2's source counts about twice, because it also degenerates Ma2. Resistance on the drain side hardly shows, because Rg ties Ma1's gate to OUT. For this reason Ma2's channel is set to 6.5 ohm rather than the architecture's 7.5 ohm, and the stack still sums to about 7.5 ohm. In the same extraction the VG net carries 37 fF of wiring capacitance and OUT 80 fF.
+Magic's extraction puts 2.9 ohm and 3.5 ohm of contact and strap resistance at the two ends of Rg, on top of the kit's model of the resistor, which has its own head term. We have not settled whether that head term already holds the contacts. Either way, the extracted cell behaves as if Rg were about 6.5 ohm higher than its bench copy, which sets k. In the runs this shows as a higher delivered share after extraction (83.8% at ff_cold against 81.8% on the schematic), so the schematic's share is the one to design against.
+
+The cost
+~~~~~~~~
+
+These are the costs of the re-cut that the rest of the stage must carry, from the same sign-off run at 7aa904a.
+
+.. list-table:: Costs on the extracted cell, laser supply 3.3 V, 40 mA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_cold
+   * - Ma1 current with OUT high, VG and VB held
+     - 12.6 mA
+     - 13.0 mA
+   * - Change of Ma1's current from OUT high to OUT low, VG and VB held
+     - 11.1%
+     - 16.6%
+   * - Bias-driver current Imod/k, k following Rg
+     - 5.41 mA (k = 7.40)
+     - 6.18 mA (k = 6.47)
+   * - Servo hold into VG, both states
+     - 1.64 mA
+     - 1.55 mA
+   * - Capacitance at VG, OUT shorted for AC, off / on state
+     - 219 / 224 fF
+     - 212 / 222 fF
+
+The capacitance at VG is the cell's own share of the Vg budget. It is mostly Ma1's gate. On the schematic the same figure is 196 fF at tt in the off state, and the capacitors on VG in the extracted netlist (``build/signoff/output_stage_sky130/netlists/termination.spice``, every capacitor with one end on a VG node) sum to 28.4 fF. Their sum, 224 fF, is within 5 fF of the 219 fF that the bench measured on the extracted cell.
+
+Over both laser-supply limits the hold into VG runs from 0.52 mA (ff_cold, 3.465 V) to 2.58 mA (ff_cold, 3.135 V). It is positive everywhere, so at 40 mA VG must be fed, never only sunk (DR13, DR15).
