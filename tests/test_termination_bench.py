@@ -1,3 +1,5 @@
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -6,10 +8,11 @@ from bench import ROOT, run_deck
 BOND_WIRE = 0.5e-9
 PIN = 0.2e-12
 IMOD = 40e-3
-
-# what every stub's replica and the bench's laser DC come to
-REPLICA_GATE = 0.012 / 25 / 1e-3
 LASER = 3.3 - 1.2
+
+# every stub's replica draws 1 mS times its gate voltage
+DESIGN = tomllib.loads((ROOT / "designs/sky130/design.toml").read_text())["termination"]
+REPLICA_GATE = DESIGN["ma1_current_ma"] / DESIGN["replica_ratio"]
 
 
 def package_plane(load, frequency):
@@ -70,8 +73,8 @@ def test_hold_and_share_by_hand(tmp_path, sink_ma):
     # the bias-driver stand-in's Imod/k. OUT is 20 ohm behind the laser's 25 ohm.
     figures = run_stub(tmp_path, "termination_stub_resistive.sp", sink_ma)
     k = figures["k"]
-    assert figures["rg_ohm"] == pytest.approx(160, rel=0.05)
-    assert k == pytest.approx(1 + figures["rg_ohm"] / 25, rel=1e-6)
+    assert figures["rg_ohm"] == pytest.approx(DESIGN["rg_ohm"], rel=0.05)
+    assert k == pytest.approx(1 + figures["rg_ohm"] / DESIGN["z0_ohm"], rel=1e-6)
     assert figures["hold_ma"] == pytest.approx(1e3 * (REPLICA_GATE / 1e3 + IMOD / (2 * k)), rel=1e-3)
 
     high = LASER * 20 / 45
