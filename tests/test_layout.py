@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 
@@ -57,8 +58,10 @@ def test_ma2_narrower_than_ma1_stops_layout(tmp_path):
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     text = sizes.read_text()
-    assert "set sizes(ma2_finger_w) 10.0" in text
-    sizes.write_text(text.replace("set sizes(ma2_finger_w) 10.0", "set sizes(ma2_finger_w) 3.15"))
+    ma1 = float(re.search(r"set sizes\(ma1_finger_w\) (\S+)", text)[1])
+    text, count = re.subn(r"set sizes\(ma2_finger_w\) \S+", f"set sizes(ma2_finger_w) {ma1 - 0.05:g}", text)
+    assert count == 1
+    sizes.write_text(text)
 
     code, output = make_layout(tmp_path)
     assert code != 0
