@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 BUILD := build/sky130
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 .PHONY: all deps netlist params layout signoff test clean
