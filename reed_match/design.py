@@ -36,9 +36,9 @@ def check(design, path="design"):
     termination = _table(design, "termination", path)
     _fields(termination, TERMINATION, f"{path} [termination]")
     for name in ("ma1", "ma2"):
-        _fields(_table(termination, name, path), DEVICE, f"{path} [termination.{name}]")
-    _fields(_table(termination, "rg", path), RESISTOR, f"{path} [termination.rg]")
-    replica = _table(termination, "replica", path)
+        _fields(_table(termination, name, path, "termination."), DEVICE, f"{path} [termination.{name}]")
+    _fields(_table(termination, "rg", path, "termination."), RESISTOR, f"{path} [termination.rg]")
+    replica = _table(termination, "replica", path, "termination.")
     _fields(replica, {"fingers": int}, f"{path} [termination.replica]")
 
     # the replica is one unit of the same array, so the ratio follows from the finger counts
@@ -64,9 +64,9 @@ def check(design, path="design"):
             raise DesignError(f"{path}: {name} length {termination[name]['l_um']} um is under the kit's 0.15 um")
 
 
-def _table(parent, name, path):
+def _table(parent, name, path, prefix=""):
     if not isinstance(parent.get(name), dict):
-        raise DesignError(f"{path}: table [{name}] is missing")
+        raise DesignError(f"{path}: table [{prefix}{name}] is missing")
     return parent[name]
 
 

@@ -3,7 +3,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from bench import ROOT, run_deck
+from bench import ROOT, DeckError, run_deck
 
 BOND_WIRE = 0.5e-9
 PIN = 0.2e-12
@@ -107,14 +107,23 @@ def test_hold_that_cannot_move_vg_fails(tmp_path):
     assert "rl_min_db" not in figures
 
 
-def test_renormalisation_by_hand():
-    # 50 ohm port on a 40 ohm load: S11 = -1/9; against 25 ohm the reflection is 15/65
-    s11 = (40 - 50) / (40 + 50)
-    rho = (25 - 50) / (25 + 50)
-    gamma = (s11 - rho) / (1 - rho * s11)
-    assert gamma == pytest.approx(15 / 65)
+def test_renormalisation_by_hand(tmp_path):
+    # With the package a plain connection, the 50 ohm port sees the 20 ohm stub
+    # with S11 = -30/70, which the deck must renormalise to (20 - 25)/45 = -1/9
+    # against 25 ohm, a return loss of 20 log10(9). The bias tee's 1 mH and 1 uF
+    # take under 0.02 dB from it at 10 MHz.
+    replace = {".include ../build/sky130/termination.spice": f".include {ROOT / 'tests/cases/termination_stub_resistive.sp'}",
+               ".include lib/package.sp": f".include {ROOT / 'tests/cases/package_through.sp'}"}
+    figures = run_deck("termination_cell.sp", tmp_path, replace)
+    assert figures["zout_100m_ohm"] == pytest.approx(20, rel=1e-3)
+    assert figures["rl_min_db"] == pytest.approx(20 * np.log10(9), abs=0.02)
 
 
 def test_missing_cell_fails(tmp_path):
-    with pytest.raises(AssertionError):
+    with pytest.raises(DeckError, match="Could not find include file .*no_such_stub.sp"):
         run_stub(tmp_path, "no_such_stub.sp")
+
+
+def test_garbled_cell_fails(tmp_path):
+    with pytest.raises(DeckError, match="not a valid resistor instance line"):
+        run_stub(tmp_path, "termination_stub_garbled.sp")

@@ -1,0 +1,6 @@
+* stand-in for the termination cell with its load resistor's value left out
+.subckt termination OUT VG VB REPG REPD VSS
+rload OUT VSS
+rgate VG VSS 1k
+greplica REPD VSS REPG VSS 1m
+.ends termination
