@@ -50,7 +50,7 @@ The re-cut
 
 The first cut had Ma1 at L = 0.3 um and reached only 5.0 dB of return loss at ss_hot after extraction, because Ma1's gate capacitance put the zero 1/(Cgs Rg) far below 2.5 GHz (DR12 in ``doc/design_review.rst``). Ma1 now sits at L = 0.18 um and 160 um, the first cut of the architecture, where its fT with all its gate capacitance is roughly twice as high.
 
-Ma1 and Ma2 still share one diffusion, but no longer one finger width. With Ma1's 160 um, Ma2 would need its gate at 1.80 V at tt for 5 ohm, and more than VDD at ss_hot (the termination_cell bench on the schematic at 7aa904a with Ma2's fingers set to 3.2 um), which leaves nothing for the constant-gm mirror (DR14). So Ma2 has its own 10 um fingers, and the diffusion steps up from Ma1's 3.2 um to Ma2's 10 um inside each shared node. VB now sits at 0.98 V at tt and 1.04 V at ss_hot, against 1.15 and 1.27 V before.
+Ma1 and Ma2 still share one diffusion, but no longer one finger width. With Ma1's 160 um, Ma2 would need its gate at 1.80 V at tt for 5 ohm, and more than VDD at ss_hot (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, with Ma2's fingers set to 3.2 um in the schematic and in ``design.toml``), which leaves nothing for the constant-gm mirror (DR14). So Ma2 has its own 10 um fingers, and the diffusion steps up from Ma1's 3.2 um to Ma2's 10 um inside each shared node. VB now sits at 0.98 V at tt and 1.04 V at ss_hot, against 1.15 and 1.27 V before.
 
 Rg was chosen from the schematic runs below, each the termination_cell bench at commit 7aa904a (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0``) with Rg's length set in the schematic and in ``design.toml`` and k = 1 + Rg/Z0. Every figure is the worst over both data states and the three laser supplies. The share is the delivered share that the bench measures with its ideal switch and bias-driver stand-ins, so it already holds Ma1's output conductance and the resistor corners, with k following Rg.
 
@@ -90,7 +90,7 @@ Rg was chosen from the schematic runs below, each the termination_cell bench at 
 
 Each 10 ohm of Rg costs about 0.3 dB at ss_hot and gains about 0.8 points of share at ff_cold. At 150 ohm the share at ff_cold is 0.8 points over the 80% of row 3, and the bias driver's incomplete steering (up to 1 point in the budget) would take that. At 170 ohm the cell keeps 0.9 dB over 10 dB on the schematic, and extraction takes about 0.4 dB of that. We took 160 ohm, which keeps 1.6 points of share at ff_cold and 0.8 dB of return loss at ss_hot after extraction. The extra capacitance at VG favours the lower values. With 0.1 pF at VG and 0.5 pF at OUT the return loss still rises from the bare cell at 160 ohm, while at 200 ohm it falls.
 
-Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt after extraction, which adds about 1 ohm.
+Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt after extraction, which adds 0.9 to 1.3 ohm (see Results).
 
 Layout
 ~~~~~~
@@ -173,7 +173,7 @@ The figures come from the sign-off run of commit 7aa904a (``.ci/run`` on a clean
 
 At laser supplies of 3.135 and 3.465 V the extracted cell stays between 22.9 and 27.7 ohm, and its least return loss is 10.77 dB (ss_hot, 3.135 V, off). With the added capacitors the least is 10.86 dB at the same point. Over 30 mismatch samples at tt the extracted cell stays between 24.4 and 25.7 ohm. The return loss is least at 2.5 GHz, the top of the band, at every corner, state and laser supply, so it is still falling there. Every row of the cell is met: ``cell_impedance``, ``cell_impedance_mismatch``, ``cell_return_loss`` and ``cell_return_loss_loaded``.
 
-The extracted wiring adds about 1 ohm to \|Zout\|, and takes 0.1 to 0.4 dB from the return loss except at ff_cold, where it adds 0.4 dB. At ss_hot, where Rg is highest, the added capacitors gain only 0.1 dB over the bare cell, while at tt and ff_cold they gain 0.9 to 2.1 dB.
+The extracted wiring adds 0.9 to 1.3 ohm to \|Zout\|, and takes 0.1 to 0.4 dB from the return loss except at ff_cold, where it adds 0.4 dB. At ss_hot, where Rg is highest, the added capacitors gain only 0.1 dB over the bare cell, while at tt and ff_cold they gain 0.9 to 2.1 dB.
 
 Magic's extraction puts 2.9 ohm and 3.5 ohm of contact and strap resistance at the two ends of Rg, on top of the kit's model of the resistor, which has its own head term. We have not settled whether that head term already holds the contacts. Either way, the extracted cell behaves as if Rg were about 6.5 ohm higher than its bench copy, which sets k. In the runs this shows as a higher delivered share after extraction (83.8% at ff_cold against 81.8% on the schematic), so the schematic's share is the one to design against.
 

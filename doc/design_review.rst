@@ -21,7 +21,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - Extra devices at Vg (an Imod/k PMOS source, the fixed sink, the bias-driver drain, the servo device) added 0.2 to 0.25 pF and pulled the worst return loss to 8.1 dB at ss_hot.
      - Whole Vg capacitance in Zin(s) and in the Rg trade, one shared sink at Vg, and a budget of 0.1 pF beyond the gate of Ma1 on the extracted net.
-     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, sign-off run at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof.
+     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof.
    * - DR3
      - high
      - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
@@ -36,12 +36,12 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - An S-parameter port keeps its 50 ohm at DC. At the package plane it biases OUT to 0.46 V in the on state, and beside the laser it measures Zout in parallel with 25 ohm.
      - The laser's DC (2.1 V behind 25 ohm) comes through an ideal bias tee and the port is AC-coupled.
-     - Partly. ``benches/lib/bias_tee.sp`` does this in the termination_cell bench, whose OUT sits at 1.71 V at tt with the switch stand-in off (sign-off run at 7aa904a). The test that the termination bench's operating point equals the dc bench's comes with those two benches.
+     - Partly. ``benches/lib/bias_tee.sp`` does this in the termination_cell bench, whose OUT sits at 1.71 V at tt with the switch stand-in off (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The test that the termination bench's operating point equals the dc bench's comes with those two benches.
    * - DR6
      - medium
      - Ma1 at L = 0.15 um moved from 12 to 9.9 mA (tt) and 8.6 mA (ff_cold) between the data states, so Zin moved from 18.1 to 22.1 ohm, and a diode-connected replica under-read Ma1 by 15 to 33%.
      - Ma1 long enough for under 5% current change, the replica's drain held near the mean of OUT, and the output conductance of Ma1 in k and the delivered share.
-     - Partly. Ma1 went to L = 0.3 um for this and then back to 0.18 um for the return loss (DR12). The termination_cell bench holds the replica's drain at the mean of the two OUT levels and the servo at its balanced value, and prints Ma1's current change between the states with VG and VB held: 9.5 to 17.3% after extraction, most at ff_cold. Both static states run at every corner and laser-supply limit, where \|Zout\| moves by 0.8 to 1.1 ohm between them (sign-off run at 7aa904a). The tool test of the current change against ngspice comes with the sizing tool.
+     - Partly. Ma1 went to L = 0.3 um for this and then back to 0.18 um for the return loss (DR12). The termination_cell bench holds the replica's drain at the mean of the two OUT levels and the servo at its balanced value, and prints Ma1's current change between the states with VG and VB held: 9.5 to 17.3% after extraction, most at ff_cold. Both static states run at every corner and laser-supply limit, where \|Zout\| moves by 0.8 to 1.1 ohm between them (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The tool test of the current change against ngspice comes with the sizing tool.
    * - DR7
      - high
      - Rg falls about 16% at the low resistor corner and 0 C while k is a device ratio. At ff_cold with Rg = 168 ohm the delivered share is 78.6%.
@@ -75,12 +75,12 @@ One extracted termination_cell run of the first cut (operating point, then .ac a
 
 The re-cut's bench does more in each run: the hold search (two or three secant steps, two operating points each), the run's own state, two .ac sweeps for the bare and the loaded cell, two operating points with VG held and one .ac point for the capacitance at VG. The extracted netlist also grew to about 4,800 lines, most of them wire resistors. One such run takes 6.5 s on one thread (the deck that signoff wrote at tt, 3.3 V, ``sink_ma`` = 0 at 7aa904a, run three times by ngspice 45 pinned to one core; the first run took 8.4 s).
 
-A whole sign-off of the first cut made 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracted the cell and rebuilt its layout once for each guard-ring fault. With one fault it took 55 s of wall time on two cores (``taskset -c 0,1 signoff run`` at 3e24542). The whole of ``.ci/run`` on a clean clone, with an empty HOME and pinned to two cores, took 1 min 17 s with both faults (at 2fcfbb9). The re-cut runs the cell rows at three laser supplies, so a sign-off makes 78 termination_cell runs (18 at the corners and 60 for the mismatch samples). Its spec group took 277 s and the whole of ``.ci/run`` 5 min 5 s on a clean clone of 7aa904a, with an empty HOME and pinned to two cores (``taskset -c 0,1 .ci/run``). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
+A whole sign-off of the first cut made 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracted the cell and rebuilt its layout once for each guard-ring fault. With one fault it took 55 s of wall time on two cores (``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 3e24542). The whole of ``.ci/run`` on a clean clone, with an empty HOME and pinned to two cores, took 1 min 17 s with both faults (``taskset -c 0,1 .ci/run`` at 2fcfbb9). The re-cut runs the cell rows at three laser supplies, so a sign-off makes 78 termination_cell runs (18 at the corners and 60 for the mismatch samples). Its spec group took 277 s and the whole of ``.ci/run`` 5 min 5 s on a clean clone of 7aa904a, with an empty HOME and pinned to two cores (``taskset -c 0,1 .ci/run``). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
 
 Found while building the termination cell
 -----------------------------------------
 
-These came out of the termination_cell runs. They are in the same form as the review's findings, and each stands in ``signoff/pending`` until it is covered. The first figures in each are from the sign-off run at 3e24542, the first cut. What the re-cut (7aa904a) changed is added to each.
+These came out of the termination_cell runs. They are in the same form as the review's findings, and each stands in ``signoff/pending`` until it is covered. The first figures in each are from ``signoff run signoff/output_stage_sky130.toml`` at 3e24542, the first cut. What the re-cut (7aa904a) changed is added to each.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +95,12 @@ These came out of the termination_cell runs. They are in the same form as the re
      - high
      - With Ma1 at L = 0.3 um (for DR6) and 12 mA, the extracted cell's least return loss is 5.0 dB at ss_hot, 5.8 dB at tt and 6.6 dB at ff_cold, each at 2.5 GHz, against 10 dB. By hand, Cgs of Ma1 is about 2/3 Cox W L = 0.42 pF (Cox about 8.3 fF/um², W = 250 um), so with gm about 62 mS its fT is near 24 GHz and the zero 1/(Cgs Rg) sits at 1.5 GHz. Below fT the reactance of Zin is about ω (Cgs/gm)(Rg - 1/gm), which is 25 ohm at 2.5 GHz with Rg = 250 ohm, and the bond wire adds 7.9 ohm. Ten decibels there allows about 10 ohm from Zin, which needs an fT near 58 GHz at Rg = 250 ohm or 46 GHz at 200 ohm. So no Rg in the planned range meets row 2 with L = 0.3 um. The budget of about 13 dB at tt holds only for Ma1 near L = 0.15 um, which DR6 ruled out.
      - None in the first cut. The sizing tool weighs the ways out, each of which costs another row: a shorter Ma1 (row 1 between the data states, DR6), a lower Rg (row 3), a MIM capacitor across Rg to cap the inductive rise (rows 5 and 6, through the settling of Vg), or a higher current density in Ma1 (power). The re-cut takes the first two: Ma1 at 160/0.18 um and Rg = 160 ohm (k = 7.4), chosen from schematic runs at Rg from 130 to 200 ohm (``doc/design.rst``). On the extracted cell at 7aa904a the least return loss is 10.77 dB at ss_hot (laser supply 3.135 V, off state), 11.9 dB at tt and 13.1 dB at ff_cold, still least at 2.5 GHz, and 10.86 dB at ss_hot with 0.5 pF added at OUT and 0.1 pF at VG. It costs Ma1 a current change of 9.5 to 17.3% between the data states (DR6) and the row 3 margin at ff_cold (DR7).
-     - Row cell_return_loss of the termination_cell bench, met at every corner and laser-supply limit since 7aa904a, with cell_return_loss_loaded beside it, and the sizing tool's trade-off front.
+     - Row cell_return_loss of the termination_cell bench, met at every corner and laser-supply limit in ``signoff run signoff/output_stage_sky130.toml`` since 7aa904a, with cell_return_loss_loaded beside it, and the sizing tool's trade-off front.
    * - DR13
      - high
      - In the on state at 40 mA, OUT sits at 0.83 V while Vg sits at 1.07 to 1.13 V (``sink_ma`` = 40, every corner), so Rg carries 1.0 to 1.1 mA from Vg to OUT. The bias driver is off in that state, so the Vg sink alone would have to supply that current, and a sink cannot. The architecture's own numbers (OUT from 0.85 to 1.75 V, Vg about 1.1 V) give the same: a sink-only Vg node needs OUT's low level above Vg at every Imod.
      - For vg_sink to choose: a small cascoded source at Vg inside the 0.1 pF budget, a reference that may run both ways, or a lower Vg from a wider Ma1 (which costs return loss, DR12).
-     - The dc bench's correction current and its margins at 40 mA, when vg_sink exists. Listed under vg_sink in ``signoff/pending``. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (sign-off run at 7aa904a).
+     - The dc bench's correction current and its margins at 40 mA, when vg_sink exists. Listed under vg_sink in ``signoff/pending``. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
    * - DR14
      - medium
      - Ma2 shares Ma1's fingers (250 um at L = 0.15 um), so its gate must sit at 1.04 V (ff_cold), 1.15 V (tt) and 1.27 V (ss_hot) for 6.5 ohm. At ss_hot, with VDD at 1.62 V, a diode-connected Ms1 at that voltage leaves 0.35 V for the PMOS mirror of the constant-gm bias.
@@ -123,22 +123,22 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - Covered by
    * - DR15
      - high
-     - At 40 mA with switch A on, OUT sits below Vg and the bias driver is off, so Rg takes current out of Vg that something must feed. A sink-only Vg node cannot, and Vg then sags until Ma1 loses much of its current. The termination_cell bench shows it on the re-cut: with the servo held, 0.5 to 2.6 mA must go into VG at every corner and laser-supply limit (sign-off run at 7aa904a). This is the project's DR13 again.
+     - At 40 mA with switch A on, OUT sits below Vg and the bias driver is off, so Rg takes current out of Vg that something must feed. A sink-only Vg node cannot, and Vg then sags until Ma1 loses much of its current. The termination_cell bench shows it on the re-cut: with the servo held, 0.5 to 2.6 mA must go into VG at every corner and laser-supply limit (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). This is the project's DR13 again.
      - A fixed cascoded PMOS source from VDD into Vg, larger than the worst deficit, with the sink trimming against it. Both drains count at Vg.
      - Not built yet. The rule stands in the vg_sink row of ``signoff/pending``, and the dc bench prints the servo's correction and its margins at both laser-supply limits when it exists.
    * - DR16
      - high
-     - A bench that takes an operating point in each data state lets the servo re-centre Vg in each, and lets the replica's drain follow that state's OUT. Under data the servo holds only the mean, so the bench hides Ma1's current change between the bits. We ran the first cut's termination_cell bench (39ba4fb), which did exactly that, against the held bench on the re-cut schematic at 7aa904a. At L = 0.18 um the error is small: \|Zout\| moves by 0.1 ohm at most at tt, ss_hot and ff_cold. At this current density Ma1's gm follows its current only weakly (11% more current gave 3% more gm in an operating-point sweep of Ma1 alone at tt), and with the servo held, VG rises by about 18 mV in the OUT-low state (schematic, tt) and takes back part of the current that Ma1 loses there.
+     - A bench that takes an operating point in each data state lets the servo re-centre Vg in each, and lets the replica's drain follow that state's OUT. Under data the servo holds only the mean, so the bench hides Ma1's current change between the bits. We ran the first cut's termination_cell bench, which did exactly that, against the held bench on the re-cut schematic (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, once more with the bench deck of 39ba4fb in its place). At L = 0.18 um the error is small: \|Zout\| moves by 0.1 ohm at most at tt, ss_hot and ff_cold. At this current density Ma1's gm follows its current only weakly (11% more current gave 3% more gm in an operating-point sweep of Ma1 alone at tt, a scratch deck that was not kept), and with the servo held, VG rises by 18 mV in the OUT-low state (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7, laser supply 3.3 V) and takes back part of the current that Ma1 loses there.
      - The termination_cell bench now searches for the servo current at which Vg less the replica gate, averaged over the two states, is zero, holds it and the replica drain at the mean of the OUT levels, and then analyses each state. Its rows are measured that way, and its tests check the search on a stand-in whose answer is worked by hand.
      - Fixed for the termination_cell bench (rows cell_impedance, cell_impedance_mismatch, cell_return_loss). The termination and prbs benches of the stage are not built yet, and the same hold is written into their rows of ``signoff/pending``.
    * - DR17
      - high
-     - With the laser supply 5% low the servo keeps Ma1's current, so OUT's low level drops by the whole supply step. On the extracted re-cut at 40 mA it sits at 0.70 V (tt and ss_hot) and 0.71 V (ff_cold) with 3.135 V, against 0.84 to 0.85 V with 3.3 V (sign-off run at 7aa904a). Switches sized for 50 mV of margin at 3.3 V would leave saturation there, and no bench ran the low supply.
+     - With the laser supply 5% low the servo keeps Ma1's current, so OUT's low level drops by the whole supply step. On the extracted re-cut at 40 mA it sits at 0.70 V (tt and ss_hot) and 0.71 V (ff_cold) with 3.135 V, against 0.84 to 0.85 V with 3.3 V (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). Switches sized for 50 mV of margin at 3.3 V would leave saturation there, and no bench ran the low supply.
      - Switches, tail and VIHREF sized for their Vds margin at OUT low with the laser supply at 3.135 V. The dc and termination benches run at both laser-supply limits at every corner.
      - Partly. The termination_cell rows now run at 3.135, 3.3 and 3.465 V at every corner. The switch pair is not built yet, and the rule stands in its row of ``signoff/pending``, beside the dc and termination bench rows at both limits.
    * - DR18
      - high
-     - With the laser supply up and no bias, no current flows in the termination and both OUT and Vg sit at the laser supply less the forward voltage. An operating point of the SKY130 cell with VB, REPG and REPD at 0 V (schematic at 7aa904a, tt) gives 2.10 V on both. On SG13G2 the cascode shields only the switches, while Ma1 and every device on Vg keep a terminal at that voltage against 0 V.
+     - With the laser supply up and no bias, no current flows in the termination and both OUT and Vg sit at the laser supply less the forward voltage. An operating point of the SKY130 cell with VB, REPG and REPD at 0 V (a scratch ``.op`` deck on the schematic netlist at 7aa904a, tt, not kept) gives 2.10 V on both. On SG13G2 the cascode shields only the switches, while Ma1 and every device on Vg keep a terminal at that voltage against 0 V.
      - On SG13G2, every device with a terminal on OUT or Vg is thick-oxide or sits under a thick-oxide cascode, the powerup bench runs against that kit's limits, and the sequencing rule stays until it passes.
      - Not built yet. The rule stands in the SG13G2 row of ``signoff/pending``, and the powerup bench has its own row there.
    * - DR19
@@ -146,3 +146,43 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - No bench could show an unstable servo loop: the servo bench is open loop, the operating points exist whether or not the loop is stable, the S-parameters start at 10 MHz, and a PRBS run is far shorter than the servo's time constant. No run was possible here, because the servo amplifier is not built yet.
      - A loop bench on the whole stage at each corner: phase margin with the loop broken at the servo output, and a transient of at least 10 us after an Imod step from 10 to 40 mA and back, which fails if Vg does not settle within 1 mV.
      - Not built yet. The loop bench has its own row in ``signoff/pending``.
+
+Review of the changed plan
+--------------------------
+
+One more review read the plan after the return-loss study and raised five cases, DR20 to DR24. The plan carries their fixes, so this table records how each stands in the project. Only DR23 was worked further here, by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR20
+     - high
+     - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
+     - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
+     - Not built yet. The rule stands in the sizing_tool and vg_sink rows of ``signoff/pending``.
+   * - DR21
+     - high
+     - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
+     - A thick-oxide Ma1 on SG13G2 and a laser supply high enough that OUT low stays above Vg at every limit, so Vg only needs sinking and the SG13G2 stage has no Vg source.
+     - Not built yet. The rule stands in the SG13G2 row of ``signoff/pending``, and the tool's headroom check in the sizing_tool row.
+   * - DR22
+     - medium
+     - A hold taken from the balanced state, with both inputs at mid level, starves the tail and sinks too much current from Vg, so Ma1 runs about 16% low in both data states.
+     - The hold is found where the servo's input error, averaged over the two static states, is zero, with the replica drain at the mean of the two OUT levels.
+     - Done for the termination_cell bench (DR16), whose search is tested on a stand-in cell with a hold worked by hand (``tests/test_termination_bench.py``). The termination and prbs benches of the stage are not built yet, and their rows in ``signoff/pending`` carry the rule.
+   * - DR23
+     - medium
+     - An NMOS cascode cannot hold the replica drain at the mean of OUT, because its gate would need more than VDD. Ma1 then runs over its design current and \|Zout\| comes out low. Worked by hand for the re-cut, where the replica carries 0.48 mA (r = 25): a 48 mV drop allows only 100 ohm from OUT, a 4 MHz pole then needs about 400 pF of MIM capacitor (near 0.2 mm² at 2 fF/um²), and above the pole the 100 ohm shunts OUT, which takes 25 ohm down to 20 ohm. With r = 250 and 1 kohm the shunt costs 2.4%, but that replica is smaller than one unit of the array.
+     - The replica draws its current from OUT through a poly resistor with a MIM capacitor at its drain. r, the resistor and the capacitor are chosen against the drop, the pole and the replica's mismatch, and the shunt at OUT is carried in Zin(s).
+     - Not built yet. The termination_cell bench still holds REPD with an ideal source. The replica_drain row of ``signoff/pending`` carries the rule, and the dc bench row the check of the replica's Vds. The sizing tool must choose r again with it.
+   * - DR24
+     - medium
+     - With the switch drains at OUT and fast edges, OUT rings above its settled high level at the high laser supply and below its settled low level at the low one. On the re-cut cell OUT high settles at 1.84 V at tt with 3.465 V (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7), which leaves 0.14 V to the 1.98 V limit of Ma1's drain.
+     - The prbs bench runs at both laser-supply limits at ss_hot and ff_cold with the device-voltage check, and the switch margin and the capacitance at OUT are sized against the dynamic dip and peak.
+     - Not built yet. The rule stands in the prbs and device_voltage rows of ``signoff/pending``.
