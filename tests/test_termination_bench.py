@@ -111,12 +111,12 @@ def test_renormalisation_by_hand(tmp_path):
     # With the package a plain connection, the 50 ohm port sees the 20 ohm stub
     # with S11 = -30/70, which the deck must renormalise to (20 - 25)/45 = -1/9
     # against 25 ohm, a return loss of 20 log10(9). The bias tee's 1 mH and 1 uF
-    # take under 0.02 dB from it at 10 MHz.
+    # add under 0.02 ohm of reactance at 10 MHz, which moves it by far less than 0.005 dB.
     replace = {".include ../build/sky130/termination.spice": f".include {ROOT / 'tests/cases/termination_stub_resistive.sp'}",
                ".include lib/package.sp": f".include {ROOT / 'tests/cases/package_through.sp'}"}
     figures = run_deck("termination_cell.sp", tmp_path, replace)
     assert figures["zout_100m_ohm"] == pytest.approx(20, rel=1e-3)
-    assert figures["rl_min_db"] == pytest.approx(20 * np.log10(9), abs=0.02)
+    assert figures["rl_min_db"] == pytest.approx(20 * np.log10(9), abs=0.005)
 
 
 def test_missing_cell_fails(tmp_path):
