@@ -3,12 +3,14 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 BUILD := build/sky130
+CELLS := termination constant_gm
+SCHEMATICS := $(foreach cell,$(CELLS),xschem/sky130/$(cell).sch xschem/sky130/$(cell).sym)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all deps netlist params layout signoff test clean
+.PHONY: all deps schematics netlist simnet params layout signoff test clean
 
-all: netlist params layout
+all: netlist simnet params layout
 
 # python packages of the project and its tests
 deps: build/.deps
@@ -16,11 +18,24 @@ build/.deps: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
+# schematics from the design, generated but committed
+schematics: $(SCHEMATICS)
+$(SCHEMATICS) &: designs/sky130/design.toml reed_match/emit.py $(wildcard reed_match/templates/xschem/*.j2)
+	$(PYTHON) -m reed_match emit $<
+
 # netlists from the schematics
-netlist: $(BUILD)/termination.spice
-$(BUILD)/%.spice: xschem/sky130/%.sch xschem/xschemrc
+netlist: $(CELLS:%=$(BUILD)/%.spice)
+$(BUILD)/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc
 	mkdir -p $(BUILD) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(BUILD) -N $*.spice $<
+
+# netlists for simulation, with the diffusion geometry that the LVS netlists leave out; xschem
+# comments out the top cell's .subckt lines outside LVS mode
+simnet: $(CELLS:%=$(BUILD)/sim/%.spice)
+$(BUILD)/sim/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc
+	mkdir -p $(BUILD)/sim "$(HOME)/.xschem"
+	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 0' -o $(BUILD)/sim -N $*.spice $<
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
 
 # layout
 layout: $(BUILD)/termination.gds
@@ -37,10 +52,10 @@ $(BUILD)/termination_params.spice: designs/sky130/design.toml reed_match/emit.py
 	mkdir -p $(BUILD)
 	$(PYTHON) -m reed_match bench-params $< $@
 
-signoff: all deps
+signoff: deps all
 	signoff run signoff/output_stage_sky130.toml
 
-test: all deps
+test: deps all
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -53,8 +53,9 @@ vrgsense rgsense 0 1
 * switch stand-in
 isink out 0 {sink_ma*1m}
 
-* package, laser DC and a 50 ohm port at the package plane
-xpackage pkg out package
+* package, laser DC and a 50 ohm port at the package plane, and a meter of the current into OUT
+xpackage pkg pad package
+vpad pad out 0
 xtee pkg port bias_tee
 vport source 0 dc 0 ac 1
 rport source port {port_ohm}
@@ -174,6 +175,12 @@ else
   meas ac rl_min_db min rl from=10meg to=2.5g
   let rl_min_hz = vecmax(real(frequency)*(rl le vecmin(rl)))
   print rl_min_hz
+
+  * the cell's own impedance at OUT, inside the bond wire and pin
+  let zdie = mag(v(out)/i(vpad))
+  meas ac zin_100m_ohm find zdie at=100meg
+  let zin_2g5_ohm = zdie[length(zdie) - 1]
+  print zin_2g5_ohm
 
   * the same with the loaded variant's capacitors
   alter cout_added out_added

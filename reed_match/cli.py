@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, emit
+from . import design, emit, kits, sizing
 
 
 def main(argv=None):
@@ -15,11 +15,29 @@ def main(argv=None):
         command = commands.add_parser(view, help=text)
         command.add_argument("design")
         command.add_argument("output")
+    command = commands.add_parser("size", help="size the cells at the corners and write design.toml")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--limits", help="locked limits file (default signoff/output_stage_KIT.limits.toml)")
+    command.add_argument("--out", help="design file (default designs/KIT/design.toml)")
+    command = commands.add_parser("emit", help="write the xschem schematics and symbols of a design")
+    command.add_argument("design")
+    command.add_argument("--xschem", help="folder (default xschem/KIT)")
     args = parser.parse_args(argv)
 
     try:
-        emit.write(args.command, args.design, args.output)
-    except design.DesignError as error:
+        if args.command == "size":
+            limits = args.limits or f"signoff/output_stage_{args.kit}.limits.toml"
+            out = args.out or f"designs/{args.kit}/design.toml"
+            result = sizing.size(args.kit, limits, report=lambda line: print(f"reed-match: {line}"))
+            text = sizing.design_toml(result, f"reed-match size --kit {args.kit}")
+            with open(out, "w") as file:
+                file.write(text)
+        elif args.command == "emit":
+            loaded = design.load(args.design)
+            emit.write_schematics(args.design, args.xschem or f"xschem/{loaded.get('kit', 'sky130')}")
+        else:
+            emit.write(args.command, args.design, args.output)
+    except (design.DesignError, kits.KitError, sizing.SizingError) as error:
         print(f"reed-match: {error}", file=sys.stderr)
         return 1
     return 0

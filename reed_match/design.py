@@ -13,6 +13,8 @@ TERMINATION = {
     "z0_ohm": float, "k": float, "replica_ratio": int,
     "ma1_current_ma": float, "rds_ohm": float, "rg_ohm": float,
 }
+CONSTANT_GM = {"a": float, "rref_ohm": float, "current_ua": float}
+BIAS_DEVICES = ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3")
 DEVICE = {"model": str, "l_um": float, "finger_w_um": float, "fingers": int}
 RESISTOR = {"model": str, "w_um": float, "l_um": float}
 KINDS = {int: "an integer", float: "a number", str: "a string"}
@@ -62,6 +64,13 @@ def check(design, path="design"):
     for name in ("ma1", "ma2"):
         if termination[name]["l_um"] < 0.15:
             raise DesignError(f"{path}: {name} length {termination[name]['l_um']} um is under the kit's 0.15 um")
+
+    bias = _table(design, "constant_gm", path)
+    _fields(bias, CONSTANT_GM, f"{path} [constant_gm]")
+    for name in BIAS_DEVICES:
+        _fields(_table(bias, name, path, "constant_gm."), DEVICE, f"{path} [constant_gm.{name}]")
+    if bias["a"] <= 1:
+        raise DesignError(f"{path}: a = {bias['a']} must be over 1, or the constant-gm bias has no solution but zero")
 
 
 def _table(parent, name, path, prefix=""):

@@ -1,4 +1,6 @@
-"""Views written from a design: for now the sizes that the layout script reads."""
+"""Views written from a design: schematics, the layout sizes and the bench parameters."""
+
+from pathlib import Path
 
 from . import design as design_file
 
@@ -44,6 +46,34 @@ def bench_params(design, source):
               f"xrg r0 r1 sub {rg['model']} l={rg['l_um']:g}",
               ".ends rg_copy"]
     return "\n".join(lines) + "\n"
+
+
+def schematics(design, source):
+    """xschem schematics and symbols of the cells, by file name."""
+    termination = design["termination"]
+    replica = termination["replica"]["fingers"]
+    values = {
+        "source": source,
+        "termination": termination,
+        "replica1": dict(termination["ma1"], fingers=replica),
+        "replica2": dict(termination["ma2"], fingers=replica),
+        "bias": design["constant_gm"],
+    }
+    import jinja2
+    templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
+                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    views = {}
+    for cell in ("termination", "constant_gm"):
+        for kind in ("sch", "sym"):
+            views[f"{cell}.{kind}"] = templates.get_template(f"{cell}.{kind}.j2").render(values)
+    return views
+
+
+def write_schematics(design_path, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in schematics(design_file.load(design_path), design_path).items():
+        (folder / name).write_text(text)
 
 
 VIEWS = {"layout-sizes": layout_sizes, "bench-params": bench_params}

@@ -1,31 +1,36 @@
 """Running the project's decks outside signoff, for the tests."""
 
-import os
 import re
 import subprocess
 from pathlib import Path
 
+from reed_match import kits, sizing
+
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+LIMITS = ROOT / "signoff/output_stage_sky130.limits.toml"
+KIT = kits.load("sky130")
 
 
 class DeckError(Exception):
     pass
 
 
-def model_section(corner):
-    """The kit library's section for a corner, with its includes made absolute. ngspice's own
-    .lib reads the whole library file first, which takes seconds."""
-    lines = MODELS.read_text().splitlines()
-    start, end = lines.index(f".lib {corner}"), lines.index(f".endl {corner}")
-    section = "\n".join(lines[start + 1:end])
-    return re.sub(r"(?m)^(\.include\s+)(\S+)", lambda match: f"{match[1]}{MODELS.parent / match[2]}", section)
+def corner_models(corner):
+    """Model lines and temperature of a corner of the locked limits file, as the sign-off builds them,
+    or of a (process, resistor corner, temperature) of the sizing's own."""
+    if isinstance(corner, tuple):
+        process, res, temp = corner
+        return f"{KIT.model_lines(process, res, res)}.temp {temp:g}\n"
+    for entry in sizing.read_limits(LIMITS).corners:
+        if entry.name == corner:
+            return f"{KIT.model_lines(entry.process, entry.res, entry.res)}.temp {entry.temp:g}\n"
+    raise KeyError(f"no corner {corner} in {LIMITS}")
 
 
 def run_deck(deck, folder, replace=None, corner="tt", output_wanted=False):
-    """Run benches/DECK at tt with includes made absolute, and return the printed 'name = value' figures,
-    with ngspice's whole output too if asked. Any error or warning from ngspice is a DeckError."""
+    """Run benches/DECK at a corner of the limits file with includes made absolute, and return the printed
+    'name = value' figures, with ngspice's whole output too if asked. Any error or warning from ngspice
+    is a DeckError."""
     path = ROOT / "benches" / deck
     text = path.read_text()
     for old, new in (replace or {}).items():
@@ -38,8 +43,8 @@ def run_deck(deck, folder, replace=None, corner="tt", output_wanted=False):
     text = re.sub(r"(?m)^(\.include\s+)(\S+)", absolute, text)
     title, body = text.split("\n", 1)
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(f"{title}\n{model_section(corner)}\n{body}")
+    (folder / ".spiceinit").write_text(KIT.spiceinit)
+    (folder / "run.sp").write_text(f"{title}\n{corner_models(corner)}{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
 

@@ -8,6 +8,7 @@ from reed_match import design, emit
 from reed_match.cli import main
 
 DESIGN = ROOT / "designs/sky130/design.toml"
+SIZES = tomllib.loads(DESIGN.read_text())
 
 
 def edited(tmp_path, old, new):
@@ -15,6 +16,19 @@ def edited(tmp_path, old, new):
     assert old in text
     path = tmp_path / "design.toml"
     path.write_text(text.replace(old, new))
+    return path
+
+
+def with_value(tmp_path, table, key, value):
+    """The committed design with one value of one table written anew, or dropped for None."""
+    text = DESIGN.read_text()
+    start = text.index(f"[{table}]\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    section, count = re.subn(rf"(?m)^{key} = .*\n", "" if value is None else f"{key} = {value}\n", text[start:end])
+    assert count == 1, (table, key)
+    path = tmp_path / "design.toml"
+    path.write_text(text[:start] + section + text[end:])
     return path
 
 
@@ -28,26 +42,47 @@ def test_missing_file(tmp_path):
         design.load(tmp_path / "design.toml")
 
 
+TERMINATION = SIZES["termination"]
+K = TERMINATION["k"]
+
+BAD_VALUES = [
+    ("missing value", "termination", "rg_ohm", None, "rg_ohm is missing"),
+    ("wrong kind", "termination.ma1", "fingers", "'50'", "fingers = '50' is not an integer"),
+    ("replica ratio", "termination", "replica_ratio", TERMINATION["replica_ratio"] - 1, "not the replica ratio"),
+    ("length just under kit minimum", "termination.ma2", "l_um", 0.149, "under the kit"),
+    ("Ma2 fingers just narrower than Ma1's", "termination.ma2", "finger_w_um",
+     TERMINATION["ma1"]["finger_w_um"] - 0.05, "cannot be narrower"),
+    ("k just over 1% above 1 + Rg/Z0", "termination", "k", round(K * 1.0105, 4), "is not 1 \\+ Rg/Z0"),
+    ("k just over 1% below 1 + Rg/Z0", "termination", "k", round(K * 0.9895, 4), "is not 1 \\+ Rg/Z0"),
+    ("Ma2 finger count under Ma1's", "termination.ma2", "fingers", TERMINATION["ma1"]["fingers"] - 2,
+     "equal finger counts"),
+    ("Ma1 finger count under Ma2's", "termination.ma1", "fingers", TERMINATION["ma1"]["fingers"] - 2,
+     "equal finger counts"),
+    ("odd replica finger count", "termination.replica", "fingers", 1, "must be even"),
+    ("zero current", "termination", "ma1_current_ma", 0.0, "ma1_current_ma = 0.0 must be positive"),
+    ("negative length", "termination.rg", "l_um", -1.5, "l_um = -1.5 must be positive"),
+    ("zero fingers", "termination.replica", "fingers", 0, "fingers = 0 must be positive"),
+    ("bool for a number", "termination", "rds_ohm", "true", "rds_ohm = True is not a number"),
+    ("bool for an integer", "termination", "replica_ratio", "true", "replica_ratio = True is not an integer"),
+    ("constant-gm ratio of one", "constant_gm", "a", 1, "a = 1 must be over 1"),
+    ("constant-gm device without fingers", "constant_gm.ms2", "fingers", None, "fingers is missing"),
+]
+
+
+@pytest.mark.parametrize("table, key, value, message", [case[1:] for case in BAD_VALUES],
+                         ids=[case[0] for case in BAD_VALUES])
+def test_bad_value(tmp_path, table, key, value, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load(with_value(tmp_path, table, key, value))
+
+
 BAD_EDITS = [
-    ("garbled", "l_um = 0.18", "l_um = = 0.18", "not valid TOML"),
-    ("missing value", "rg_ohm = 160.0", "", "rg_ohm is missing"),
-    ("wrong kind", "fingers = 50\n\n#", "fingers = '50'\n\n#", "fingers = '50' is not an integer"),
-    ("replica ratio", "replica_ratio = 25", "replica_ratio = 24", "not the replica ratio"),
-    ("length just under kit minimum", "l_um = 0.15", "l_um = 0.149", "under the kit"),
-    ("Ma2 fingers just narrower than Ma1's", "finger_w_um = 10.0", "finger_w_um = 3.19", "cannot be narrower"),
-    ("k just over 1% above 1 + Rg/Z0", "k = 7.4", "k = 7.475", "is not 1 \\+ Rg/Z0"),
-    ("k just over 1% below 1 + Rg/Z0", "k = 7.4", "k = 7.325", "is not 1 \\+ Rg/Z0"),
-    ("Ma2 finger count under Ma1's", "finger_w_um = 10.0\nfingers = 50", "finger_w_um = 10.0\nfingers = 48", "equal finger counts"),
-    ("Ma1 finger count under Ma2's", "finger_w_um = 3.2\nfingers = 50", "finger_w_um = 3.2\nfingers = 48", "equal finger counts"),
-    ("odd main finger count", "fingers = 50", "fingers = 49", "must be even"),
-    ("odd replica finger count", "fingers = 2", "fingers = 1", "must be even"),
-    ("zero current", "ma1_current_ma = 12.0", "ma1_current_ma = 0.0", "ma1_current_ma = 0.0 must be positive"),
-    ("negative length", "l_um = 1.54", "l_um = -1.54", "l_um = -1.54 must be positive"),
-    ("zero fingers", "fingers = 2", "fingers = 0", "fingers = 0 must be positive"),
-    ("bool for a number", "rds_ohm = 5.0", "rds_ohm = true", "rds_ohm = True is not a number"),
-    ("bool for an integer", "replica_ratio = 25", "replica_ratio = true", "replica_ratio = True is not an integer"),
+    ("garbled", "\nk = ", "\nk = = ", "not valid TOML"),
+    ("odd main finger count", f"fingers = {TERMINATION['ma1']['fingers']}\n",
+     f"fingers = {TERMINATION['ma1']['fingers'] - 1}\n", "must be even"),
     ("missing device table", "[termination.ma2]", "[termination.ma3]", "table \\[termination.ma2\\] is missing"),
     ("missing termination table", "[termination", "[cell", "table \\[termination\\] is missing"),
+    ("missing constant-gm table", "[constant_gm", "[bias", "table \\[constant_gm\\] is missing"),
 ]
 
 
@@ -57,17 +92,18 @@ def test_bad_design(tmp_path, old, new, message):
         design.load(edited(tmp_path, old, new))
 
 
-GOOD_EDITS = [
-    ("length at kit minimum", "l_um = 0.18", "l_um = 0.15"),
-    ("Ma2 fingers as wide as Ma1's", "finger_w_um = 10.0", "finger_w_um = 3.2"),
-    ("k just under 1% above 1 + Rg/Z0", "k = 7.4", "k = 7.47"),
-    ("k just under 1% below 1 + Rg/Z0", "k = 7.4", "k = 7.33"),
+GOOD_VALUES = [
+    ("length at kit minimum", "termination.ma1", "l_um", 0.15),
+    ("Ma2 fingers as wide as Ma1's", "termination.ma2", "finger_w_um", TERMINATION["ma1"]["finger_w_um"]),
+    ("k just under 1% above 1 + Rg/Z0", "termination", "k", round(K * 1.0095, 4)),
+    ("k just under 1% below 1 + Rg/Z0", "termination", "k", round(K * 0.9905, 4)),
+    ("constant-gm ratio just over one", "constant_gm", "a", 1.01),
 ]
 
 
-@pytest.mark.parametrize("old, new", [case[1:] for case in GOOD_EDITS], ids=[case[0] for case in GOOD_EDITS])
-def test_good_design(tmp_path, old, new):
-    design.load(edited(tmp_path, old, new))
+@pytest.mark.parametrize("table, key, value", [case[1:] for case in GOOD_VALUES], ids=[case[0] for case in GOOD_VALUES])
+def test_good_design(tmp_path, table, key, value):
+    design.load(with_value(tmp_path, table, key, value))
 
 
 def test_emitted_views(tmp_path):
@@ -75,11 +111,12 @@ def test_emitted_views(tmp_path):
     params = tmp_path / "params.spice"
     assert main(["layout-sizes", str(DESIGN), str(sizes)]) == 0
     assert main(["bench-params", str(DESIGN), str(params)]) == 0
-    assert "set sizes(ma1_l) 0.18" in sizes.read_text()
-    assert "set sizes(ma2_finger_w) 10.0" in sizes.read_text()
-    assert ".param ma1_current=0.012" in params.read_text()
-    assert ".param replica_w=20" in params.read_text()
-    assert "xrg r0 r1 sub sky130_fd_pr__res_high_po_5p73 l=1.54" in params.read_text()
+    cell = tomllib.loads(DESIGN.read_text())["termination"]
+    assert f"set sizes(ma1_l) {cell['ma1']['l_um']}" in sizes.read_text()
+    assert f"set sizes(ma2_finger_w) {cell['ma2']['finger_w_um']}" in sizes.read_text()
+    assert f".param ma1_current={cell['ma1_current_ma'] / 1000:g}" in params.read_text()
+    assert f".param replica_w={cell['ma2']['finger_w_um'] * cell['replica']['fingers']:g}" in params.read_text()
+    assert f"xrg r0 r1 sub {cell['rg']['model']} l={cell['rg']['l_um']:g}" in params.read_text()
 
 
 def test_views_name_the_design_they_came_from(tmp_path):
@@ -108,15 +145,9 @@ def test_bad_design_is_an_error_on_the_command_line(tmp_path, capsys):
     assert "cannot be read" in capsys.readouterr().err
 
 
-def test_schematic_holds_the_design():
-    # the netlist that xschem wrote from the schematic carries the design's sizes
-    sizes = tomllib.loads(DESIGN.read_text())["termination"]
-    netlist = (ROOT / "build/sky130/termination.spice").read_text()
-    devices = {line.split()[0]: dict(re.findall(r"(\w+)=(\S+)", line)) for line in netlist.splitlines() if line.startswith("X")}
-    for name, key, fingers in (("XMA1", "ma1", "ma1"), ("XMA2", "ma2", "ma2"), ("XMR1", "ma1", "replica"), ("XMR2", "ma2", "replica")):
-        count = sizes[fingers]["fingers"]
-        assert float(devices[name]["L"]) == sizes[key]["l_um"], name
-        assert float(devices[name]["W"]) == pytest.approx(sizes[key]["finger_w_um"] * count), name
-        assert int(devices[name]["nf"]) == count, name
-    assert float(devices["XRG"]["L"]) == sizes["rg"]["l_um"]
-    assert sizes["rg"]["model"] in netlist
+def test_schematics_are_rendered_from_the_design(tmp_path):
+    # the committed schematics and symbols are what emit writes from the committed design
+    assert main(["emit", "designs/sky130/design.toml", "--xschem", str(tmp_path)]) == 0
+    for path in sorted(tmp_path.iterdir()):
+        assert path.read_text() == (ROOT / "xschem/sky130" / path.name).read_text(), path.name
+    assert len(list(tmp_path.iterdir())) == 4

@@ -54,6 +54,16 @@ def test_series_capacitor_worst_at_bottom_of_band(tmp_path):
     assert figures["rl_min_hz"] == pytest.approx(1e7)
 
 
+@pytest.mark.parametrize("stub, load_of", [
+    ("termination_stub_resistive.sp", lambda f: 20 + 0 * f),
+    ("termination_stub_series_c.sp", lambda f: 22 + 1 / (2j * np.pi * f * 400e-12)),
+])
+def test_impedance_inside_the_package(tmp_path, stub, load_of):
+    figures = run_stub(tmp_path, stub)
+    assert figures["zin_100m_ohm"] == pytest.approx(abs(load_of(1e8)), rel=1e-3)
+    assert figures["zin_2g5_ohm"] == pytest.approx(abs(load_of(2.5e9)), rel=1e-3)
+
+
 def test_loaded_variant_adds_half_a_picofarad_at_out(tmp_path):
     _, least, _ = expected(lambda f: 1 / (1 / 20 + 2j * np.pi * f * 0.5e-12))
     figures = run_stub(tmp_path, "termination_stub_resistive.sp")

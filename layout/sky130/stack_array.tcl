@@ -19,7 +19,7 @@ proc stack_array_draw {parameters} {
     set pad_min 0.27          ;# poly pad around a gate contact
     set pad_space 0.14        ;# diffusion edge to poly pad
     set strip_w 0.26          ;# metal1 over a contact row, narrow beside the gates
-    set strap_w 0.90          ;# metal1 from sources and drains to the buses, clear of the shared-node strips
+    set metal1_space 0.14
     set bus_via_w 1.20        ;# via1 block over each strap
     set track_h 0.40          ;# metal2 tracks over the diffusion
     set bus_h 4.00            ;# OUT and VSS buses
@@ -32,6 +32,12 @@ proc stack_array_draw {parameters} {
     # Sources and drains, two contact columns wide
     set column_offset [expr {($contact + $contact_space) / 2.0}]
     set source_w [expr {2 * ($column_offset + $half + $gate_space)}]
+
+    # Metal1 straps from sources and drains to the buses. A drain's strap rises past the
+    # shared-node strips on either side, whose contact columns sit across Ma1's gate on the
+    # far side of the diffusion step, so its width follows from Ma1's length.
+    set strip_reach [expr {$source_w / 2.0 + $upper_l + $shared_w - $gate_space - $half}]
+    set strap_w [expr {floor(200 * 2 * ($strip_reach - $strip_w / 2.0 - $metal1_space)) / 200.0}]
 
     # Vertical levels
     set pad_in $pad_space
