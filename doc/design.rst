@@ -24,7 +24,7 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC ser
    * - VSS
      - Ground, also the guard ring
 
-The sizes are in ``designs/sky130/design.toml``, until the sizing tool takes over.
+The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130`` writes (``doc/sizing.rst``).
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -43,7 +43,7 @@ The sizes are in ``designs/sky130/design.toml``, until the sizing tool takes ove
      - r = 25, 0.48 mA
    * - Rg
      - res_high_po_5p73, L = 1.54 um
-     - 160 ohm at tt, 27 C, so k = 7.4. 137 ohm at ff_cold, 184 ohm at ss_hot
+     - 150 ohm at tt, 27 C (L = 1.36 um), so k = 7.0. 128 ohm at ff_cold, 173 ohm at ss_hot
 
 The re-cut
 ~~~~~~~~~~
@@ -92,10 +92,41 @@ Each 10 ohm of Rg costs about 0.3 dB at ss_hot and gains about 0.8 points of sha
 
 Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt after extraction, which adds 0.9 to 1.3 ohm (see Results).
 
+The sizing tool's cut
+~~~~~~~~~~~~~~~~~~~~~
+
+The sizing tool keeps the re-cut's Ma1 and Ma2 and moves Rg from 160 to 150 ohm (k = 7.0), because it counts the drains that must hold VG at DC, 166 fF, in the return loss (``doc/sizing.rst``, DR25). The cell as sized holds its rows after extraction (``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c). The figures below are the extracted cell's over both states and the three laser supplies. The sections that follow describe the re-cut at Rg = 160 ohm, as it was signed off at 7aa904a.
+
+.. list-table:: Extracted cell at Rg = 150 ohm, 4721c2c
+   :header-rows: 1
+
+   * - Corner
+     - \|Zout\| at 100 MHz
+     - Least return loss
+     - Same with 0.5 pF at OUT and 0.1 pF at VG
+     - Delivered share
+   * - tt
+     - 24.5 to 25.6 ohm
+     - 12.22 dB
+     - 13.39 dB
+     - 85.6 to 85.9%
+   * - ss_hot
+     - 26.5 to 27.7 ohm
+     - 11.12 dB
+     - 11.40 dB
+     - 87.1 to 87.4%
+   * - ff_cold
+     - 22.9 to 24.3 ohm
+     - 13.40 dB
+     - 15.78 dB
+     - 82.9 to 83.2%
+
+Over the 30 mismatch samples at tt the cell stays between 24.4 and 25.7 ohm. Ma1's current changes by up to 17.2% between the states with VG held (ff_cold, 3.135 V).
+
 Layout
 ~~~~~~
 
-The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The strip is 10 um tall under Ma2 and its sources and 3.2 um tall under Ma1 and its drains. Each shared node steps between the two heights 75 nm clear of Ma1's gate end cap, and its one contact column runs the full 10 um on the Ma2 side of the step. The OUT straps rise between the shared-node strips, so they are 0.9 um wide. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing, and it refuses Ma2 fingers narrower than Ma1's. The cell is 1859 um².
+The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The strip is 10 um tall under Ma2 and its sources and 3.2 um tall under Ma1 and its drains. Each shared node steps between the two heights 75 nm clear of Ma1's gate end cap, and its one contact column runs the full 10 um on the Ma2 side of the step. The OUT straps rise between the shared-node strips, so their width follows from Ma1's length, 0.9 um at L = 0.18 um. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing, and it refuses Ma2 fingers narrower than Ma1's. The cell is 1859 um².
 
 The termination_cell bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

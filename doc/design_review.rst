@@ -21,7 +21,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - Extra devices at Vg (an Imod/k PMOS source, the fixed sink, the bias-driver drain, the servo device) added 0.2 to 0.25 pF and pulled the worst return loss to 8.1 dB at ss_hot.
      - Whole Vg capacitance in Zin(s) and in the Rg trade, one shared sink at Vg, and a budget of 0.1 pF beyond the gate of Ma1 on the extracted net.
-     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof.
+     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof. The sizing tool now carries the whole capacitance at VG in Zin(s) and in its choice of Rg, and ``tests/test_sizing_proof.py`` checks Zin at 2.5 GHz with 0.1 pF more at VG against the bench's .ac within 15% (2.0% at tt, ``doc/sizing.rst``).
    * - DR3
      - high
      - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
@@ -41,12 +41,12 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - medium
      - Ma1 at L = 0.15 um moved from 12 to 9.9 mA (tt) and 8.6 mA (ff_cold) between the data states, so Zin moved from 18.1 to 22.1 ohm, and a diode-connected replica under-read Ma1 by 15 to 33%.
      - Ma1 long enough for under 5% current change, the replica's drain held near the mean of OUT, and the output conductance of Ma1 in k and the delivered share.
-     - Partly. Ma1 went to L = 0.3 um for this and then back to 0.18 um for the return loss (DR12). The termination_cell bench holds the replica's drain at the mean of the two OUT levels and the servo at its balanced value, and prints Ma1's current change between the states with VG and VB held: 9.5 to 17.3% after extraction, most at ff_cold. Both static states run at every corner and laser-supply limit, where \|Zout\| moves by 0.8 to 1.1 ohm between them (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The tool test of the current change against ngspice comes with the sizing tool.
+     - Partly. Ma1 went to L = 0.3 um for this and then back to 0.18 um for the return loss (DR12). The termination_cell bench holds the replica's drain at the mean of the two OUT levels and the servo at its balanced value, and prints Ma1's current change between the states with VG and VB held: 9.5 to 17.3% after extraction, most at ff_cold. Both static states run at every corner and laser-supply limit, where \|Zout\| moves by 0.8 to 1.1 ohm between them (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The tool test of the current change against ngspice comes with the sizing tool. The sizing tool predicts the current change from the kit tables, and ``tests/test_sizing_proof.py`` holds it to 25% of the bench's at tt, ss_hot and ff_cold (12.95% against 10.93% at tt, ``doc/sizing.rst``).
    * - DR7
      - high
      - Rg falls about 16% at the low resistor corner and 0 C while k is a device ratio. At ff_cold with Rg = 168 ohm the delivered share is 78.6%.
      - The tool sizes at the resistor corners and may raise Rg. Where rows 2 and 3 cannot both hold, k follows Rg through a resistor matched to Rg against RREF.
-     - Partly. The re-cut takes Rg = 160 ohm and lets k follow Rg. Its termination_cell bench, with ideal switch and bias-driver stand-ins, delivers 81.8% at ff_cold on the schematic (``doc/design.rst``). The prbs bench at ff_cold (row 3) and a tool test of the delivered-share formula at both resistor corners are still to come.
+     - Partly. The re-cut takes Rg = 160 ohm and lets k follow Rg. Its termination_cell bench, with ideal switch and bias-driver stand-ins, delivers 81.8% at ff_cold on the schematic (``doc/design.rst``). The prbs bench at ff_cold (row 3) and a tool test of the delivered-share formula at both resistor corners are still to come. The sizing tool takes Rg as the least value whose share holds row 3 plus one point at the resistor corners with k following Rg (150 ohm), and ``tests/test_sizing_proof.py`` holds its share to one point of the bench's at ss_hot and ff_cold (81.47% against 80.97% at ff_cold on the schematic, ``doc/sizing.rst``).
    * - DR8
      - medium
      - A bias driver at the switch's current density with Rs of 100 or 200 ohm switches only 92% or 71% of Imod/k with a 0.6 V swing.
@@ -125,7 +125,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - At 40 mA with switch A on, OUT sits below Vg and the bias driver is off, so Rg takes current out of Vg that something must feed. A sink-only Vg node cannot, and Vg then sags until Ma1 loses much of its current. The termination_cell bench shows it on the re-cut: with the servo held, 0.5 to 2.6 mA must go into VG at every corner and laser-supply limit (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). This is the project's DR13 again.
      - A fixed cascoded PMOS source from VDD into Vg, larger than the worst deficit, with the sink trimming against it. Both drains count at Vg.
-     - Not built yet. The rule stands in the vg_sink row of ``signoff/pending``, and the dc bench prints the servo's correction and its margins at both laser-supply limits when it exists.
+     - Partly. The source is not built yet. The rule stands in the vg_sink row of ``signoff/pending``, and the dc bench prints the servo's correction and its margins at both laser-supply limits when it exists. The sizing tool computes the current into VG over every corner, Imod and laser-supply limit, and ``tests/test_sizing_proof.py`` checks equation 3-12 on the off state's levels against the bench's hold (both -1.72 mA at tt) and the Rg current of the on state against an operating point, sign included (``doc/sizing.rst``).
    * - DR16
      - high
      - A bench that takes an operating point in each data state lets the servo re-centre Vg in each, and lets the replica's drain follow that state's OUT. Under data the servo holds only the mean, so the bench hides Ma1's current change between the bits. We ran the first cut's termination_cell bench, which did exactly that, against the held bench on the re-cut schematic (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, once more with the bench deck of 39ba4fb in its place). At L = 0.18 um the error is small: \|Zout\| moves by 0.1 ohm at most at tt, ss_hot and ff_cold. At this current density Ma1's gm follows its current only weakly (11% more current gave 3% more gm in an operating-point sweep of Ma1 alone at tt, a scratch deck that was not kept), and with the servo held, VG rises by 18 mV in the OUT-low state (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7, laser supply 3.3 V) and takes back part of the current that Ma1 loses there.
@@ -165,7 +165,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - high
      - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
      - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
-     - Not built yet. The rule stands in the sizing_tool and vg_sink rows of ``signoff/pending``.
+     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
    * - DR21
      - high
      - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
@@ -186,3 +186,28 @@ One more review read the plan after the return-loss study and raised five cases,
      - With the switch drains at OUT and fast edges, OUT rings above its settled high level at the high laser supply and below its settled low level at the low one. On the re-cut cell OUT high settles at 1.84 V at tt with 3.465 V (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7), which leaves 0.14 V to the 1.98 V limit of Ma1's drain.
      - The prbs bench runs at both laser-supply limits at ss_hot and ff_cold with the device-voltage check, and the switch margin and the capacitance at OUT are sized against the dynamic dip and peak.
      - Not built yet. The rule stands in the prbs and device_voltage rows of ``signoff/pending``.
+
+Found by the sizing tool
+------------------------
+
+These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at 4721c2c (``doc/sizing.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR25
+     - high
+     - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 220 um for 4.5 mA, with 82 fF of drain capacitance. With the sink's cascode (30 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 166 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
+     - The tool carries the 166 fF into its choice of Rg and takes 150 ohm, where it predicts 10.20 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
+     - vg_sink and the stage's rows, listed in ``signoff/pending``. The cell's own loaded row, with 0.1 pF at VG, holds 11.40 dB on the extracted cell.
+   * - DR26
+     - medium
+     - Ma2's Rds on the emitted constant-gm bias is 5.24 ohm at tt, 4.82 ohm at ss_hot and 4.28 ohm at ff_cold (ngspice, RREF ideal), 18% low at ff_cold against the 5% that row 1's budget gives the bias. At L = 0.15 um Ms1 and Ma2 follow the square law only roughly. Scratch runs of the tool's bias sizing with Ms1 and Ms2 at L from 0.18 to 1.0 um, which were not kept, gave 4.0 to 4.3 ohm at ff_cold as well.
+     - The tool sizes Ma1 so that \|Zout\| with the bias's own Rds at each corner sits in the middle of row 1's window, with 1.0 ohm for extraction and 0.7 ohm for mismatch: 21.6 to 28.3 ohm predicted. Its own Rds reads 4 to 7% under ngspice's, so that prediction errs low.
+     - The constant_gm row of ``signoff/pending``: its bench at every corner, and the stage's termination bench once VB comes from the bias.

@@ -1,6 +1,6 @@
 # reed-match
 
-reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The first cell built is the termination (Ma1 on Ma2 with its replica, and Rg). It is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows.
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes the termination (Ma1 on Ma2 with its replica, and Rg) and the constant-gm bias at the corners from its kit tables and writes their schematics. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows.
 
 ## Set-up and use
 
@@ -12,6 +12,16 @@ make test       # installs the Python packages and runs the tests
 ```
 
 Both install the Python packages (numpy, scipy, scikit-rf, jinja2, pytest) on first use. CI runs `.ci/run`, which installs the Debian packages it needs, runs `make test` and then the whole sign-off.
+
+The design file and the schematics are generated and committed. To size again, and to characterise the kit again, which is seldom needed:
+
+```sh
+reed-match size --kit sky130                          # writes designs/sky130/design.toml, about 25 s
+make schematics                                       # xschem/sky130/*.sch and *.sym from it
+python -m reed_match.kits.characterise sky130 --jobs 6  # the kit tables in reed_match/kits/sky130, about 40 s
+```
+
+A test checks that the committed design file is what `reed-match size` writes.
 
 ## Tools
 
@@ -26,13 +36,13 @@ Both install the Python packages (numpy, scipy, scikit-rf, jinja2, pytest) on fi
 
 | Path | Contents |
 |---|---|
-| `designs/sky130/design.toml` | Sizes of the stage |
-| `reed_match/` | The Python package: design checks and emitted views |
-| `xschem/sky130/` | Schematics and symbols |
+| `designs/sky130/design.toml` | Sizes of the stage and the tool's predictions, written by `reed-match size` |
+| `reed_match/` | The Python package: kit tables, thesis equations, sizing, design checks and emitted views |
+| `xschem/sky130/` | Schematics and symbols, written by `reed-match emit` |
 | `layout/sky130/` | Magic scripts of the layout |
 | `benches/` | Bench decks, and in `benches/lib/` the load subcircuits they share |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes and the design review |
+| `doc/` | Design notes, the sizing tool and its proof, and the design review |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 The open items, including every part of the stage not built yet, are in `signoff/pending`, which CI prints.
