@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import jinja2
+
 from . import design as design_file
 
 
@@ -59,7 +61,6 @@ def schematics(design, source):
         "replica2": dict(termination["ma2"], fingers=replica),
         "bias": design["constant_gm"],
     }
-    import jinja2
     templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
                                    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     views = {}

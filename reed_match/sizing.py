@@ -114,9 +114,17 @@ def read_limits(path):
     if not corners:
         raise SizingError(f"{path}: no corners")
     imod = rows["termination_impedance"].get("at", {}).get("imod_ma", [])
-    return Limits(corners, rows["termination_impedance"]["min"], rows["termination_impedance"]["max"],
-                  rows["return_loss"]["min"], rows["delivered_current"]["min"],
-                  sorted(imod if isinstance(imod, list) else [imod]))
+    bounds = []
+    for name, bound in (("termination_impedance", "min"), ("termination_impedance", "max"),
+                        ("return_loss", "min"), ("delivered_current", "min")):
+        value = rows[name].get(bound)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise SizingError(f"{path}: row {name} has no numeric {bound}")
+        bounds.append(float(value))
+    imod = imod if isinstance(imod, list) else [imod]
+    if not imod or not all(isinstance(value, (int, float)) and value > 0 for value in imod):
+        raise SizingError(f"{path}: row termination_impedance has no Imod settings in its at")
+    return Limits(corners, *bounds, sorted(imod))
 
 
 # device figures
@@ -237,9 +245,10 @@ def static_state(table, cell, settings, rg, rds, sink, supply):
         vg = table_vgs(table, current / cell.ma1_width, vo - current * rds) + current * rds
         vo_next = (laser - LASER_OHM * (current + sink) + LASER_OHM * vg / rg) / (1 + LASER_OHM / rg)
         if abs(vo_next - vo) < 1e-7:
-            break
+            return vo_next, vg
         vo = vo_next
-    return vo_next, vg
+    raise SizingError(f"no static state of the termination with {sink * 1e3:g} mA sunk at OUT and a laser supply "
+                      f"of {supply} V: OUT still moves by {abs(vo_next - vo) * 1e3:.2g} mV after 20 passes")
 
 
 # impedance

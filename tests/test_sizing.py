@@ -36,6 +36,10 @@ def test_unknown_kit(tmp_path, capsys):
     (lambda path: path.write_text(LIMITS_TEXT.replace('name = "return_loss"', 'name = "loss"')),
      "row return_loss is missing"),
     (lambda path: path.write_text(re.sub(r"(?s)\[\[corner\]\].*?(?=\[\[spec\]\])", "", LIMITS_TEXT)), "no corners"),
+    (lambda path: path.write_text(LIMITS_TEXT.replace('min = 10\nunit = "dB"', 'unit = "dB"')),
+     "row return_loss has no numeric min"),
+    (lambda path: path.write_text(LIMITS_TEXT.replace("at = {temp = [0, 80], imod_ma = [10, 25, 40]}", "at = {temp = [0, 80]}")),
+     "no Imod settings"),
 ])
 def test_bad_limits_file(tmp_path, change, message):
     path = tmp_path / "limits.toml"
