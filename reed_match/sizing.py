@@ -337,6 +337,15 @@ def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUP
                       1e3 * held.hold, rg, k)
 
 
+def crossings(kit, limits):
+    """The locked corners and the crossings that their ranges allow: ss at 0 C and ff at 80 C with the
+    lowest VDD, and the slow and fast corners with the resistors at the opposite corner."""
+    return limits.corners + [Corner("ss_cold", "ss", 0.0, kit.vdd_min, "high"),
+                             Corner("ff_hot", "ff", 80.0, kit.vdd_min, "low"),
+                             Corner("ss_hot_res_low", "ss", 80.0, kit.vdd_min, "low"),
+                             Corner("ff_cold_res_high", "ff", 0.0, kit.vdd_max, "high")]
+
+
 def nominal(limits):
     for corner in limits.corners:
         if corner.process == "tt":
@@ -385,7 +394,7 @@ def choose_rg(kit, limits, settings, cell):
     for rg_nominal in settings.rg_grid:
         rg_l = resistor.length_for(rg_nominal, tt.res, tt.temp)
         share = min(predict_cell(kit, corner, cell, settings, rg_l, supply=supply).share_pct
-                    for corner in limits.corners for supply in limits_of_supply)
+                    for corner in crossings(kit, limits) for supply in limits_of_supply)
         if share >= share_floor:
             break
     if share < share_floor:
@@ -395,7 +404,7 @@ def choose_rg(kit, limits, settings, cell):
     c_vg = vg_capacitance(kit, limits, settings, cell, rg_l)[0]
     stage_rl = min(predict_cell(kit, corner, cell, settings, rg_l, supply=supply, c_out=settings.out_cap,
                                 c_vg=c_vg).rl_min_db
-                   for corner in limits.corners for supply in settings.laser_supplies) - settings.extraction_rl_db
+                   for corner in crossings(kit, limits) for supply in settings.laser_supplies) - settings.extraction_rl_db
     if stage_rl < limits.return_loss_min:
         raise SizingError(f"row return_loss: Rg = {rg_nominal:.0f} ohm, the least that delivers {share_floor:.1f}%, "
                           f"leaves {stage_rl:.2f} dB with {settings.out_cap * 1e12:g} pF at OUT and "
@@ -407,7 +416,7 @@ def impedance_values(kit, limits, settings, cell, rg_l, vb_of):
     """The least and greatest |Zout| at 100 MHz over the corners, both states and every laser supply,
     with Ma2 at the Rds that the constant-gm bias gives at each corner, plus the extraction allowance."""
     values = []
-    for corner in limits.corners:
+    for corner in crossings(kit, limits):
         for supply in settings.laser_supplies:
             prediction = predict_cell(kit, corner, cell, settings, rg_l, supply=supply, vb=vb_of[corner.name])
             values += [(value + settings.extraction_zout_ohm, corner.name, supply) for value in prediction.zout_ohm]
@@ -453,8 +462,7 @@ def vg_range(kit, limits, settings, cell, rg_l):
     resistor = kit.resistor("res_high_po_5p73")
     imods = [value * 1e-3 for value in limits.imod_ma] + [max(limits.imod_ma) * 1e-3 * settings.imod_high]
     cases = []
-    slow = Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
-    for corner in limits.corners + [slow]:
+    for corner in crossings(kit, limits):
         table = point(device, corner, cell.ma1_l, cell.ma1_finger_w)
         for res in ("low", "high"):
             rg = resistor.value(rg_l, res, corner.temp)
@@ -611,7 +619,7 @@ def check_bias(kit, limits, settings, bias, fingers):
     """Ma2's Rds, VB and the mirror's headroom at every corner, and the start-up's resting node."""
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     points = {}
-    for corner in limits.corners:
+    for corner in crossings(kit, limits):
         vb, current, gate = bias_point(kit, corner, bias)
         mp = bias["mp1"]
         values = point(pfet, corner, mp["l_um"], mp["finger_w_um"])(corner.vdd - gate, max(corner.vdd - vb, 0.02))

@@ -92,13 +92,14 @@ def test_vg_without_headroom_for_its_source():
 @pytest.mark.parametrize("order", [1, -1])
 def test_impedance_window_takes_the_least_and_greatest(monkeypatch, order):
     limits = sizing.read_limits(LIMITS)
-    values = {"tt": [24.0, 25.0], "ss_hot": [27.9, 26.0], "ff_cold": [21.0, 22.0]}
+    values = {corner.name: [24.0, 25.0] for corner in sizing.crossings(KIT, limits)}
+    values.update({"ss_hot": [27.9, 26.0], "ff_cold": [21.0, 22.0]})
 
     def predict(kit, corner, cell, settings, rg_l, supply, vb):
         return SimpleNamespace(zout_ohm=values[corner.name][::order])
     monkeypatch.setattr(sizing, "predict_cell", predict)
     settings = sizing.Settings()
-    vb_of = {corner.name: 1.0 for corner in limits.corners}
+    vb_of = {corner.name: 1.0 for corner in sizing.crossings(KIT, limits)}
     low, high = sizing.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
     assert (low, high) == pytest.approx((21.0 + settings.extraction_zout_ohm, 27.9 + settings.extraction_zout_ohm))
 
