@@ -165,7 +165,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - high
      - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
      - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
-     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
+     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 167 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
    * - DR21
      - high
      - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
@@ -190,7 +190,7 @@ One more review read the plan after the return-loss study and raised five cases,
 Found by the sizing tool
 ------------------------
 
-These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at 4721c2c (``doc/sizing.rst``).
+These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at c271dea (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +203,11 @@ These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof
      - Covered by
    * - DR25
      - high
-     - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 220 um for 4.5 mA, with 82 fF of drain capacitance. With the sink's cascode (30 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 166 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
-     - The tool carries the 166 fF into its choice of Rg and takes 150 ohm, where it predicts 10.20 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
+     - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 220 um for 4.5 mA, with 82 fF of drain capacitance. With the sink's cascode (31 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 167 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
+     - The tool carries the 167 fF into its choice of Rg and takes 150 ohm, where it predicts 10.19 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
      - vg_sink and the stage's rows, listed in ``signoff/pending``. The cell's own loaded row, with 0.1 pF at VG, holds 11.40 dB on the extracted cell.
    * - DR26
      - medium
      - Ma2's Rds on the emitted constant-gm bias is 5.24 ohm at tt, 4.82 ohm at ss_hot and 4.28 ohm at ff_cold (ngspice, RREF ideal), 18% low at ff_cold against the 5% that row 1's budget gives the bias. At L = 0.15 um Ms1 and Ma2 follow the square law only roughly. Scratch runs of the tool's bias sizing with Ms1 and Ms2 at L from 0.18 to 1.0 um, which were not kept, gave 4.0 to 4.3 ohm at ff_cold as well.
-     - The tool sizes Ma1 so that \|Zout\| with the bias's own Rds at each corner sits in the middle of row 1's window, with 1.0 ohm for extraction and 0.7 ohm for mismatch: 21.6 to 28.3 ohm predicted. Its own Rds reads 4 to 7% under ngspice's, so that prediction errs low.
+     - The tool sizes Ma1 so that \|Zout\| with the bias's own Rds at each corner sits in the middle of row 1's window, with 1.0 ohm for extraction and 0.7 ohm for mismatch: 21.5 to 28.3 ohm predicted. Its own Rds reads 4 to 7% under ngspice's, so that prediction errs low.
      - The constant_gm row of ``signoff/pending``: its bench at every corner, and the stage's termination bench once VB comes from the bias.
