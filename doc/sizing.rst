@@ -22,7 +22,7 @@ How it sizes
 
 The tool mirrors the termination_cell bench. At each corner it finds the two held data states as the bench does: the servo current into VG at which VG less the replica gate, averaged over both states, is zero, with the replica drain at the mean of the two OUT levels. It then takes Ma1's small-signal figures at each state's operating point from the table, solves the cell's impedance at OUT, and sees it through the pin capacitance and bond wire as the bench's port does. The delivered share is the laser current step between the two held states over Imod, with k following Rg.
 
-The tool sizes at the three locked corners and at the crossings that their ranges allow: ss at 0 C and ff at 80 C with VDD at 1.62 V, ss_hot with the resistors low and ff_cold with them high. The order of the sizing is:
+The tool sizes at the three locked corners, at every process at 0, 27 and 80 C with the resistors at either corner (each at its process's VDD in the locked corners), and at ff, 80 C with VDD at 1.62 V. The order of the sizing is:
 
 1. The constant-gm bias, with Ms1 and Ms2 at L = 0.15 um like Ma2 and Ms2 four times Ms1, and RREF chosen so that Ma2 shows 5 ohm at tt, then rounded to an E96 value. The tool solves the beta multiplier at every corner it sizes at, with Ms2's source above its body taken as a threshold shift of gmb/gm times vsb, and checks the mirror's headroom and the start-up's resting node.
 2. Ma1's length: the longest of 0.25, 0.18 and 0.15 um that holds rows 1, 2 and 3, because a longer Ma1 moves less between the data states (DR6).

@@ -338,12 +338,17 @@ def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUP
 
 
 def crossings(kit, limits):
-    """The locked corners and the crossings that their ranges allow: ss at 0 C and ff at 80 C with the
-    lowest VDD, and the slow and fast corners with the resistors at the opposite corner."""
-    return limits.corners + [Corner("ss_cold", "ss", 0.0, kit.vdd_min, "high"),
-                             Corner("ff_hot", "ff", 80.0, kit.vdd_min, "low"),
-                             Corner("ss_hot_res_low", "ss", 80.0, kit.vdd_min, "low"),
-                             Corner("ff_cold_res_high", "ff", 0.0, kit.vdd_max, "high")]
+    """The locked corners, then every process at 0, 27 and 80 C with the resistors at either corner,
+    each at the VDD of its process's locked corner, and ff at 80 C with the lowest VDD."""
+    corners = list(limits.corners)
+    vdd_of = {corner.process: corner.vdd for corner in limits.corners}
+    for process in kit.processes:
+        for temp in kit.temps:
+            for res in ("low", "high"):
+                corners.append(Corner(f"{process}_{temp}c_res_{res}", process, float(temp),
+                                      vdd_of.get(process, kit.vdd_nom), res))
+    corners.append(Corner("ff_80c_low_vdd", "ff", 80.0, kit.vdd_min, "low"))
+    return corners
 
 
 def nominal(limits):

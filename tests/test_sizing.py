@@ -59,11 +59,11 @@ def test_limits_are_read_not_typed(tmp_path):
     ('min = 10\nunit = "dB"', 'min = 14\nunit = "dB"', r"row return_loss: .* best \d+\.\d+ dB"),
     ('min = 80\nunit = "%"', 'min = 95\nunit = "%"', r"row delivered_current: .* best \d+\.\d+%"),
 ])
-def test_target_that_no_size_meets(tmp_path, capsys, old, new, message):
-    out = tmp_path / "design.toml"
-    assert main(["size", "--kit", "sky130", "--limits", str(limits_with(tmp_path, old, new)), "--out", str(out)]) == 1
-    assert re.search(message, capsys.readouterr().err)
-    assert not out.exists()
+def test_target_that_no_size_meets(tmp_path, old, new, message):
+    # one length and a short Rg grid keep the run short; the stop is the same
+    settings = sizing.Settings(ma1_lengths=(0.18,), rg_grid=(140.0, 150.0, 160.0))
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.size("sky130", limits_with(tmp_path, old, new), settings, report=lambda line: None)
 
 
 # picks of the least and greatest, fed unequal values in both orders

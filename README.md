@@ -16,7 +16,7 @@ Both install the Python packages (numpy, scipy, scikit-rf, jinja2, pytest) on fi
 The design file and the schematics are generated and committed. To size again, and to characterise the kit again, which is seldom needed:
 
 ```sh
-reed-match size --kit sky130                          # writes designs/sky130/design.toml, about 25 s
+reed-match size --kit sky130                          # writes designs/sky130/design.toml, about 100 s
 make schematics                                       # xschem/sky130/*.sch and *.sym from it
 python -m reed_match.kits.characterise sky130 --jobs 6  # the kit tables in reed_match/kits/sky130, about 40 s
 ```
