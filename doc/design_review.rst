@@ -190,7 +190,7 @@ One more review read the plan after the return-loss study and raised five cases,
 Found by the sizing tool
 ------------------------
 
-These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at c271dea (``doc/sizing.rst``).
+These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at ac71466 (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1

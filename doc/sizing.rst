@@ -37,9 +37,9 @@ The choices that the equations do not make are in ``reed_match.sizing.Settings``
 The sized design
 ----------------
 
-``reed-match size --kit sky130`` at c271dea rejected L = 0.25 um (9.03 dB of return loss at the least Rg that holds row 3, 135 ohm) and took L = 0.18 um.
+``reed-match size --kit sky130`` at ac71466 rejected L = 0.25 um (9.03 dB of return loss at the least Rg that holds row 3, 135 ohm) and took L = 0.18 um.
 
-.. list-table:: Sizes and predictions, ``reed-match size --kit sky130`` at c271dea
+.. list-table:: Sizes and predictions, ``reed-match size --kit sky130`` at ac71466
    :header-rows: 1
 
    * - Item
@@ -65,12 +65,12 @@ The sized design
 
 This is the re-cut's own Ma1 (``doc/design.rst``), and Rg sits 10 ohm lower than the re-cut's 160 ohm because the tool counts the drains that hold VG. The plan budgeted 0.07 to 0.09 pF for them, and the tool finds 167 fF (DR25 in ``doc/design_review.rst``).
 
-On the extracted cell the termination_cell rows hold: \|Zout\| 22.9 to 27.7 ohm, 24.4 to 25.7 ohm over the 30 mismatch samples, and a least return loss of 11.12 dB, or 11.40 dB with 0.5 pF at OUT and 0.1 pF at VG (ss_hot, 3.135 V, off state). These come from ``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c, whose sizes c271dea keeps.
+On the extracted cell the termination_cell rows hold: \|Zout\| 22.9 to 27.7 ohm, 24.4 to 25.7 ohm over the 30 mismatch samples, and a least return loss of 11.12 dB, or 11.40 dB with 0.5 pF at OUT and 0.1 pF at VG (ss_hot, 3.135 V, off state). These come from ``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c, whose sizes ac71466 keeps.
 
 Predictions against ngspice
 ---------------------------
 
-``tests/test_sizing_proof.py`` compares the tool with ngspice on the emitted netlist with its diffusion geometry (``build/sky130/sim``). Most comparisons run the termination_cell bench at each corner and state. gm is Ma1's alone, from a 10 mV step of its gate at the bench's operating point. Rds is Ma2's on the emitted constant-gm bias with RREF an ideal resistor at its value, and the VG feed comes from an operating point of the cell in a static state with VG held where the tool put it (``tests/cases/vg_static_state.sp``). The table below is ``build/sizing_proof.txt`` from ``python3 -m pytest tests/test_sizing_proof.py`` at 4721c2c, and the same run at c271dea wrote the same file. The tests hold gm and \|Zin\| to 15%, the return loss to 1 dB, Rds to 10% and VB to 20 mV, the current change to 25%, the share to one point, Ic to 2% and the feed to 5%.
+``tests/test_sizing_proof.py`` compares the tool with ngspice on the emitted netlist with its diffusion geometry (``build/sky130/sim``). Most comparisons run the termination_cell bench at each corner and state. gm is Ma1's alone, from a 10 mV step of its gate at the bench's operating point. Rds is Ma2's on the emitted constant-gm bias with RREF an ideal resistor at its value, and the VG feed comes from an operating point of the cell in a static state with VG held where the tool put it (``tests/cases/vg_static_state.sp``). The table below is ``build/sizing_proof.txt`` from ``python3 -m pytest tests/test_sizing_proof.py`` at 4721c2c, and the same run at ac71466 wrote the same figures. The tests hold gm and \|Zin\| to 15%, the return loss to 1 dB, Rds to 10% and VB to 20 mV, the current change to 25%, the share to one point, Ic to 2% and the feed to 5%.
 
 .. list-table:: Predicted against ngspice, tt, ss_hot and ff_cold, laser supply 3.3 V unless named
    :header-rows: 1
