@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 .PHONY: all deps schematics netlist simnet params layout signoff test clean
 
-all: netlist simnet params layout
+all: netlist simnet params layout benches/lib/data.sp
 
 # python packages of the project and its tests
 deps: build/.deps
@@ -45,6 +45,10 @@ $(BUILD)/termination_sizes.tcl: designs/sky130/design.toml reed_match/emit.py re
 
 $(BUILD)/termination.gds: layout/sky130/termination.tcl $(wildcard layout/sky130/*.tcl) $(BUILD)/termination_sizes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+# the data source of the benches, generated but committed
+benches/lib/data.sp: benches/lib/prbs7.py
+	$(PYTHON) $<
 
 # bench parameters from the design
 params: $(BUILD)/termination_params.spice

@@ -2,6 +2,7 @@
 .include ../build/sky130/termination.spice
 .include ../build/sky130/termination_params.spice
 .include lib/package.sp
+.include lib/laser.sp
 .include lib/bias_tee.sp
 
 * static data state: current of the switch stand-in, 0 or imod_ma
