@@ -138,7 +138,7 @@ The termination_cell bench
 * An ideal current sink at OUT stands in for switch A (``sink_ma`` = 40 in the on state, 0 in the off state).
 * An ideal current source draws Imod/k out of VG in the off state, standing in for the bias driver. k follows Rg: a bench copy of Rg gives Rg at the corner and k = 1 + Rg/Z0, as the first cut's bias driver will do with a resistor matched to Rg.
 * An ideal current into VG stands in for the servo and the Vg source and sink.
-* The laser's DC (``laser_supply`` less 1.2 V) reaches the package plane through an ideal bias tee, and a 50 ohm port at the package plane measures the reflection, which the deck renormalises to 25 ohm. The bond wire and pin capacitance are in ``benches/lib/package.sp``.
+* The laser's DC (``laser_supply`` less 1.2 V) reaches the package plane through an ideal bias tee, and a 50 ohm port at the package plane measures the reflection, which the deck renormalises to 25 ohm. The bond wire and pin capacitance are in ``benches/lib/package.sp``, and the laser with its damping resistor, whose values the bias tee takes, in ``benches/lib/laser.sp``. The stage's benches will share these with the dummy load, the IMSET and RREF sources and the PRBS7 data source of ``benches/lib``.
 
 The servo only holds the mean of VG while data runs, so the bench does not let it re-centre VG in each state. Each run first searches for the current into VG at which VG less REPG, averaged over the two states, is zero, with REPD at the mean of the two OUT levels. It then holds both there and analyses its own state. The search is a few secant steps on operating points and stops within 0.1 mV.
 
