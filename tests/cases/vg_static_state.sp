@@ -1,5 +1,6 @@
 * termination cell in one static data state, with VG held by a source, for the sizing's Vg range
 .include ../../build/sky130/sim/termination.spice
+.include ../../benches/lib/laser.sp
 .include ../../benches/lib/bias_tee.sp
 .include ../../benches/lib/package.sp
 
