@@ -14,6 +14,9 @@ TERMINATION = {
     "ma1_current_ma": float, "rds_ohm": float, "rg_ohm": float,
 }
 CONSTANT_GM = {"a": float, "rref_ohm": float, "current_ua": float}
+SWITCH_PAIR = {"imset_ratio": int, "vihref_ratio": int, "tail_target_v": float}
+PAIR_DEVICES = ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
+                "vihref_mirror")
 BIAS_DEVICES = ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3")
 DEVICE = {"model": str, "l_um": float, "finger_w_um": float, "fingers": int}
 RESISTOR = {"model": str, "w_um": float, "l_um": float}
@@ -71,6 +74,20 @@ def check(design, path="design"):
         _fields(_table(bias, name, path, "constant_gm."), DEVICE, f"{path} [constant_gm.{name}]")
     if bias["a"] <= 1:
         raise DesignError(f"{path}: a = {bias['a']} must be over 1, or the constant-gm bias has no solution but zero")
+
+    pair = _table(design, "switch_pair", path)
+    _fields(pair, SWITCH_PAIR, f"{path} [switch_pair]")
+    for name in PAIR_DEVICES:
+        _fields(_table(pair, name, path, "switch_pair."), DEVICE, f"{path} [switch_pair.{name}]")
+    _fields(_table(pair, "level", path, "switch_pair."), RESISTOR, f"{path} [switch_pair.level]")
+
+    # each reference is whole fingers of the device it mirrors, at its ratio
+    for main, copy, ratio in (("switch", "reference_switch", "imset_ratio"), ("tail", "reference_tail", "imset_ratio"),
+                              ("switch", "vihref_switch", "vihref_ratio"), ("tail", "vihref_tail", "vihref_ratio")):
+        if (pair[main]["fingers"] != pair[ratio] * pair[copy]["fingers"]
+                or pair[main]["finger_w_um"] != pair[copy]["finger_w_um"] or pair[main]["l_um"] != pair[copy]["l_um"]):
+            raise DesignError(f"{path}: [switch_pair.{copy}] is not 1/{pair[ratio]} of [switch_pair.{main}] in "
+                              f"whole fingers of the same size")
 
 
 def _table(parent, name, path, prefix=""):

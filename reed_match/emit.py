@@ -61,11 +61,12 @@ def schematics(design, source):
         "replica1": dict(termination["ma1"], fingers=replica),
         "replica2": dict(termination["ma2"], fingers=replica),
         "bias": design["constant_gm"],
+        "pair": design["switch_pair"],
     }
     templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
                                    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     views = {}
-    for cell in ("termination", "constant_gm"):
+    for cell in ("termination", "constant_gm", "switch_pair"):
         for kind in ("sch", "sym"):
             views[f"{cell}.{kind}"] = templates.get_template(f"{cell}.{kind}.j2").render(values)
     return views

@@ -140,8 +140,9 @@ def drain_current(table, width, vgs, vds, vsb=0.0):
         return 0.0
     vds = min(max(vds, 0.02), 1.98)
     if vsb > 0:
+        # gm and gmb both fade below threshold, where their ratio means little
         values = table(min(vgs, 1.8), vds)
-        vgs -= values["gmb"] / values["gm"] * vsb
+        vgs -= min(max(values["gmb"] / values["gm"], 0.0), 0.6) * vsb
     return table(min(max(vgs, 0.0), 1.8), vds)["id"] * width
 
 
@@ -482,17 +483,24 @@ def vg_range(kit, limits, settings, cell, rg_l):
     return cases
 
 
-def size_drain(table, current, vds, gain):
-    """Width at which a device carries `current` at vds while still saturated, taken as gm/gds of at
-    least `gain`: the largest current density that the table allows there."""
-    best = None
-    for vgs in np.arange(0.3, 1.8, 0.01):
+def saturated_vgs(table, vds, gain):
+    """The highest vgs at which a device is still saturated at vds, taken as gm/gds of at least
+    `gain`; above it the device goes into triode."""
+    def margin(vgs):
         values = table(vgs, vds)
-        if values["gm"] / values["gds"] >= gain:
-            best = vgs
-    if best is None:
-        raise SizingError(f"no bias saturates a device at {vds:.2f} V")
-    return current / table(best, vds)["id"], best
+        return values["gm"] / values["gds"] - gain
+    if margin(0.3) < 0:
+        raise SizingError(f"no bias saturates a device at {vds:.3f} V")
+    if margin(1.8) >= 0:
+        return 1.8
+    return brentq(margin, 0.3, 1.8, xtol=1e-4)
+
+
+def size_drain(table, current, vds, gain):
+    """Width at which a device carries `current` at vds while still saturated: the largest current
+    density that the table allows there."""
+    vgs = saturated_vgs(table, vds, gain)
+    return current / table(vgs, vds)["id"], vgs
 
 
 def vg_drains(kit, limits, settings, cases):
@@ -688,12 +696,18 @@ def size(kit_name, limits_path, settings=None, report=print):
     cell, rg_nominal, rg_l, share, stage_rl, zout_span = chosen
     c_vg, drains, span, cases = vg_capacitance(kit, limits, settings, cell, rg_l)
 
+    # the switch pair, against OUT low of the chosen cell
+    from . import switch_pair
+    pair, pair_checks = switch_pair.size(kit, limits, settings, Cell(cell.ma1_l, cell.ma1_finger_w, cell.fingers,
+                                                                     rg_l, rg_nominal), report=report)
+
     rg_tt = resistor.value(rg_l, tt.res, tt.temp)
     predictions = {corner.name: predict_cell(kit, corner, cell, settings, rg_l) for corner in limits.corners}
     return dict(kit=kit, limits=limits, settings=settings, cell=cell, rg_l=rg_l, rg_ohm=rg_tt,
                 k=equations.k_for(rg_tt, Z0), share=share, stage_rl=stage_rl, zout_span=zout_span, c_vg=c_vg,
                 drains=drains, span=span,
-                cases=cases, bias=bias, bias_points=bias_points, predictions=predictions)
+                cases=cases, bias=bias, bias_points=bias_points, predictions=predictions,
+                switch_pair=pair, switch_checks=pair_checks)
 
 
 # design.toml
@@ -738,6 +752,19 @@ def design_toml(result, command):
     for name in ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3"):
         lines += [f"[constant_gm.{name}]", _device(bias[name])]
 
+    pair = result["switch_pair"]
+    lines += ["[switch_pair]",
+              f"imset_ratio = {pair['imset_ratio']}",
+              f"vihref_ratio = {pair['vihref_ratio']}",
+              f"tail_target_v = {pair['tail_target_v']:g}",
+              ""]
+    for name in ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
+                 "vihref_mirror"):
+        lines += [f"[switch_pair.{name}]", _device(pair[name])]
+    level = pair["level"]
+    lines += ["[switch_pair.level]", f'model = "{level["model"]}"', f"w_um = {level['w_um']:g}",
+              f"l_um = {level['l_um']:g}", ""]
+
     # what the tool predicts, for the proof tests and the notes
     lines += ["# Predictions. Per corner, the cell as the termination_cell bench holds it, with Ma2 at rds_ohm",
               "# from the bench's regulator; bias_ figures are the constant-gm bias's own VB and Ma2 Rds.",
@@ -769,5 +796,8 @@ def design_toml(result, command):
                   f"bias_vb_v = {point['vb_v']:.4f}",
                   f"bias_current_ua = {point['current_ua']:.1f}",
                   f"bias_ma2_rds_ohm = {point['rds_ohm']:.3f}",
+                  f"switch_out_low_v = {pair['out_low_v']:.3f}",
+                  f"switch_tail_v = {result['switch_checks'][name]['tail_v']:.3f}",
+                  f"switch_vihref_v = {result['switch_checks'][name]['vihref_v']:.3f}",
                   ""]
     return "\n".join(lines)

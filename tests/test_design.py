@@ -66,6 +66,11 @@ BAD_VALUES = [
     ("bool for an integer", "termination", "replica_ratio", "true", "replica_ratio = True is not an integer"),
     ("constant-gm ratio of one", "constant_gm", "a", 1, "a = 1 must be over 1"),
     ("constant-gm device without fingers", "constant_gm.ms2", "fingers", None, "fingers is missing"),
+    ("tail reference one finger short", "switch_pair.reference_tail", "fingers",
+     SIZES["switch_pair"]["reference_tail"]["fingers"] - 1, "reference_tail\\] is not 1/200"),
+    ("VIHREF switch replica of other fingers", "switch_pair.vihref_switch", "finger_w_um",
+     SIZES["switch_pair"]["switch"]["finger_w_um"] + 0.05, "vihref_switch\\] is not 1/100"),
+    ("switch pair without a level resistor length", "switch_pair.level", "l_um", None, "l_um is missing"),
 ]
 
 
@@ -83,6 +88,7 @@ BAD_EDITS = [
     ("missing device table", "[termination.ma2]", "[termination.ma3]", "table \\[termination.ma2\\] is missing"),
     ("missing termination table", "[termination", "[cell", "table \\[termination\\] is missing"),
     ("missing constant-gm table", "[constant_gm", "[bias", "table \\[constant_gm\\] is missing"),
+    ("missing switch-pair table", "[switch_pair", "[pair", "table \\[switch_pair\\] is missing"),
 ]
 
 
@@ -150,4 +156,4 @@ def test_schematics_are_rendered_from_the_design(tmp_path):
     assert main(["emit", "designs/sky130/design.toml", "--xschem", str(tmp_path)]) == 0
     for path in sorted(tmp_path.iterdir()):
         assert path.read_text() == (ROOT / "xschem/sky130" / path.name).read_text(), path.name
-    assert len(list(tmp_path.iterdir())) == 4
+    assert len(list(tmp_path.iterdir())) == 6

@@ -1,0 +1,269 @@
+"""Sizing of the switch pair: switches A and B, the Imod tail mirrored from IMSET, and VIHREF."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import sizing
+from .sizing import SizingError, drain_current, point
+
+
+@dataclass
+class Settings:
+    """Choices for the switch pair. The ratios and the margin are the plan's first cut."""
+
+    imset_ratio: int = 200
+    vihref_ratio: int = 100
+    switch_l: float = 0.15
+    switch_finger_w: float = 3.0
+    tail_l: float = 0.5
+    tail_finger_w: float = 3.0
+    tail_max_width: float = 3600.0
+    margin: float = 0.05
+    # a device counts as saturated while its gm/gds is 5 or more, as for the drains at VG
+    gain: float = 5.0
+    data_swing: float = 0.6
+    # the off switch may carry this share of Imod
+    off_share: float = 0.01
+    # MP2 of the VIHREF mirror needs this much under the lowest VDD
+    vihref_headroom: float = 0.25
+    mirror_l: float = 1.0
+    mirror_finger_w: float = 3.0
+
+
+def saturated_density(table, vds, gain):
+    """The largest current density per um at which a device is still saturated at vds."""
+    return table(sizing.saturated_vgs(table, vds, gain), vds)["id"]
+
+
+def out_low(kit, limits, stage, cell, supply):
+    """The least OUT level with switch A on at the largest Imod and the laser supply given, over every
+    corner the sizing covers, with the servo holding VG in that static state."""
+    resistor = kit.resistor("res_high_po_5p73")
+    imod = max(limits.imod_ma) * 1e-3
+    least = None
+    for corner in sizing.crossings(kit, limits):
+        table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
+        for res in ("low", "high"):
+            rg = resistor.value(cell.rg_l, res, corner.temp)
+            vo, _ = sizing.static_state(table, cell, stage, rg, stage.rds, imod, supply)
+            if least is None or vo < least[0]:
+                least = (vo, corner.name, res)
+    return least
+
+
+def level_spread(kit, corners):
+    """The level resistor's value at each corner over its value at tt, 27 C: the tail node follows it."""
+    resistor = kit.resistor("res_high_po_5p73")
+    nominal = resistor.value(10.0, "nom", 27)
+    return {corner.name: resistor.value(10.0, corner.res, corner.temp) / nominal for corner in corners}
+
+
+def widths_for(kit, corners, settings, imod, vt, vo_low, spread):
+    """Switch and tail widths that leave the margin on both at OUT low with the tail node at vt at tt,
+    each at its worst corner: the switch where the level resistor is highest, the tail where lowest."""
+    nfet = kit.device("nfet_01v8")
+    switch_vds = vo_low - vt * max(spread.values()) - settings.margin
+    tail_vds = vt * min(spread.values()) - settings.margin
+    if switch_vds <= 0.02 or tail_vds <= 0.02:
+        return None
+    try:
+        switch = max(imod / saturated_density(point(nfet, corner, settings.switch_l, settings.switch_finger_w),
+                                              switch_vds, settings.gain) for corner in corners)
+        tail = max(imod / saturated_density(point(nfet, corner, settings.tail_l, settings.tail_finger_w),
+                                            tail_vds, settings.gain) for corner in corners)
+    except SizingError:
+        return None
+    return switch, tail
+
+
+def pair_point(kit, corner, sizes, imod, out_v):
+    """The switch pair's operating point with switch A on at out_v: the VIHREF branch (its tail
+    replica, the PMOS mirror with its own Vds, the switch replica on the level resistor), then the
+    tail node that switch A takes under that VIHREF."""
+    nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
+    switch_l, switch_w, switch_n = sizes["switch"]
+    tail_l, tail_w, tail_n = sizes["tail"]
+    mirror_l, mirror_w, mirror_n = sizes["mirror"]
+    ratio = sizes["vihref_ratio"]
+    switch = point(nfet, corner, switch_l, switch_w)
+    tail = point(nfet, corner, tail_l, tail_w)
+    mirror = point(pfet, corner, mirror_l, mirror_w)
+    level = kit.resistor("res_high_po_5p73").value(sizes["level_l"], corner.res, corner.temp)
+    vdd = corner.vdd
+    width_a, width_t, width_p = switch_w * switch_n, tail_w * tail_n, mirror_w * mirror_n
+
+    tail_v = 0.3
+    for _ in range(40):
+        gate_t = sizing.table_vgs(tail, imod / width_t, max(tail_v, 0.02))
+
+        # the tail replica's current through the diode side of the mirror
+        def diode(pd):
+            return drain_current(tail, width_t / ratio, gate_t, pd) - drain_current(mirror, width_p, vdd - pd, vdd - pd)
+        pd = brentq(diode, 0.02, vdd - 0.02, xtol=1e-6)
+
+        # the mirror's output into the switch replica, whose source sits on the level resistor
+        def branch(vihref):
+            current = drain_current(mirror, width_p, vdd - pd, vdd - vihref)
+            vt = current * level
+            return drain_current(switch, width_a / ratio, vihref - vt, vihref - vt, vsb=vt) - current
+        vihref = brentq(branch, 0.3, vdd - 0.021, xtol=1e-6)
+        current = drain_current(mirror, width_p, vdd - pd, vdd - vihref)
+
+        # switch A carries Imod under that gate
+        def switch_a(node):
+            return drain_current(switch, width_a, vihref - node, out_v - node, vsb=node) - imod
+        node = brentq(switch_a, 0.0, min(out_v, vihref) - 0.02, xtol=1e-6)
+        if abs(node - tail_v) < 1e-5:
+            break
+        # the tail's gate follows the node, and the node the gate, so the steps are halved
+        tail_v = (tail_v + node) / 2
+    else:
+        raise SizingError(f"switch_pair at {corner.name}: the tail node does not settle, last at {node:.3f} V")
+    return {"tail_v": node, "vihref_v": vihref, "vt_v": current * level, "branch_ma": current * 1e3, "pd_v": pd}
+
+
+class NarrowSwitch(SizingError):
+    """A stop that a wider switch would mend."""
+
+
+def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers):
+    """The level resistor and the VIHREF mirror for a switch of (finger width, fingers), then the checks
+    at every corner through the whole operating point."""
+    switch_finger_w, switch_fingers = switch
+    switch_width = switch_finger_w * switch_fingers
+    nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
+    tt = sizing.nominal(limits)
+    resistor = kit.resistor("res_high_po_5p73")
+
+    # PMOS mirror of the VIHREF branch near 1.2 V of gate, as the kit's pfet needs
+    density = point(pfet, tt, settings.mirror_l, settings.mirror_finger_w)(1.2, 1.2)["id"]
+    mirror_fingers = max(1, int(round(imod / settings.vihref_ratio / density / settings.mirror_finger_w)))
+    sizes = {"switch": (settings.switch_l, switch_finger_w, switch_fingers),
+             "tail": (settings.tail_l, settings.tail_finger_w, tail_fingers),
+             "mirror": (settings.mirror_l, settings.mirror_finger_w, mirror_fingers),
+             "vihref_ratio": settings.vihref_ratio}
+
+    # the level resistor that puts the tail node on its target at tt, through the whole VIHREF branch
+    def tail_error(level_l):
+        return pair_point(kit, tt, dict(sizes, level_l=level_l), imod, vo_low)["tail_v"] - vt
+    lengths = np.linspace(2.0, resistor.lengths[-1], 10)
+    errors = [tail_error(length) for length in lengths]
+    brackets = [(low, high) for low, high, first, second in zip(lengths, lengths[1:], errors, errors[1:])
+                if first <= 0 <= second]
+    if not brackets:
+        raise SizingError(f"switch_pair: no level resistor from 2 to {resistor.lengths[-1]:g} um puts the tail node "
+                          f"at {vt:.3f} V at tt; it reaches {min(errors) + vt:.3f} to {max(errors) + vt:.3f} V")
+    level_l = brentq(tail_error, *brackets[0], xtol=0.005)
+    sizes["level_l"] = round(level_l, 2)
+
+    # every corner: the margins at OUT low, VIHREF's headroom, and the off switch
+    checks = {}
+    for corner in corners:
+        op = pair_point(kit, corner, sizes, imod, vo_low)
+        tail_v, gate = op["tail_v"], op["vihref_v"]
+        switch_table = point(nfet, corner, settings.switch_l, switch_finger_w)
+        tail_table = point(nfet, corner, settings.tail_l, settings.tail_finger_w)
+        for name, table, current, vds in (("switch", switch_table, imod / switch_width, vo_low - tail_v),
+                                          ("tail", tail_table, imod / (tail_fingers * settings.tail_finger_w),
+                                           tail_v)):
+            if vds - settings.margin <= 0.02 or current > saturated_density(table, vds - settings.margin,
+                                                                            settings.gain):
+                stop = NarrowSwitch if name == "switch" else SizingError
+                raise stop(f"switch_pair at {corner.name}: the {name} is not saturated "
+                                  f"{settings.margin * 1e3:.0f} mV above its edge at OUT low, with the tail node "
+                                  f"at {tail_v:.3f} V")
+        headroom = corner.vdd - gate
+        if headroom < settings.vihref_headroom:
+            raise NarrowSwitch(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, {headroom:.3f} V under "
+                                f"VDD, where its mirror needs {settings.vihref_headroom} V; best {headroom:.3f} V")
+        off = drain_current(switch_table, switch_width, gate - settings.data_swing - tail_v, 1.0, vsb=tail_v)
+        if off > settings.off_share * imod:
+            raise SizingError(f"switch_pair at {corner.name}: the off switch still carries {off * 1e3:.2f} mA with "
+                              f"its gate {settings.data_swing} V under VIHREF; at most "
+                              f"{settings.off_share * imod * 1e3:.2f} mA")
+        checks[corner.name] = dict(vihref_v=gate, tail_v=tail_v, off_ma=off * 1e3)
+    return sizes, checks
+
+
+def size(kit, limits, stage, cell, settings=None, report=print):
+    """Sizes of the switch pair, with the tail node's target and the checks at every corner."""
+    settings = settings or Settings()
+    corners = sizing.crossings(kit, limits)
+    imod = max(limits.imod_ma) * 1e-3
+    low_supply = stage.laser_supplies[0]
+    vo_low, where, res = out_low(kit, limits, stage, cell, low_supply)
+
+    # Tail node: the split of OUT low that gives the narrowest switches, whose gates the pre-driver
+    # charges, with the tail no wider than its cap.
+    spread = level_spread(kit, corners)
+    trials = []
+    for vt in np.arange(0.15, vo_low - 0.1, 0.01):
+        widths = widths_for(kit, corners, settings, imod, vt, vo_low, spread)
+        if widths and widths[1] <= settings.tail_max_width:
+            trials.append((widths[0], round(float(vt), 3), widths))
+    if not trials:
+        raise SizingError(f"switch_pair: OUT low of {vo_low:.3f} V ({where}, resistors {res}, laser supply "
+                          f"{low_supply} V) leaves no room for {settings.margin * 1e3:.0f} mV of margin on both "
+                          f"the switch and a tail of at most {settings.tail_max_width:g} um")
+    _, vt, (switch_width, tail_width) = min(trials)
+
+    # Whole fingers of the references: the switch and the tail come in units of imset_ratio fingers,
+    # so that each reference is whole fingers of the same width. The switch's finger width takes up
+    # the rest, from 1 to 10 um; the tail keeps its own and grows by whole units.
+    nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
+    tail_units = int(np.ceil(tail_width / (settings.imset_ratio * settings.tail_finger_w)))
+    tail_fingers = settings.imset_ratio * tail_units
+
+    def switch_fingers_for(width):
+        finger_w = settings.switch_finger_w
+        for _ in range(6):
+            needed = max(width, max(imod / saturated_density(point(nfet, corner, settings.switch_l, finger_w),
+                                                             vo_low - vt * spread[corner.name] - settings.margin,
+                                                             settings.gain) for corner in corners))
+            units = int(np.ceil(needed / (settings.imset_ratio * 10.0)))
+            next_w = float(np.ceil(needed / (settings.imset_ratio * units) / 0.05) * 0.05)
+            if next_w == finger_w:
+                break
+            finger_w = next_w
+        return finger_w, settings.imset_ratio * units
+
+    # A wider switch lowers VIHREF and its own saturation edge, so the switch grows while VIHREF's
+    # mirror lacks headroom or the switch its margin.
+    for growth in np.arange(1.0, 2.05, 0.1):
+        switch_finger_w, switch_fingers = switch_fingers_for(switch_width * growth)
+        try:
+            sizes, checks = finish(kit, limits, corners, settings, imod, vo_low, vt, (switch_finger_w, switch_fingers),
+                                   tail_fingers)
+            break
+        except NarrowSwitch as error:
+            last = error
+    else:
+        raise last
+    switch_width = switch_fingers * switch_finger_w
+    resistor = kit.resistor("res_high_po_5p73")
+    mirror_fingers = sizes["mirror"][2]
+
+    def device(model, l, finger_w, fingers):
+        return {"model": model, "l_um": l, "finger_w_um": finger_w, "fingers": fingers}
+
+    def replica(main, ratio):
+        return device(nfet.model, main["l_um"], main["finger_w_um"], main["fingers"] // ratio)
+
+    report(f"switch_pair: OUT low {vo_low:.3f} V ({where}), tail node {vt:.3f} V, switches "
+           f"{switch_fingers} x {switch_finger_w:g} um, tail {tail_fingers} x {settings.tail_finger_w:g} um")
+    switch = device(nfet.model, settings.switch_l, switch_finger_w, switch_fingers)
+    tail = device(nfet.model, settings.tail_l, settings.tail_finger_w, tail_fingers)
+    pair = {
+        "imset_ratio": settings.imset_ratio, "vihref_ratio": settings.vihref_ratio,
+        "tail_target_v": vt, "out_low_v": round(vo_low, 4),
+        "switch": switch, "tail": tail,
+        "reference_switch": replica(switch, settings.imset_ratio),
+        "reference_tail": replica(tail, settings.imset_ratio),
+        "vihref_switch": replica(switch, settings.vihref_ratio),
+        "vihref_tail": replica(tail, settings.vihref_ratio),
+        "vihref_mirror": device(pfet.model, settings.mirror_l, settings.mirror_finger_w, mirror_fingers),
+        "level": {"model": resistor.model, "w_um": resistor.width, "l_um": sizes["level_l"]},
+    }
+    return pair, checks
