@@ -95,7 +95,7 @@ Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt afte
 The sizing tool's cut
 ~~~~~~~~~~~~~~~~~~~~~
 
-The sizing tool keeps the re-cut's Ma1 and Ma2 and moves Rg from 160 to 150 ohm (k = 7.0), because it counts the drains that must hold VG at DC, 167 fF, in the return loss (``doc/sizing.rst``, DR25). The cell as sized holds its rows after extraction (``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c). The figures below are the extracted cell's over both states and the three laser supplies. The sections that follow describe the re-cut at Rg = 160 ohm, as it was signed off at 7aa904a.
+The sizing tool keeps the re-cut's Ma1 and Ma2 and moves Rg from 160 to 150 ohm (k = 7.0), because it counts the drains that must hold VG at DC, 166 fF, in the return loss (``doc/sizing.rst``, DR25). The cell as sized holds its rows after extraction (``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c). The figures below are the extracted cell's over both states and the three laser supplies. The sections that follow describe the re-cut at Rg = 160 ohm, as it was signed off at 7aa904a.
 
 .. list-table:: Extracted cell at Rg = 150 ohm, 4721c2c
    :header-rows: 1

@@ -26,7 +26,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
      - VIHREF from an on-switch replica on a replica tail sets the gate high level, and the switches are sized for 50 mV of Vds margin at OUT low at every corner.
-     - Not yet: switch_pair and the dc bench (Vds margins), then row 1 at ff_cold in both states.
+     - Partly. switch_pair is sized by the tool with VIHREF from an on-switch replica at the switch's own current density, and with 50 mV of margin for the switch and the tail at OUT low over every corner, and ``tests/test_switch_pair.py`` checks the tail node, VIHREF and switch A's saturation against ngspice (``doc/sizing.rst``). The dc bench's Vds margins and row 1 at ff_cold in both states wait for output_stage.
    * - DR4
      - high
      - With the laser supply up before VDD or the bias, or with RREF open, OUT rises to 2.1 V, over the 1.98 V limit of switch A and Ma1.
@@ -56,7 +56,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - medium
      - A 25 ohm dummy load left OUTB at 0.69 V and the tail at 0.41 V at ss_hot, so the mirror ran 6.6 to 9.1% low before mismatch.
      - Dummy load of 12.5 ohm and an on-switch replica in the IMSET reference branch.
-     - Not yet: switch_pair and row 4 at every corner and at the fast-hot, low-supply crossing.
+     - Partly. switch_pair has the on-switch replica in the IMSET reference branch, and on the cell alone Imod follows 200 x IMSET within 1.6% at 10 and 40 mA at tt, ss_hot and ff_cold (``tests/test_switch_pair.py``, ``doc/sizing.rst``). The 12.5 ohm dummy load is in ``benches/lib/dummy.sp``. Row 4 waits for output_stage and the dc bench, and for the crossings.
    * - DR10
      - medium
      - Halving W of Ma1 raises Zout at 100 MHz to 36 ohm but also halves Cgs, so the worst return loss stays at 11.6 to 14.7 dB and row 2 may pass.
@@ -135,7 +135,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - With the laser supply 5% low the servo keeps Ma1's current, so OUT's low level drops by the whole supply step. On the extracted re-cut at 40 mA it sits at 0.70 V (tt and ss_hot) and 0.71 V (ff_cold) with 3.135 V, against 0.84 to 0.85 V with 3.3 V (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). Switches sized for 50 mV of margin at 3.3 V would leave saturation there, and no bench ran the low supply.
      - Switches, tail and VIHREF sized for their Vds margin at OUT low with the laser supply at 3.135 V. The dc and termination benches run at both laser-supply limits at every corner.
-     - Partly. The termination_cell rows now run at 3.135, 3.3 and 3.465 V at every corner. The switch pair is not built yet, and the rule stands in its row of ``signoff/pending``, beside the dc and termination bench rows at both limits.
+     - Partly. The termination_cell rows now run at 3.135, 3.3 and 3.465 V at every corner. The sizing tool sizes the switch pair's switches, tail and VIHREF at OUT low with the laser supply at 3.135 V (``doc/sizing.rst``). The dc and termination bench rows at both limits stand in ``signoff/pending``.
    * - DR18
      - high
      - With the laser supply up and no bias, no current flows in the termination and both OUT and Vg sit at the laser supply less the forward voltage. An operating point of the SKY130 cell with VB, REPG and REPD at 0 V (a scratch ``.op`` deck on the schematic netlist at 7aa904a, tt, not kept) gives 2.10 V on both. On SG13G2 the cascode shields only the switches, while Ma1 and every device on Vg keep a terminal at that voltage against 0 V.
@@ -165,7 +165,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - high
      - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
      - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
-     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 167 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
+     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
    * - DR21
      - high
      - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
@@ -190,7 +190,7 @@ One more review read the plan after the return-loss study and raised five cases,
 Found by the sizing tool
 ------------------------
 
-These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof.py`` at ac71466 (``doc/sizing.rst``).
+These came out of ``reed-match size --kit sky130``, ``tests/test_sizing_proof.py`` and ``tests/test_switch_pair.py`` at dd62a02 (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +203,16 @@ These came out of ``reed-match size --kit sky130`` and ``tests/test_sizing_proof
      - Covered by
    * - DR25
      - high
-     - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 220 um for 4.5 mA, with 82 fF of drain capacitance. With the sink's cascode (31 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 167 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
-     - The tool carries the 167 fF into its choice of Rg and takes 150 ohm, where it predicts 10.19 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
+     - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 217 um for 4.5 mA, with 81 fF of drain capacitance. With the sink's cascode (30 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 166 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
+     - The tool carries the 166 fF into its choice of Rg and takes 150 ohm, where it predicts 10.22 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
      - vg_sink and the stage's rows, listed in ``signoff/pending``. The cell's own loaded row, with 0.1 pF at VG, holds 11.40 dB on the extracted cell.
    * - DR26
      - medium
      - Ma2's Rds on the emitted constant-gm bias is 5.24 ohm at tt, 4.82 ohm at ss_hot and 4.28 ohm at ff_cold (ngspice, RREF ideal), 18% low at ff_cold against the 5% that row 1's budget gives the bias. At L = 0.15 um Ms1 and Ma2 follow the square law only roughly. Scratch runs of the tool's bias sizing with Ms1 and Ms2 at L from 0.18 to 1.0 um, which were not kept, gave 4.0 to 4.3 ohm at ff_cold as well.
      - The tool sizes Ma1 so that \|Zout\| with the bias's own Rds at each corner sits in the middle of row 1's window, with 1.0 ohm for extraction and 0.7 ohm for mismatch: 21.5 to 28.3 ohm predicted. Its own Rds reads 4 to 7% under ngspice's, so that prediction errs low.
      - The constant_gm row of ``signoff/pending``: its bench at every corner, and the stage's termination bench once VB comes from the bias.
+   * - DR27
+     - high
+     - The switches that keep 50 mV of margin at OUT low with the laser supply at 3.135 V come out at 1590 um each (``reed-match size --kit sky130`` at dd62a02). The level resistor that sets the tail node moves it from 0.307 to 0.392 V over the corners, so the switch must be sized for the highest tail node, and VIHREF must stay 0.25 V under VDD for its PMOS mirror, which with the kit's pfet threshold near 1 V widens the switch again. By the kit table, 1590 um at L = 0.15 um has about 2.1 pF of gate capacitance when on and 1.4 pF when off, against the plan's 0.4 to 0.6 pF. Through the pre-driver's 50 ohm that is a time constant near 100 ps, against 80 ps for the laser current's rise and fall (row 5).
+     - For the sizing tool and the pre-driver to weigh: a level that tracks the switch pair instead of a poly resistor (a replica tail in a feedback loop, as the plan first drew it), a VIHREF source that needs less headroom than a PMOS mirror, or a pre-driver stronger than 50 ohm.
+     - Row 5 on the prbs bench, listed in ``signoff/pending``.

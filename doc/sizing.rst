@@ -37,9 +37,9 @@ The choices that the equations do not make are in ``reed_match.sizing.Settings``
 The sized design
 ----------------
 
-``reed-match size --kit sky130`` at ac71466 rejected L = 0.25 um (9.03 dB of return loss at the least Rg that holds row 3, 135 ohm) and took L = 0.18 um.
+``reed-match size --kit sky130`` at dd62a02 rejected L = 0.25 um (9.05 dB of return loss at the least Rg that holds row 3, 135 ohm) and took L = 0.18 um.
 
-.. list-table:: Sizes and predictions, ``reed-match size --kit sky130`` at ac71466
+.. list-table:: Sizes and predictions, ``reed-match size --kit sky130`` at dd62a02
    :header-rows: 1
 
    * - Item
@@ -56,21 +56,21 @@ The sized design
      - 21.5 to 28.3 ohm over corners, states and laser supplies
    * - Least delivered share
      - 81.4% (ff_cold)
-   * - Least return loss with 0.5 pF more at OUT and 167 fF at VG, after the extraction allowance
-     - 10.19 dB (ss_hot)
+   * - Least return loss with 0.5 pF more at OUT and 166 fF at VG, after the extraction allowance
+     - 10.22 dB (ss_hot)
    * - Net DC current into VG
      - -4.54 to +4.07 mA
    * - Drains at VG
-     - PMOS source 220 um (4.5 mA, 82 fF), NMOS sink cascode 46 um (9.0 mA, 31 fF), bias-driver cascode 34 fF, servo input and wiring 20 fF
+     - PMOS source 217 um (4.5 mA, 81 fF), NMOS sink cascode 45 um (9.0 mA, 30 fF), bias-driver cascode 34 fF, servo input and wiring 20 fF
 
-This is the re-cut's own Ma1 (``doc/design.rst``), and Rg sits 10 ohm lower than the re-cut's 160 ohm because the tool counts the drains that hold VG. The plan budgeted 0.07 to 0.09 pF for them, and the tool finds 167 fF (DR25 in ``doc/design_review.rst``).
+This is the re-cut's own Ma1 (``doc/design.rst``), and Rg sits 10 ohm lower than the re-cut's 160 ohm because the tool counts the drains that hold VG. The plan budgeted 0.07 to 0.09 pF for them, and the tool finds 166 fF (DR25 in ``doc/design_review.rst``).
 
 On the extracted cell the termination_cell rows hold: \|Zout\| 22.9 to 27.7 ohm, 24.4 to 25.7 ohm over the 30 mismatch samples, and a least return loss of 11.12 dB, or 11.40 dB with 0.5 pF at OUT and 0.1 pF at VG (ss_hot, 3.135 V, off state). These come from ``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 4721c2c, whose sizes ac71466 keeps.
 
 Predictions against ngspice
 ---------------------------
 
-``tests/test_sizing_proof.py`` compares the tool with ngspice on the emitted netlist with its diffusion geometry (``build/sky130/sim``). Most comparisons run the termination_cell bench at each corner and state. gm is Ma1's alone, from a 10 mV step of its gate at the bench's operating point. Rds is Ma2's on the emitted constant-gm bias with RREF an ideal resistor at its value, and the VG feed comes from an operating point of the cell in a static state with VG held where the tool put it (``tests/cases/vg_static_state.sp``). The table below is ``build/sizing_proof.txt`` from ``python3 -m pytest tests/test_sizing_proof.py`` at 4721c2c, and the same run at ac71466 wrote the same figures. The tests hold gm and \|Zin\| to 15%, the return loss to 1 dB, Rds to 10% and VB to 20 mV, the current change to 25%, the share to one point, Ic to 2% and the feed to 5%.
+``tests/test_sizing_proof.py`` compares the tool with ngspice on the emitted netlist with its diffusion geometry (``build/sky130/sim``). Most comparisons run the termination_cell bench at each corner and state. gm is Ma1's alone, from a 10 mV step of its gate at the bench's operating point. Rds is Ma2's on the emitted constant-gm bias with RREF an ideal resistor at its value, and the VG feed comes from an operating point of the cell in a static state with VG held where the tool put it (``tests/cases/vg_static_state.sp``). The table below is ``build/sizing_proof.txt`` from ``python3 -m pytest tests/test_sizing_proof.py`` at 4721c2c, and the same run at dd62a02 wrote the same figures. The tests hold gm and \|Zin\| to 15%, the return loss to 1 dB, Rds to 10% and VB to 20 mV, the current change to 25%, the share to one point, Ic to 2% and the feed to 5%.
 
 .. list-table:: Predicted against ngspice, tt, ss_hot and ff_cold, laser supply 3.3 V unless named
    :header-rows: 1
@@ -118,3 +118,48 @@ Predictions against ngspice
 The share at ff_cold is the figure to watch. On the schematic it is 80.97% at 3.3 V, one point over row 3, and the tool reads it 0.5 points high, so the margin that the tool kept for the bias driver's steering is mostly gone on the schematic. The extracted cell delivers 83.1% there, because Magic puts about 6.5 ohm of contact and strap resistance into Rg that the bench copy of Rg, which sets k, does not have (``doc/design.rst``). Row 3 is judged by the prbs bench, which is not built yet.
 
 The tables were checked against ngspice themselves, in ``tests/test_kits.py``: id and gm within 3% and gds within 15% off the grid, gmb within 10%, and the capacitances against an .ac run within 10%. The equations were checked in ``tests/test_equations.py`` against hand calculations, against .ac and .op runs of the same linear networks, and the renormalisation against scikit-rf.
+
+The switch pair
+---------------
+
+Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 200:1 from IMSET. The reference's tail replica sits under a replica of the on switch, so the reference sees the tail's own Vds at every Imod, even where the tail leaves saturation at 10 mA. VIHREF is the gate and drain of a switch replica at Imod/100, fed from a tail replica through a PMOS mirror and standing on a poly level resistor. The replica runs at the switch's own current density, so the tail node sits at the level resistor's voltage.
+
+.. list-table:: Ports of switch_pair
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - OUT, OUTB
+     - Drains of switches A and B
+   * - INP, INN
+     - Gates of switches A and B, each swinging between VIHREF and VIHREF - 0.6 V
+   * - IMSET
+     - Imod/200 into the reference, which is also the tail's gate
+   * - VIHREF
+     - Gate high level for the pre-driver
+   * - VDD, VSS
+     - Supply of the VIHREF mirror, and ground
+
+The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V, over every corner it sizes at. That is 0.690 V, at ff and 80 C with Rg high. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 3.6 mm. Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
+
+.. list-table:: switch_pair, ``reed-match size --kit sky130`` at dd62a02
+   :header-rows: 1
+
+   * - Device
+     - Size
+   * - Switches A and B
+     - 200 fingers of 7.95 um at L = 0.15 um each (1590 um)
+   * - Tail
+     - 1200 fingers of 3 um at L = 0.5 um (3600 um)
+   * - Reference switch and tail
+     - 1 and 6 fingers of the same
+   * - VIHREF switch replica and tail replica
+     - 2 and 12 fingers of the same
+   * - VIHREF mirror
+     - 81 fingers of 3 um at L = 1 um, each side
+   * - Level resistor
+     - res_high_po_5p73, L = 15.37 um (944 ohm at tt), for a tail node of 0.35 V at tt
+
+``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at 0.690 V, switch A's gate at VIHREF and B's 0.6 V under it (at dd62a02). The tail node came within 3 mV of the tool's figure at tt, ss_hot and ff_cold (0.349, 0.392 and 0.304 V against 0.350, 0.392 and 0.307 V). VIHREF came within 14 mV (1.261, 1.328 and 1.163 V). Imod was within 1.6% of 200 x IMSET at 10 and 40 mA at all three corners, and switch A's gm/gds stayed at 9.5 to 10.8 with OUT 50 mV lower. The tests hold the tail node and VIHREF to 30 mV, Imod to 3% and the gain to the sizing's 5.
+
+The switches come out at 1590 um each, against the plan's 600 to 1000 um (DR27 in ``doc/design_review.rst``).

@@ -1,6 +1,6 @@
 # reed-match
 
-reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes the termination (Ma1 on Ma2 with its replica, and Rg) and the constant-gm bias at the corners from its kit tables and writes their schematics. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows.
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes the termination (Ma1 on Ma2 with its replica, and Rg), the constant-gm bias and the switch pair at the corners from its kit tables and writes their schematics. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows.
 
 ## Set-up and use
 
