@@ -241,7 +241,6 @@ def size(kit, limits, stage, cell, settings=None, report=print):
             last = error
     else:
         raise last
-    switch_width = switch_fingers * switch_finger_w
     resistor = kit.resistor("res_high_po_5p73")
     mirror_fingers = sizes["mirror"][2]
 
