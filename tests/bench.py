@@ -42,15 +42,22 @@ def run_deck(deck, folder, replace=None, corner="tt", output_wanted=False):
 
     text = re.sub(r"(?m)^(\.include\s+)(\S+)", absolute, text)
     title, body = text.split("\n", 1)
+    figures, output = run_spice(f"{title}\n{corner_models(corner)}{body}", folder, deck)
+    return (figures, output) if output_wanted else figures
+
+
+def run_spice(text, folder, name="deck"):
+    """Run a deck's text in its own folder on one thread, and return its printed 'name = value' figures
+    and ngspice's whole output. Any error or warning from ngspice is a DeckError."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(KIT.spiceinit)
-    (folder / "run.sp").write_text(f"{title}\n{corner_models(corner)}{body}")
+    (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     output = done.stdout + done.stderr
 
     # ngspice drops a line it cannot read with only a warning, and runs on
     complaint = re.search(r"(?im)^(error|warning).*$", output)
     if done.returncode != 0 or complaint:
-        raise DeckError(f"{deck}: {complaint[0] if complaint else f'ngspice exit {done.returncode}'}\n{output}")
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
-    return (figures, output) if output_wanted else figures
+        raise DeckError(f"{name}: {complaint[0] if complaint else f'ngspice exit {done.returncode}'}\n{output}")
+    figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
+    return figures, output

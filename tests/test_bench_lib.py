@@ -1,9 +1,12 @@
 import importlib.util
+import inspect
+import re
 
 import numpy as np
 import pytest
 
 from bench import ROOT, run_deck
+from reed_match import equations, sizing
 
 LIB = ROOT / "benches/lib"
 SPEC = importlib.util.spec_from_file_location("prbs7", LIB / "prbs7.py")
@@ -117,3 +120,21 @@ print imset_ua rref_ohm
     figures = run(tmp_path, body, ["sources.sp"])
     assert figures["imset_ua"] == pytest.approx(1e3 * imod_ma / 200, rel=1e-6)
     assert figures["rref_ohm"] == pytest.approx(1020, rel=1e-6)
+
+
+def spice_number(text):
+    scale = {"p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_sizing_uses_the_bench_loads():
+    # The sizing tool models the laser, bond wire and pin as the benches draw them. It keeps its own
+    # copy of the figures, so the two must agree.
+    params = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", (LIB / "laser.sp").read_text()))
+    elements = {line.split()[0]: line.split()[-1] for line in (LIB / "package.sp").read_text().splitlines()
+                if line and line[0] in "lc"}
+    assert sizing.LASER_FORWARD == spice_number(params["laser_forward"])
+    assert sizing.LASER_OHM == spice_number(params["laser_ohm"]) + spice_number(params["damping_ohm"])
+    defaults = inspect.signature(equations.package_plane).parameters
+    assert defaults["bond_h"].default == spice_number(elements["lbond"])
+    assert defaults["pin_f"].default == spice_number(elements["cpin"])

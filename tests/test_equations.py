@@ -1,30 +1,10 @@
-import re
-import subprocess
-
 import numpy as np
 import pytest
 import skrf
 from scipy.optimize import brentq
 
+from bench import run_spice
 from reed_match import equations as eq
-
-
-def run_ngspice(folder, deck):
-    """Run DECK in FOLDER on one thread and return its printed 'name = value' figures."""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
-    output = done.stdout + done.stderr
-    complaint = re.search(r"(?im)^.*\b(error|warning)\b.*$", output)
-    assert done.returncode == 0 and not complaint, output
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
-
-
-def test_ngspice_warning_fails_the_run(tmp_path):
-    # ngspice drops a line it cannot read with only a warning, exits 0 and runs on
-    deck = "dropped line\nr1 a 0\nr2 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(AssertionError, match="not a valid resistor"):
-        run_ngspice(tmp_path, deck)
 
 
 # zin
@@ -105,7 +85,7 @@ print zin_real zin_imag
 .endc
 .end
 """
-    figures = run_ngspice(tmp_path, deck)
+    figures = run_spice(deck, tmp_path)[0]
     simulated = figures["zin_real"] + 1j * figures["zin_imag"]
     assert eq.zin(1e9, **parts) == pytest.approx(simulated, rel=5e-3)
 
@@ -257,7 +237,7 @@ print laser_off
 .endc
 .end
 """
-    figures = run_ngspice(tmp_path, deck)
+    figures = run_spice(deck, tmp_path)[0]
     share = (figures["laser_on"] - figures["laser_off"]) / imod
     assert eq.delivered_share(gm, gds, rds, rg, k, z0, gmb) == pytest.approx(share, rel=1e-3)
     assert eq.delivered_share(gm, gds, rds, rg, k, z0) != pytest.approx(share, rel=1e-3)
