@@ -37,3 +37,14 @@ C {lab_pin.sym} {{ x - 20 }} {{ y }} 0 0 {name=l{{ name }}b sig_type=std_logic l
 C {iopin.sym} {{ x }} {{ y + 30 * loop.index0 }} 0 0 {name=p{{ loop.index }} lab={{ name }}}
 {% endfor -%}
 {%- endmacro %}
+
+{% macro mim(name, x, y, top, bottom, device) -%}
+C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+model=cap_mim_m3_1
+W={{ device.w_um }}
+L={{ device.l_um }}
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ name }}t sig_type=std_logic lab={{ top }}}
+C {lab_pin.sym} {{ x }} {{ y + 30 }} 0 0 {name=l{{ name }}m sig_type=std_logic lab={{ bottom }}}
+{%- endmacro %}
