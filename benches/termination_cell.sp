@@ -24,7 +24,7 @@
 .csparam vg_added={vg_added}
 
 * device under test, its VSS through a meter for Ma1's current
-xdut out vg vb repg repd vss_dut termination
+xdut out vg vb repg repd reps vss_dut termination
 vvss vss_dut 0 0
 
 * Ma2 gate: ideal Rds regulator standing in for the constant-gm bias

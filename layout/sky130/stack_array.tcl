@@ -230,6 +230,18 @@ proc stack_array_draw {parameters} {
     paint_box via2 [expr {$repd_x - $via2_h}] [expr {$repd_cy - $via2_h}] \
             [expr {$repd_x + $via2_h}] [expr {$repd_cy + $via2_h}]
 
+    # Replica middle node via, on the MIDR contact farthest from the replica
+    # gate contacts, so its metal3 route down clears the REPG route.
+    set repg_center [expr {([lindex $gate_x(REPG) 0] + [lindex $gate_x(REPG) end]) / 2.0}]
+    set midr_x [lindex $diff_x(MIDR) 0]
+    foreach xc $diff_x(MIDR) {
+        if {abs($xc - $repg_center) >= abs($midr_x - $repg_center)} {
+            set midr_x $xc
+        }
+    }
+    paint_box via2 [expr {$midr_x - $via2_h}] [expr {$midr_cy - $via2_h}] \
+            [expr {$midr_x + $via2_h}] [expr {$midr_cy + $via2_h}]
+
     # VB bus over the top gate contacts
     set vb_x1 [expr {[lindex $gate_x(VB) 0] - 0.30}]
     set vb_x2 [expr {[lindex $gate_x(VB) end] + 0.30}]
@@ -278,5 +290,6 @@ proc stack_array_draw {parameters} {
             vss_straps $diff_x(VSS) \
             bus_via_w $bus_via_w \
             repd_via [list $repd_x $repd_cy] \
+            midr_via [list $midr_x $midr_cy] \
             repg_via [list $repg_x $repg_cy]]
 }

@@ -84,23 +84,34 @@ proc termination_draw {build_dir} {
     paint_box metal1 $ring_x1 $ring_y1 $ring_x2 $vss_y2
     paint_box metal2 $vss_x1 $ring_y1 $vss_x2 $vss_y2
 
-    # Replica gate and drain out to the cell edge on metal3
+    # Replica gate, drain and middle node out to the cell edge on metal3
+    # The middle node leaves downwards beside the REPG route, because the
+    # REPD route already takes the metal3 above its via.
     lassign [dict get $array repg_via] x y
     set repg_route [list [expr {$x - 0.20}] $ring_y1 [expr {$x + 0.20}] [expr {$y + 0.20}]]
     set repg_port [list [expr {$x - 0.20}] $ring_y1 [expr {$x + 0.20}] [expr {$ring_y1 + 0.40}]]
     lassign [dict get $array repd_via] x y
     set repd_route [list [expr {$x - 0.20}] [expr {$y - 0.20}] [expr {$x + 0.20}] $ring_y2]
     set repd_port [list [expr {$x - 0.20}] [expr {$ring_y2 - 0.40}] [expr {$x + 0.20}] $ring_y2]
+    lassign [dict get $array midr_via] x y
+    set reps_route [list [expr {$x - 0.20}] $ring_y1 [expr {$x + 0.20}] [expr {$y + 0.20}]]
+    set reps_port [list [expr {$x - 0.20}] $ring_y1 [expr {$x + 0.20}] [expr {$ring_y1 + 0.40}]]
     paint_box metal3 {*}$repg_route
     paint_box metal3 {*}$repd_route
+    paint_box metal3 {*}$reps_route
 
     # Metal3 over the OUT and VSS buses
     # The VSS metal3 stays 1 um clear of the bus edge beside the VG bus,
-    # where its fringe would add to the VG capacitance.
+    # where its fringe would add to the VG capacitance. It opens once
+    # around both routes that cross it.
     set block_w [dict get $array bus_via_w]
+    set bottom_routes [list \
+            [expr {min([lindex $repg_route 0], [lindex $reps_route 0])}] $ring_y1 \
+            [expr {max([lindex $repg_route 2], [lindex $reps_route 2])}] \
+            [expr {max([lindex $repg_route 3], [lindex $reps_route 3])}]]
     bus_metal3 [dict get $array out_bus] [dict get $array out_straps] $block_w $repd_route
     bus_metal3 [list $vss_x1 $vss_y1 $vss_x2 [expr {$vss_y2 - 1.0}]] \
-            [dict get $array vss_straps] $block_w $repg_route
+            [dict get $array vss_straps] $block_w $bottom_routes
 
     # Ports
     # The extraction feeds each net at its label. OUT and VSS are labelled
@@ -115,6 +126,7 @@ proc termination_draw {build_dir} {
             VB metal2 [dict get $array vb_bus] \
             REPG metal3 $repg_port \
             REPD metal3 $repd_port \
+            REPS metal3 $reps_port \
             VSS metal1 [list [expr {$vss_x - 0.20}] $vss_y1 [expr {$vss_x + 0.20}] $vss_y2]] {
         lassign $rect px1 py1 px2 py2
         port_label $name $type $px1 $py1 [expr {min($px2, $px1 + 0.40)}] $py2 $index

@@ -15,7 +15,7 @@
 .param replica_w=20
 .param replica_nf=2
 
-xdut out vg vb repg repd vss_dut termination
+xdut out vg vb repg repd reps vss_dut termination
 vvss vss_dut 0 0
 
 * Ma2 gate from the same ideal Rds regulator as the termination_cell bench
