@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 BUILD := build/sky130
-CELLS := termination constant_gm switch_pair
+CELLS := termination constant_gm switch_pair bias_driver vg_sink servo_amp output_stage
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/sky130/$(cell).sch xschem/sky130/$(cell).sym)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
@@ -25,14 +25,14 @@ $(SCHEMATICS) &: designs/sky130/design.toml reed_match/emit.py $(wildcard reed_m
 
 # netlists from the schematics
 netlist: $(CELLS:%=$(BUILD)/%.spice)
-$(BUILD)/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc
+$(BUILD)/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc $(SCHEMATICS)
 	mkdir -p $(BUILD) "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 1' -o $(BUILD) -N $*.spice $<
 
 # netlists for simulation, with the diffusion geometry that the LVS netlists leave out; xschem
 # comments out the top cell's .subckt lines outside LVS mode
 simnet: $(CELLS:%=$(BUILD)/sim/%.spice)
-$(BUILD)/sim/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc
+$(BUILD)/sim/%.spice: xschem/sky130/%.sch xschem/sky130/%.sym xschem/xschemrc $(SCHEMATICS)
 	mkdir -p $(BUILD)/sim "$(HOME)/.xschem"
 	$(XSCHEM) --tcl 'set top_subckt 1; set lvs_netlist 0' -o $(BUILD)/sim -N $*.spice $<
 	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@

@@ -19,6 +19,9 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--limits", help="locked limits file (default signoff/output_stage_KIT.limits.toml)")
     command.add_argument("--out", help="design file (default designs/KIT/design.toml)")
+    command.add_argument("--record-unmet", action="store_true",
+                         help="where a figure of the whole stage misses, write the design with the miss in its "
+                              "[unmet] table instead of stopping")
     command = commands.add_parser("emit", help="write the xschem schematics and symbols of a design")
     command.add_argument("design")
     command.add_argument("--xschem", help="folder (default xschem/KIT)")
@@ -28,8 +31,10 @@ def main(argv=None):
         if args.command == "size":
             limits = args.limits or f"signoff/output_stage_{args.kit}.limits.toml"
             out = args.out or f"designs/{args.kit}/design.toml"
-            result = sizing.size(args.kit, limits, report=lambda line: print(f"reed-match: {line}"))
-            text = sizing.design_toml(result, f"reed-match size --kit {args.kit}")
+            result = sizing.size(args.kit, limits, report=lambda line: print(f"reed-match: {line}"),
+                                 keep_going=args.record_unmet)
+            flag = " --record-unmet" if args.record_unmet else ""
+            text = sizing.design_toml(result, f"reed-match size --kit {args.kit}{flag}")
             with open(out, "w") as file:
                 file.write(text)
         elif args.command == "emit":

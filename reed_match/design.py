@@ -18,6 +18,13 @@ SWITCH_PAIR = {"imset_ratio": int, "vihref_ratio": int, "tail_target_v": float}
 PAIR_DEVICES = ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
                 "vihref_mirror")
 BIAS_DEVICES = ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3")
+STAGE_PARTS = {
+    "replica": ("feed", "hold", "cal_mirror", "help_mirror"),
+    "vg_sink": ("source", "source_diode", "source_pull", "cascode", "sink", "reference", "imod_copy",
+                "cascode_bias", "cascode_diode", "constant", "servo_tail", "servo_pair"),
+    "servo_amp": ("tail", "load", "input", "mirror", "driver", "miller"),
+    "bias_driver": ("tail", "pair", "rs", "cs", "cascode", "bias_source", "bias_diode", "cb"),
+}
 DEVICE = {"model": str, "l_um": float, "finger_w_um": float, "fingers": int}
 RESISTOR = {"model": str, "w_um": float, "l_um": float}
 KINDS = {int: "an integer", float: "a number", str: "a string"}
@@ -88,6 +95,52 @@ def check(design, path="design"):
                 or pair[main]["finger_w_um"] != pair[copy]["finger_w_um"] or pair[main]["l_um"] != pair[copy]["l_um"]):
             raise DesignError(f"{path}: [switch_pair.{copy}] is not 1/{pair[ratio]} of [switch_pair.{main}] in "
                               f"whole fingers of the same size")
+
+    check_stage(design, path)
+
+
+def check_stage(design, path):
+    """The stage's other cells: every device present and whole, and the copies that must match."""
+    for cell, parts in STAGE_PARTS.items():
+        table = _table(design, cell, path)
+        for name in parts:
+            part = _table(table, name, path, f"{cell}.")
+            where = f"{path} [{cell}.{name}]"
+            if "fingers" in part:
+                _fields(part, DEVICE, where)
+            else:
+                _fields(part, RESISTOR, where)
+                for count in ("multiplier", "units"):
+                    if count in part:
+                        _fields(part, {count: int}, where)
+
+    # mirrors of the constant-gm's diode and of the IMSET reference are the same device as what they copy
+    mirror = design["constant_gm"]["mp2"]
+    for cell, name in (("vg_sink", "constant"), ("vg_sink", "cascode_bias"), ("bias_driver", "bias_source"),
+                       ("servo_amp", "tail"), ("servo_amp", "load"), ("replica", "cal_mirror"),
+                       ("replica", "help_mirror")):
+        copy = design[cell][name]
+        if (copy["model"], copy["l_um"], copy["finger_w_um"]) != (mirror["model"], mirror["l_um"], mirror["finger_w_um"]):
+            raise DesignError(f"{path}: [{cell}.{name}] copies the constant-gm's PMOS diode, so it needs its "
+                              f"model, length and finger width")
+    tail, copy = design["switch_pair"]["tail"], design["vg_sink"]["imod_copy"]
+    if (copy["model"], copy["l_um"], copy["finger_w_um"]) != (tail["model"], tail["l_um"], tail["finger_w_um"]):
+        raise DesignError(f"{path}: [vg_sink.imod_copy] copies the Imod tail, so it needs its model, length and "
+                          f"finger width")
+    sink = design["vg_sink"]
+    pull = sink["source_pull"]
+    if (pull["model"], pull["l_um"], pull["finger_w_um"]) != (tail["model"], tail["l_um"], tail["finger_w_um"]):
+        raise DesignError(f"{path}: [vg_sink.source_pull] copies the Imod tail, so it needs its model, length and "
+                          f"finger width")
+
+    # the sink's copy of Imod takes back what Imod/k and the source's share of Imod move
+    ratio = sink["sink"]["fingers"] / sink["reference"]["fingers"]
+    k = design["termination"]["k"]
+    share = sink["source"]["fingers"] * pull["fingers"] / tail["fingers"]
+    copied = copy["fingers"] * ratio / tail["fingers"]
+    if abs(copied - (1 / k - share)) > 0.02 / k:
+        raise DesignError(f"{path}: the sink's copy is {copied:.4f} Imod, where 1/k less the source's share of Imod "
+                          f"is {1 / k - share:.4f}; the difference is more than 2% of Imod/k")
 
 
 def _table(parent, name, path, prefix=""):

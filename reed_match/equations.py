@@ -11,14 +11,15 @@ def _require(condition, message):
 
 
 def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, c_mid=0.0,
-        r_shunt=None, c_shunt=None, gmb=0.0):
+        r_shunt=None, c_shunt=None, gmb=0.0, g_vg=0.0):
     """Impedance looking into OUT of the termination cell, from the nodal equations of OUT, VG and MID.
 
     Ma1 is a VCCS gm (v_VG - v_MID) from OUT to MID with gds across it, cgs from VG to MID and cgd
     from VG to OUT. Its body sits at ground, so gmb adds gmb (0 - v_MID) to the VCCS. Ma2 is
     the resistor rds from MID to ground, with c_mid beside it. c_out and c_vg
     are everything else from OUT and VG to ground. The replica's feed, r_shunt in series with
-    c_shunt from OUT to ground, is given with both values or not at all.
+    c_shunt from OUT to ground, is given with both values or not at all. g_vg is the output
+    conductance of the drains that hold VG at DC.
 
     With only gm, cgs and rg this is Active Back-Termination thesis, equation 3-9, and rds adds in
     series for as long as gds, gmb, cgd and the capacitances to ground stay zero. At DC it is
@@ -27,7 +28,7 @@ def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, 
     _require(np.isreal(gm) and gm > 0, "gm must be positive")
     _require(np.isreal(rg) and rg > 0, "rg must be positive")
     for name, value in (("cgs", cgs), ("rds", rds), ("gds", gds), ("gmb", gmb), ("cgd", cgd),
-                        ("c_out", c_out), ("c_vg", c_vg), ("c_mid", c_mid)):
+                        ("c_out", c_out), ("c_vg", c_vg), ("c_mid", c_mid), ("g_vg", g_vg)):
         _require(np.isreal(value) and value >= 0, f"{name} must not be negative")
     _require((r_shunt is None) == (c_shunt is None), "r_shunt and c_shunt go together")
     if c_shunt is not None:
@@ -56,7 +57,7 @@ def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, 
     branch(VG, MID, s * cgs)
     branch(OUT, MID, gds)
     to_ground(OUT, s * c_out)
-    to_ground(VG, s * c_vg)
+    to_ground(VG, s * c_vg + g_vg)
     to_ground(MID, s * c_mid)
     if c_shunt is not None:
         to_ground(OUT, s * c_shunt / (1 + s * r_shunt * c_shunt))

@@ -1,7 +1,7 @@
 """Corner sizing of the termination cell and the constant-gm bias from a kit's tables."""
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import brentq, root
@@ -69,6 +69,17 @@ class Settings:
     least_vds: float = 0.2
     headroom_margin: float = 0.05
     source_margin: float = 1.1
+
+    # In the stage the replica's reference comes from the constant-gm bias, so Ma1's current follows the
+    # bias current; by corner name, its share of the tt value. Empty, Ma1 holds ma1_current everywhere,
+    # as the termination_cell bench holds it.
+    ma1_ratio: dict = field(default_factory=dict)
+
+
+def at_corner(settings, corner):
+    """The settings with Ma1's current as the stage runs it at a corner."""
+    ratio = settings.ma1_ratio.get(corner.name, 1.0)
+    return settings if ratio == 1.0 else replace(settings, ma1_current=settings.ma1_current * ratio)
 
 
 @dataclass
@@ -254,7 +265,7 @@ def static_state(table, cell, settings, rg, rds, sink, supply):
 
 # impedance
 
-def zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out=0.0, c_vg=0.0):
+def zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out=0.0, c_vg=0.0, stage=None):
     """Ma1's small-signal figures at its operating point, and the cell's impedance at OUT. Ma2 enters
     with its DC resistance for the operating point and its small-signal resistance, which is higher in
     triode, for the impedance."""
@@ -263,7 +274,7 @@ def zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out=0.0, c_vg=0.0
     figures = {name: value * width for name, value in table(vg - vs, vo - vs).items()}
     z = equations.zin(frequency, figures["gm"], figures["cgs"], rg, rds=ma2["rds_ac"], gds=figures["gds"],
                       gmb=figures["gmb"], cgd=figures["cgd"], c_out=figures["cdb"] + c_out,
-                      c_vg=figures["cgb"] + c_vg, c_mid=ma2["c_mid"])
+                      c_vg=figures["cgb"] + c_vg, c_mid=ma2["c_mid"], **(stage or {}))
     return z, figures
 
 
@@ -304,7 +315,7 @@ class Prediction:
 
 
 def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUPPLY, vb=None, c_out=0.0, c_vg=0.0,
-                 loaded=(0.5e-12, 0.1e-12), fixed_k=None):
+                 loaded=(0.5e-12, 0.1e-12), fixed_k=None, stage=None):
     """What the termination_cell bench measures at a corner: both held states, their impedance at the
     package plane, the least return loss over the band and the delivered share. Ma1's bulk capacitance
     to its gate (cgb) counts at VG, as the source of Ma2 and the substrate are AC ground."""
@@ -319,11 +330,12 @@ def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUP
     marks = np.array([100e6, 2.5e9])
     zout, zin_mark, zin_top, gm, rl, rl_loaded = [], [], [], [], [], []
     for vg, vo, current in zip(held.vg, held.vo, held.ma1):
-        z, figures = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out, c_vg)
+        z, figures = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out, c_vg, stage)
         rl.append(equations.return_loss_db(equations.package_plane(z, frequency), Z0).min())
-        z_loaded, _ = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out + loaded[0], c_vg + loaded[1])
+        z_loaded, _ = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out + loaded[0], c_vg + loaded[1],
+                             stage)
         rl_loaded.append(equations.return_loss_db(equations.package_plane(z_loaded, frequency), Z0).min())
-        z_marks, _ = zin_at(table, cell, rg, ma2, vg, vo, current, marks, c_out, c_vg)
+        z_marks, _ = zin_at(table, cell, rg, ma2, vg, vo, current, marks, c_out, c_vg, stage)
         zout.append(float(abs(equations.package_plane(z_marks, marks)[0])))
         zin_mark.append(float(abs(z_marks[0])))
         zin_top.append(float(abs(z_marks[1])))
@@ -470,14 +482,16 @@ def vg_range(kit, limits, settings, cell, rg_l):
     cases = []
     for corner in crossings(kit, limits):
         table = point(device, corner, cell.ma1_l, cell.ma1_finger_w)
+        stage = at_corner(settings, corner)
         for res in ("low", "high"):
             rg = resistor.value(rg_l, res, corner.temp)
             k = equations.k_for(rg, Z0)
             for supply in (settings.laser_supplies[0], settings.laser_supplies[-1]):
                 for imod in imods:
                     for sink, bias in ((0.0, imod / k), (imod, 0.0)):
-                        vo, vg = static_state(table, cell, settings, rg, settings.rds, sink, supply)
+                        vo, vg = static_state(table, cell, stage, rg, settings.rds, sink, supply)
                         cases.append(dict(corner=corner.name, res=res, supply=supply, imod_ma=imod * 1e3,
+                                          ma1_ma=stage.ma1_current * 1e3,
                                           state="on" if sink else "off", vg_v=vg, out_v=vo, rg_ohm=rg, k=k,
                                           feed_ma=(bias - (vo - vg) / rg) * 1e3))
     return cases
@@ -505,8 +519,9 @@ def size_drain(table, current, vds, gain):
 
 def vg_drains(kit, limits, settings, cases):
     """Sizes of the drains at VG at ss, 0 C and the lowest VDD, and their capacitance at VG at tt.
-    The source into VG is one PMOS from VDD, because the headroom above VG does not hold a cascode;
-    the sink is a cascoded NMOS, and only its cascode's drain is at VG."""
+    The source into VG is one PMOS from VDD, because the headroom above VG does not hold a cascode. VG
+    needs feeding only at the larger Imod settings, so the source is a copy of Imod, as large a share
+    of it as the worst case needs. The sink is a cascoded NMOS, and only its cascode's drain is at VG."""
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     slow = Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
     tt = nominal(limits)
@@ -515,9 +530,11 @@ def vg_drains(kit, limits, settings, cases):
     vg_max = max(case["vg_v"] for case in cases)
     vg_min = min(case["vg_v"] for case in cases)
 
-    # the source is fixed, larger than the worst deficit, and the sink trims against it
-    source = max(feed_max, 0.0) * settings.source_margin
-    sink = source - feed_min
+    # the source's share of Imod, and the sink that trims against it
+    share = max(max(case["feed_ma"] / case["imod_ma"] for case in cases), 0.0) * settings.source_margin
+    imod_max = max(case["imod_ma"] for case in cases) * 1e-3
+    source = share * imod_max
+    sink = max(share * case["imod_ma"] * 1e-3 - case["feed_ma"] * 1e-3 for case in cases)
     headroom = kit.vdd_min - vg_max - settings.headroom_margin
     drains = {}
     for name, device, current, vds in (("source", pfet, source, headroom), ("sink", nfet, sink, vg_min / 2)):
@@ -530,6 +547,8 @@ def vg_drains(kit, limits, settings, cases):
         values = point(device, tt, settings.drain_l, 1.0)(vgs, vds)
         drains[name] = dict(width=width, current=current, vgs=vgs, vds=vds,
                             cap=(values["cgd"] + values["cdb"]) * width)
+    if "source" in drains:
+        drains["source"]["share"] = share
     return drains, sum(drain["cap"] for drain in drains.values()), (feed_min, feed_max)
 
 
@@ -660,7 +679,7 @@ def check_bias(kit, limits, settings, bias, fingers):
 
 # the whole sizing
 
-def size(kit_name, limits_path, settings=None, report=print):
+def size(kit_name, limits_path, settings=None, report=print, keep_going=False):
     settings = settings or Settings()
     kit = kits.load(kit_name)
     limits = read_limits(limits_path)
@@ -672,6 +691,10 @@ def size(kit_name, limits_path, settings=None, report=print):
     bias = size_bias(kit, limits, settings, fingers)
     bias_points = check_bias(kit, limits, settings, bias, fingers)
     vb_of = {name: values["vb_v"] for name, values in bias_points.items()}
+    # Ma1 carries ma1_current where the bias current is largest, because OUT and VG sit worst there
+    largest = max(values["current_ua"] for values in bias_points.values())
+    settings = replace(settings, ma1_ratio={name: values["current_ua"] / largest
+                                            for name, values in bias_points.items()})
 
     # Ma1's length: the longest that holds rows 1, 2 and 3, because a longer Ma1 moves less between the states
     chosen, last_error = None, None
@@ -702,15 +725,44 @@ def size(kit_name, limits_path, settings=None, report=print):
                                                                      rg_l, rg_nominal), report=report)
 
     rg_tt = resistor.value(rg_l, tt.res, tt.temp)
-    predictions = {corner.name: predict_cell(kit, corner, cell, settings, rg_l) for corner in limits.corners}
-    return dict(kit=kit, limits=limits, settings=settings, cell=cell, rg_l=rg_l, rg_ohm=rg_tt,
-                k=equations.k_for(rg_tt, Z0), share=share, stage_rl=stage_rl, zout_span=zout_span, c_vg=c_vg,
-                drains=drains, span=span,
-                cases=cases, bias=bias, bias_points=bias_points, predictions=predictions,
-                switch_pair=pair, switch_checks=pair_checks)
+    predictions = {corner.name: predict_cell(kit, corner, cell, replace(settings, ma1_ratio={}), rg_l)
+                   for corner in limits.corners}
+    result = dict(kit=kit, limits=limits, settings=settings, cell=cell, rg_l=rg_l, rg_ohm=rg_tt,
+                  k=equations.k_for(rg_tt, Z0), share=share, stage_rl=stage_rl, zout_span=zout_span, c_vg=c_vg,
+                  drains=drains, span=span,
+                  cases=cases, bias=bias, bias_points=bias_points, predictions=predictions,
+                  switch_pair=pair, switch_checks=pair_checks)
+
+    # the rest of the stage, and its own checks
+    from . import stage
+    result.update(stage.size(kit, limits, settings, cell, result, report=report, keep_going=keep_going))
+    for name, message in result["unmet"].items():
+        report(f"unmet, {name}: {message}")
+    return result
 
 
 # design.toml
+
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return f"{int(value)}"
+    return f"{float(value):.6g}"
+
+
+def _tables(name, values):
+    """A cell's table: its figures, then a sub-table for each device, resistor and capacitor. Checks and
+    predictions stay out of it."""
+    lines = [f"[{name}]"]
+    lines += [f"{key} = {_value(value)}" for key, value in values.items()
+              if not isinstance(value, (dict, list, tuple))]
+    lines.append("")
+    for key, value in values.items():
+        if isinstance(value, dict) and key not in ("checks", "predicted", "vg_load"):
+            lines += [f"[{name}.{key}]"] + [f"{field} = {_value(item)}" for field, item in value.items()] + [""]
+    return lines
+
 
 def _device(table):
     return (f'model = "{table["model"]}"\nl_um = {table["l_um"]:g}\n'
@@ -765,6 +817,10 @@ def design_toml(result, command):
     lines += ["[switch_pair.level]", f'model = "{level["model"]}"', f"w_um = {level['w_um']:g}",
               f"l_um = {level['l_um']:g}", ""]
 
+    # the stage's other cells
+    for name in ("replica", "vg_sink", "servo_amp", "bias_driver"):
+        lines += _tables(name, result[name])
+
     # what the tool predicts, for the proof tests and the notes
     lines += ["# Predictions. Per corner, the cell as the termination_cell bench holds it, with Ma2 at rds_ohm",
               "# from the bench's regulator; bias_ figures are the constant-gm bias's own VB and Ma2 Rds.",
@@ -775,6 +831,14 @@ def design_toml(result, command):
               f"stage_rl_min_db = {result['stage_rl']:.2f}",
               f"share_min_pct = {result['share']:.2f}",
               ""]
+    load = result["vg_load"]
+    lines += ["[predicted.vg_load]"]
+    lines += [f"{part}_ff = {value[0] * 1e15:.1f}" for part, value in load["parts"].items()]
+    lines += [f"capacitance_ff = {load['capacitance'] * 1e15:.1f}",
+              f"shunt_ohm = {1 / load['conductance']:.0f}", ""]
+    if result["unmet"]:
+        lines += ["# figures of the whole stage that miss, written with --record-unmet", "[unmet]"]
+        lines += [f'{name} = "{message}"' for name, message in result["unmet"].items()] + [""]
     for name, drain in result["drains"].items():
         lines += [f"[predicted.vg_{name}]",
                   f"width_um = {drain['width']:.2f}", f"current_ma = {drain['current'] * 1e3:.3f}",
@@ -798,6 +862,15 @@ def design_toml(result, command):
                   f"bias_ma2_rds_ohm = {point['rds_ohm']:.3f}",
                   f"switch_out_low_v = {pair['out_low_v']:.3f}",
                   f"switch_tail_v = {result['switch_checks'][name]['tail_v']:.3f}",
-                  f"switch_vihref_v = {result['switch_checks'][name]['vihref_v']:.3f}",
-                  ""]
+                  f"switch_vihref_v = {result['switch_checks'][name]['vihref_v']:.3f}"]
+        staged = result["stage_predictions"][name]
+        lines += [f"stage_ma1_ma = {settings.ma1_current * settings.ma1_ratio.get(name, 1.0) * 1e3:.2f}",
+                  f"stage_zout_100m_ohm = [{staged.zout_ohm[0]:.2f}, {staged.zout_ohm[1]:.2f}]",
+                  f"stage_rl_min_db = {staged.rl_min_db:.2f}",
+                  f"stage_out_v = [{staged.vo_v[0]:.3f}, {staged.vo_v[1]:.3f}]",
+                  f"stage_vg_v = [{staged.vg_v[0]:.3f}, {staged.vg_v[1]:.3f}]"]
+        for cell, values in (("servo", result["servo_amp"]["predicted"]), ("driver", result["bias_driver"]["predicted"])):
+            lines += [f"{cell}_{key} = {_value(value)}" for key, value in values.get(name, {}).items()
+                      if isinstance(value, (int, float))]
+        lines.append("")
     return "\n".join(lines)

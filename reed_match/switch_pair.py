@@ -47,7 +47,7 @@ def out_low(kit, limits, stage, cell, supply):
         table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
         for res in ("low", "high"):
             rg = resistor.value(cell.rg_l, res, corner.temp)
-            vo, _ = sizing.static_state(table, cell, stage, rg, stage.rds, imod, supply)
+            vo, _ = sizing.static_state(table, cell, sizing.at_corner(stage, corner), rg, stage.rds, imod, supply)
             if least is None or vo < least[0]:
                 least = (vo, corner.name, res)
     return least

@@ -43,8 +43,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
 model=cap_mim_m3_1
 W={{ device.w_um }}
 L={{ device.l_um }}
-MF=1
+MF={{ device.multiplier|default(1) }}
 spiceprefix=X}
 C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ name }}t sig_type=std_logic lab={{ top }}}
 C {lab_pin.sym} {{ x }} {{ y + 30 }} 0 0 {name=l{{ name }}m sig_type=std_logic lab={{ bottom }}}
+{%- endmacro %}
+
+{% macro instance(cell) -%}
+C {{ "{" }}{{ cell.symbol }}{{ "}" }} {{ cell.x }} {{ cell.y }} 0 0 {name={{ cell.name }}}
+{% for pin in cell.pins -%}
+C {lab_pin.sym} {{ cell.x + pin.x }} {{ cell.y + pin.y }} {{ 0 if pin.x < 0 else 2 }} 0 {name=l{{ cell.name }}{{ loop.index }} sig_type=std_logic lab={{ pin.net }}}
+{% endfor -%}
 {%- endmacro %}
