@@ -156,4 +156,5 @@ def test_schematics_are_rendered_from_the_design(tmp_path):
     assert main(["emit", "designs/sky130/design.toml", "--xschem", str(tmp_path)]) == 0
     for path in sorted(tmp_path.iterdir()):
         assert path.read_text() == (ROOT / "xschem/sky130" / path.name).read_text(), path.name
-    assert len(list(tmp_path.iterdir())) == 6
+    assert len(list(tmp_path.iterdir())) == 2 * len(emit.CELLS)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in (ROOT / "xschem/sky130").glob("*.s[cy][hm]"))

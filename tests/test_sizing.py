@@ -19,7 +19,7 @@ def limits_with(tmp_path, old, new):
 
 def test_committed_design_is_what_the_tool_writes(tmp_path):
     out = tmp_path / "design.toml"
-    assert main(["size", "--kit", "sky130", "--limits", str(LIMITS), "--out", str(out)]) == 0
+    assert main(["size", "--kit", "sky130", "--limits", str(LIMITS), "--out", str(out), "--record-unmet"]) == 0
     assert out.read_text() == (ROOT / "designs/sky130/design.toml").read_text()
 
 
@@ -68,17 +68,20 @@ def test_target_that_no_size_meets(tmp_path, old, new, message):
 
 # picks of the least and greatest, fed unequal values in both orders
 
-def case(feed, vg=1.1):
-    return {"feed_ma": feed, "vg_v": vg}
+def case(feed, vg=1.1, imod=40.0):
+    return {"feed_ma": feed, "vg_v": vg, "imod_ma": imod}
 
 
-@pytest.mark.parametrize("cases", [[case(-3.0, 1.0), case(2.0, 1.15)], [case(2.0, 1.15), case(-3.0, 1.0)]])
+@pytest.mark.parametrize("cases", [[case(-3.0, 1.0, 10.0), case(2.0, 1.15)], [case(2.0, 1.15), case(-3.0, 1.0, 10.0)]])
 def test_vg_drains_take_both_ends_of_the_range(cases):
+    # the source is a share of Imod: 2 mA at 40 mA with the margin, so 0.55 mA at 10 mA, where the
+    # sink takes that and the 3 mA that VG sheds
     limits = sizing.read_limits(LIMITS)
     drains, _, span = sizing.vg_drains(KIT, limits, sizing.Settings(), cases)
     assert span == pytest.approx((-3e-3, 2e-3))
+    assert drains["source"]["share"] == pytest.approx(2 / 40 * 1.1)
     assert drains["source"]["current"] == pytest.approx(2e-3 * 1.1)
-    assert drains["sink"]["current"] == pytest.approx(2e-3 * 1.1 + 3e-3)
+    assert drains["sink"]["current"] == pytest.approx(2e-3 * 1.1 / 4 + 3e-3)
     assert drains["source"]["vds"] == pytest.approx(KIT.vdd_min - 1.15 - 0.05)
     assert drains["sink"]["vds"] == pytest.approx(0.5)
 

@@ -1,0 +1,63 @@
+import pytest
+
+from bench import LIMITS, ROOT, DeckError, run_deck
+from reed_match import design, sizing
+
+CASES = ROOT / "tests/cases"
+STAGE = ".include ../build/sky130/output_stage.spice"
+DESIGN = design.load(ROOT / "designs/sky130/design.toml")
+CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+
+
+def run_dc(tmp_path, corner="tt", stage=None, imod_ma=40, laser_supply=3.3, output=False):
+    replace = {".param vdd=1.8\n": f".param vdd={CORNERS[corner].vdd}\n",
+               ".param imod_ma=40\n": f".param imod_ma={imod_ma}\n",
+               ".param laser_supply=3.3\n": f".param laser_supply={laser_supply}\n"}
+    if stage:
+        replace[STAGE] = f".include {CASES / stage}"
+    return run_deck("dc.sp", tmp_path, replace, corner=corner, output_wanted=output)
+
+
+def printed(output, name):
+    """Every value printed under a name, in order."""
+    return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
+
+
+def test_figures_by_hand(tmp_path):
+    # The stand-in sinks 1.05 Imod at OUTB with INN high: +5%. With Imod at OUTB, VDD feeds 5 mA at
+    # 1.8 V and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 21.6 mW. The servo pulls 30 of
+    # its 100 uA. The replica sees 1.2 - 0.05 V against Ma1's mean of OUT less 0.06 V, where OUT is
+    # 0.8 V and 1.8 V.
+    figures, output = run_dc(tmp_path, stage="dc_stage_stub.sp", output=True)
+    assert figures["imod_error_pct"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(30.6, abs=1e-3)
+    assert printed(output, "servo_pull_ua") == pytest.approx([30.0, 30.0], abs=1e-3)
+    assert printed(output, "servo_low_margin_pct") == pytest.approx([30.0, 30.0], abs=1e-3)
+    assert printed(output, "servo_high_margin_pct") == pytest.approx([70.0, 70.0], abs=1e-3)
+    assert figures["replica_vds_offset_v"] == pytest.approx(1.15 - (1.3 - 0.06), abs=1e-4)
+    assert figures["ma1_mean_ma"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["replica_scaled_ma"] == pytest.approx(DESIGN["termination"]["replica_ratio"] * 0.4, abs=1e-3)
+
+    # a diode is saturated, so each margin is positive and one is printed for each state
+    assert len(printed(output, "switch_margin_v")) == 2
+    assert all(value > 0 for value in printed(output, "switch_margin_v") + printed(output, "tail_margin_v"))
+
+
+def test_garbled_stage_fails(tmp_path):
+    with pytest.raises(DeckError):
+        run_dc(tmp_path, stage="dc_stage_stub_garbled.sp")
+
+
+def test_missing_stage_fails(tmp_path):
+    with pytest.raises(DeckError, match="no_such_stage"):
+        run_dc(tmp_path, stage="no_such_stage.sp")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_stage_against_the_tool(tmp_path, corner):
+    # Ma1's mean current follows the replica's reference, which the tool sets from the constant-gm
+    # current at each corner; 15% catches a reference copied from the wrong mirror or a lost factor
+    predicted = DESIGN["predicted"][corner]
+    figures = run_dc(tmp_path, corner)
+    assert figures["ma1_mean_ma"] == pytest.approx(predicted["stage_ma1_ma"], rel=0.15)
+    assert abs(figures["imod_error_pct"]) < 3

@@ -1,0 +1,131 @@
+"""The sizing's checks of the whole stage, on the committed design and on small made-up inputs."""
+
+import dataclasses
+import math
+
+import pytest
+
+from bench import KIT, LIMITS, ROOT
+from reed_match import design, replica, sizing, stage, vg_sink
+
+DESIGN = design.load(ROOT / "designs/sky130/design.toml")
+LIMITS_READ = sizing.read_limits(LIMITS)
+TT = sizing.nominal(LIMITS_READ)
+
+
+def case(feed_ma, imod_ma=40.0, corner="tt", vg=1.0):
+    return {"feed_ma": feed_ma, "imod_ma": imod_ma, "corner": corner, "vg_v": vg, "res": "nom", "supply": 3.3,
+            "state": "on"}
+
+
+def sink_check(cases, **changes):
+    """vg_sink's checks of the committed cell at the made-up cases."""
+    sizes = dict(DESIGN["vg_sink"], **changes)
+    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
+    settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0)
+    return vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), sizes, cases, DESIGN["constant_gm"], points,
+                         DESIGN["switch_pair"], settings)
+
+
+def pull_for(feed_ma, sizes=None):
+    """The servo's pull at tt for a case, from the same sums as the check."""
+    sizes = sizes or DESIGN["vg_sink"]
+    finger = 125.3e-6 / DESIGN["constant_gm"]["mp2"]["fingers"]
+    imod = 40e-3
+    sink = sizes["source_share"] * imod - feed_ma * 1e-3
+    k_copy = imod * sizes["imod_copy"]["fingers"] / DESIGN["switch_pair"]["tail"]["fingers"]
+    return sizes["constant"]["fingers"] * finger - k_copy - sink / sizes["ratio"]
+
+
+def tail_at_tt():
+    return vg_sink.steering_tail(KIT, TT, DESIGN["vg_sink"], 0.995, vg_sink.Settings())
+
+
+def feed_at_margin(margin):
+    """The feed at tt that puts the servo's pull `margin` of its tail from the low end."""
+    tail = tail_at_tt()
+    sizes = DESIGN["vg_sink"]
+    # pull rises with the feed by 1/ratio per ampere
+    base = pull_for(0.0)
+    return (margin * tail - base) * sizes["ratio"] * 1e3
+
+
+@pytest.mark.parametrize("margin, stops", [(0.101, False), (0.099, True)])
+def test_servo_margin_just_either_side(margin, stops):
+    cases = [case(feed_at_margin(margin))]
+    if stops:
+        with pytest.raises(sizing.SizingError, match="servo pulls"):
+            sink_check(cases)
+    else:
+        assert sink_check(cases)["servo_margin"][0][0] == pytest.approx(margin, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_servo_margins_kept_for_every_case(order):
+    cases = [case(feed_at_margin(0.3)), case(feed_at_margin(0.2), corner="tt")][::order]
+    margins = sorted(value for value, _ in sink_check(cases)["servo_margin"])
+    assert margins == pytest.approx([0.2, 0.3], abs=1e-3)
+
+
+def test_sink_that_would_have_to_source():
+    with pytest.raises(sizing.SizingError, match="would have to source"):
+        sink_check([case(DESIGN["vg_sink"]["source_share"] * 40 + 0.5)])
+
+
+def test_case_without_a_feed():
+    with pytest.raises(KeyError):
+        sink_check([{"imod_ma": 40.0, "corner": "tt", "vg_v": 1.0}])
+
+
+def test_replica_feed_by_hand():
+    # the feed's pole, 1/(2 pi R C), and the drop of the replica's current that the PMOS copy leaves
+    feed = DESIGN["replica"]
+    pole = 1 / (2 * math.pi * feed["feed_ohm"] * feed["hold_pf"] * 1e-12)
+    assert pole == pytest.approx(replica.Settings().pole_hz, rel=0.1)
+    ratio = DESIGN["termination"]["replica_ratio"]
+    help_share = feed["help_mirror"]["fingers"] / feed["cal_mirror"]["fingers"]
+    assert help_share == pytest.approx(replica.Settings().help_share, abs=0.02)
+    # at the corner of the largest bias, Ma1 carries ma1_current_ma
+    drop = DESIGN["termination"]["ma1_current_ma"] * 1e-3 / ratio * (1 - replica.Settings().help_share)
+    assert feed["drop_v"] == pytest.approx(drop * feed["feed_ohm"], rel=0.2)
+
+
+@pytest.mark.parametrize("scale, stops", [(1.049, False), (1.051, True)])
+def test_vg_capacitance_against_what_was_carried(monkeypatch, scale, stops):
+    # The whole stage's VG load against the figure that the termination was sized with: 5% over
+    # stops the tool, or is recorded with keep_going.
+    carried = 100e-15
+    load = {"parts": {}, "capacitance": carried * scale, "conductance": 1e-6}
+    result = {"bias": DESIGN["constant_gm"], "switch_pair": DESIGN["switch_pair"], "k": DESIGN["termination"]["k"],
+              "c_vg": carried, "drains": None, "cases": None, "switch_checks": {},
+              "bias_points": {corner.name: {"vb_v": 0.995, "current_ua": 125.3}
+                              for corner in sizing.crossings(KIT, LIMITS_READ)}}
+    monkeypatch.setattr(stage.vg_sink, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.servo_amp, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.bias_driver, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.replica, "size", lambda *args, **kwargs: {"feed_ohm": 1000.0, "hold_pf": 20.0})
+    monkeypatch.setattr(stage, "vg_load", lambda *args: load)
+    monkeypatch.setattr(stage, "predict_cell", lambda *args, **kwargs: dataclasses.replace(
+        PREDICTION, zout_ohm=[25.0, 25.0], rl_min_db=15.0))
+    cell = sizing.cell_of(DESIGN)
+    settings = sizing.Settings()
+    if stops:
+        with pytest.raises(sizing.SizingError, match="fF at VG"):
+            stage.size(KIT, LIMITS_READ, settings, cell, dict(result), report=lambda line: None)
+        kept = dict(result)
+        stage.size(KIT, LIMITS_READ, settings, cell, kept, report=lambda line: None, keep_going=True)
+        assert "vg_capacitance" in kept["unmet"]
+    else:
+        kept = dict(result)
+        stage.size(KIT, LIMITS_READ, settings, cell, kept, report=lambda line: None)
+        assert kept["unmet"] == {}
+
+
+PREDICTION = sizing.Prediction("tt", 3.3, [25.0, 25.0], [25.0, 25.0], [25.0, 25.0], 15.0, 15.0, 85.0, [50.0, 50.0],
+                               [1.0, 1.0], [1.7, 0.9], [12.0, 12.0], 1.0, 1.0, 150.0, 7.0)
+
+
+def test_committed_stage_records_its_misses():
+    # the committed design was written with --record-unmet, and says which rows of the stage miss
+    assert "# generated by reed-match size --kit sky130 --record-unmet" in (ROOT / "designs/sky130/design.toml").read_text()
+    assert set(DESIGN.get("unmet", {})) <= {"vg_capacitance", "termination_impedance", "return_loss"}
