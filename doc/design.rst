@@ -6,7 +6,7 @@ The termination cell
 
 The termination is the part of the output stage that gives OUT its 25 ohm source match. Ma1 sits on top of Ma2. Ma1's gate (VG) is tied back to OUT through Rg, and Ma2 runs in deep triode from a gate bias (VB) that the constant-gm bias will supply. For a wave coming back from the laser nothing drives VG, so VG follows OUT through Rg and Ma1 acts as a diode. The impedance at OUT is then about 1/gm of Ma1 plus the channel resistance of Ma2, and above the zero at 1/(Cgs Rg) it rises like an inductor (Active Back-Termination thesis, equation 3-9). For the data signal the bias driver holds VG still, so OUT sees only Rg in parallel with the line.
 
-A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC servo set Ma1's current. The servo compares VG with the replica's gate while the replica carries 1/25 of the wanted Ma1 current with its drain at the mean of OUT.
+A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD, REPS) lets the DC servo set Ma1's current. In the cell bench an ideal loop drives the replica's gate so that it carries 1/25 of the wanted Ma1 current. In the stage the replica's gate sits on VG and the servo holds the replica's current instead (The whole stage, below).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -21,6 +21,8 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD) lets the DC ser
      - Gate of Ma2 and of the replica's Ma2, from the constant-gm bias
    * - REPG, REPD
      - Gate and drain of the replica's Ma1
+   * - REPS
+     - The node between the replica's Ma1 and Ma2, whose voltage is the replica's current times the Rds of its Ma2
    * - VSS
      - Ground, also the guard ring
 
@@ -238,3 +240,104 @@ These are the costs of the re-cut that the rest of the stage must carry, from th
 The capacitance at VG is the cell's own share of the Vg budget. It is mostly Ma1's gate. On the schematic the same figure is 196 fF at tt in the off state, and the capacitors on VG in the extracted netlist (``build/signoff/output_stage_sky130/netlists/termination.spice``, every capacitor with one end on a VG node) sum to 28.4 fF. Their sum, 224 fF, is within 5 fF of the 219 fF that the bench measured on the extracted cell.
 
 Over both laser-supply limits the hold into VG runs from 0.52 mA (ff_cold, 3.465 V) to 2.58 mA (ff_cold, 3.135 V). It is positive everywhere, so at 40 mA VG must be fed, never only sunk (DR13, DR15).
+
+The whole stage
+---------------
+
+``output_stage`` joins the termination, the switch pair, the constant-gm bias, the bias driver, the drains that hold VG, the servo amplifier and the replica's drain feed. Every cell is sized by ``reed-match size --kit sky130 --record-unmet`` and emitted as an xschem schematic, and the top cell carries the architecture's ports. The sizes are in ``designs/sky130/design.toml``, and ``doc/sizing.rst`` describes how the tool reaches them.
+
+.. list-table:: Cells of output_stage
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - termination
+     - Ma1 on Ma2 with the replica at 1/25, and Rg. The replica's gate sits on VG.
+   * - switch_pair
+     - Switches A and B (1530 um each), the tail of 200 x IMSET, the on-switch replica in the reference branch and the VIHREF branch
+   * - constant_gm
+     - The beta multiplier on RREF with its start-up. It puts out VB for Ma2 and PB, the gate of its PMOS diode, which every PMOS copy of the bias current takes. It also holds CAL, a copy of the replica's Ma2 on a PMOS copy of the bias current, and the PMOS copy that feeds the replica's drain.
+   * - bias_driver
+     - The anti-phase pair on Rs parallel Cs, its tail of Imod/7.02 from IMSET, and the cascode into VG with its gate bias
+   * - vg_sink
+     - A PMOS source of 0.107 Imod into VG, and the cascoded sink out of VG. The sink mirrors a reference node that takes a constant part, less a copy of Imod, less what the servo's pair steers away.
+   * - servo_amp
+     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground
+   * - RFEED, CHOLD
+     - The replica's drain feed from OUT, 1 kohm of poly and 20 pF of MIM capacitor, at the top level
+
+The servo
+~~~~~~~~~
+
+The plan had the servo compare VG with the gate of a replica that carries 1/25 of Ma1's current with its drain at the mean of OUT. Such a replica needs a loop of its own to set its gate, because its drain current comes through a resistor from OUT and no current source can feed a node that rises above VDD. The stage instead puts the replica's gate on VG, so the replica carries 1/25 of Ma1's current whatever VG is, and senses that current at REPS, the node between the replica's Ma1 and Ma2. The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current. Both sit near 60 mV, so the amplifier has a PMOS input pair. If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls, its steering pair pulls less out of the sink's reference, the sink takes more out of VG, and VG falls. REPS goes to the amplifier's inverting input for that reason. The node that the benches hold by name is SERVO, the amplifier's output, and REPD, the replica's filtered drain.
+
+The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, as the plan intends. That current runs from 0.63 to 1.0 of its value at ss_hot over the corners the tool sizes at. The tool puts Ma1 at 12 mA where the bias current is largest, because OUT low and the headroom at VG are worst there, so Ma1 carries 9.28 mA at tt and 8.77 mA at ff_cold. On the dc bench it carries 8.6, 11.0 and 8.1 mA at tt, ss_hot and ff_cold (3.3 V, 40 mA), because the constant-gm current in the stage runs 5 to 10% under the tool's tables. The termination was sized with 12 mA at every corner, as its own bench holds it. Its impedance in the stage is a figure for the stage's termination bench, which is not built yet.
+
+The replica's drain is fed from OUT through 1 kohm, with 20 pF to VSS, so it sits at the mean of OUT under data. In a static state it follows that state's OUT down. A PMOS copy of the bias current feeds 80% of the replica's current into the drain, so the resistor drops 0.1 V, not 0.5 V, and the replica stays saturated with OUT low. The first stage we ran had no such copy, and at ss_hot its replica left saturation with OUT low, the servo drove VG to 1.31 V and Ma1 ran at 18.5 mA (DR29).
+
+Holding VG at DC
+~~~~~~~~~~~~~~~~
+
+VG needs feeding only at the larger Imod settings with the laser supply low, and sinking everywhere else. The source into VG is therefore a copy of Imod, mirrored from the IMSET reference. A fixed source as large would leave the sink 9.0 mA to take back at 10 mA, against 6.5 mA with the copy. The sink's reference takes a copy of Imod/k less the source's share of Imod, so that the servo only trims what the laser supply, the corners and the resistors move. The servo does not add its own current. It steers the tail of an NMOS pair, a copy of Ms1 on VB, between the sink's reference and VDD, with the pair's other gate on VB. Its range is then the whole tail at every corner, and both the constant part and the tail follow the bias current.
+
+The sink's cascode takes its gate from a diode on a PMOS copy of the bias current, which must stay under VDD less the PMOS copy's saturation. At ff_cold that gate runs 50 mV under the tables' figure in the stage, and the cascode must carry up to 8.6 mA there, so the tool widened it to 485 um.
+
+The dc bench
+~~~~~~~~~~~~
+
+``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, and each input at VIHREF or 0.6 V under it. It prints the figures below. The servo's margins are the share of its pair's tail that it pulls and the share that it leaves. The switch and tail margins are Vds over the device's BSIM vdsat.
+
+.. list-table:: dc bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - imod_error_pct
+     - The current into OUTB with switch B on, less that with switch A on, against 200 x IMSET
+   * - power_mw
+     - With Imod steered to OUTB, VDD's power plus what the termination and Rg draw from OUT
+   * - servo_pull_ua, servo_low_margin_pct, servo_high_margin_pct
+     - The servo's correction, and its margin to each end of its range, in each state
+   * - switch_margin_v, tail_margin_v
+     - The on switch and the tail, each against its own saturation edge, in each state
+   * - replica_vds_offset_v
+     - The replica's Vds less Ma1's, each the mean over the two states
+   * - ma1_mean_ma, replica_scaled_ma
+     - Ma1's current and 25 times the replica's, each the mean over the two states
+
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V.
+
+.. list-table:: output_stage on the dc bench, 85241a8
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - imod_error_pct, 10 to 40 mA (row 4)
+     - +0.59 to +5.69
+     - +0.67 to +4.65
+     - +0.40 to +6.27
+   * - power_mw at 40 mA, 3.3 V (stretch row)
+     - 36.4
+     - 36.6
+     - 41.0
+   * - Least switch margin
+     - 0.28 V
+     - 0.16 V
+     - 0.38 V
+   * - Least tail margin at 10 mA / at 25 and 40 mA
+     - 32 mV / 90 mV or more
+     - 21 mV / 90 mV or more
+     - 32 mV / 90 mV or more
+   * - Servo margins, least to the low end / to the high end
+     - 33% / 29%
+     - 62% / 17%
+     - 0% (3.465 V) / 42%
+
+Row 4 holds at every corner, with the error largest at 10 mA, where the tail's reference sits low (below). The supply power is 36 to 41 mW against the 60 mW of the stretch row. The switch keeps its margin at OUT low with the laser supply 5% low. The tail keeps 90 mV or more at 25 and 40 mA but only 21 to 46 mV at 10 mA, because the switch pair is sized at 40 mA and VIHREF falls with Imod, so the tail node falls with it. The servo stays inside its range at tt and ss_hot. At ff_cold with the laser supply at 3.465 V it pulls none of its tail in four of the six cases, so the sink runs at its most and Ma1 runs at 8.6 to 8.8 mA, against 8.15 mA at the lower laser supplies. Both misses are listed in ``signoff/pending`` (dc_tail_margin, dc_servo_low_margin).
+
+What VG carries
+~~~~~~~~~~~~~~~
+
+The drains that hold VG at DC are far heavier than the termination was sized with. The tool counts 448 fF beside Ma1 at tt: 49 fF from the source, 265 fF from the sink's cascode, 104 fF from the bias driver's cascode, 10 fF from the replica's gate and 20 fF for wiring, against the 162 fF that it carried when it chose Rg. The source is one PMOS at L = 0.15 um with about 0.75 V across it at tt, so it is no current source at the data rate: the tool puts 329 ohm from VG to ground, nearly all of it the source's output resistance. A resistor from VG to ground on the termination_cell bench, added in a scratch copy of the deck and run at tt on the schematic of the committed design of 48365c7, raised \|Zout\| from 23.5 ohm to 24.9 ohm at 2 kohm, 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm. With its own Ma1 current, the VG load and the drain feed, the tool predicts the stage at 31.8 to 35.9 ohm and 8.6 to 9.8 dB at tt and ss_hot, against rows 1 and 2. The design file lists these misses in its ``[unmet]`` table, and DR28 in ``doc/design_review.rst`` gives the reasons and the ways out.

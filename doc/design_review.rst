@@ -16,7 +16,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - The servo could only add sink current, while the fixed sink already matched the Rg current at tt. At ss_hot with high resistors the servo would have had to source 0.59 mA, and Ma1 fell from 12 to 9.1 mA.
      - One cascoded sink at Vg with a summed reference (constant part, minus Imod/k, plus the servo's correction), the constant part below the least need over corners, Imod and a laser supply within 5%.
-     - Not yet. The dc bench (correction current and margins at every corner) and a sizing-tool test of the range come with vg_sink and the sizing tool. See also DR13, which the same cell must answer.
+     - Partly. vg_sink's reference sums a constant part, less a copy of Imod/k (net of the source's share of Imod), less what the servo's pair steers away, and the tool sizes the constant part and the pair so that the servo keeps 15% of its range from either end at every case it computes (``tests/test_stage_sizing.py`` checks the margin just either side of 10%). The dc bench prints the correction and its margins in each state, with project rows dc_servo_low_margin and dc_servo_high_margin at 10, 25 and 40 mA and 3.135, 3.3 and 3.465 V: the servo stays 17% or more inside its range at tt and ss_hot, and at ff_cold with 3.465 V it reaches its low end (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, DR29). The crossings are not run yet.
    * - DR2
      - high
      - Extra devices at Vg (an Imod/k PMOS source, the fixed sink, the bias-driver drain, the servo device) added 0.2 to 0.25 pF and pulled the worst return loss to 8.1 dB at ss_hot.
@@ -26,7 +26,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
      - VIHREF from an on-switch replica on a replica tail sets the gate high level, and the switches are sized for 50 mV of Vds margin at OUT low at every corner.
-     - Partly. switch_pair is sized by the tool with VIHREF from an on-switch replica at the switch's own current density, and with 50 mV of margin for the switch and the tail at OUT low over every corner, and ``tests/test_switch_pair.py`` checks the tail node, VIHREF and switch A's saturation against ngspice (``doc/sizing.rst``). The dc bench's Vds margins and row 1 at ff_cold in both states wait for output_stage.
+     - Partly. switch_pair is sized by the tool with VIHREF from an on-switch replica at the switch's own current density, and with 50 mV of margin for the switch and the tail at OUT low over every corner, and ``tests/test_switch_pair.py`` checks the tail node, VIHREF and switch A's saturation against ngspice (``doc/sizing.rst``). The dc bench prints the on switch's and the tail's Vds over BSIM's vdsat in each state (project rows dc_switch_margin and dc_tail_margin): the switch keeps 0.16 V or more at every corner, Imod and laser supply, and the tail 90 mV or more at 25 and 40 mA but only 21 to 46 mV at 10 mA (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). Row 1 at ff_cold in both states waits for the stage's termination bench.
    * - DR4
      - high
      - With the laser supply up before VDD or the bias, or with RREF open, OUT rises to 2.1 V, over the 1.98 V limit of switch A and Ma1.
@@ -56,7 +56,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - medium
      - A 25 ohm dummy load left OUTB at 0.69 V and the tail at 0.41 V at ss_hot, so the mirror ran 6.6 to 9.1% low before mismatch.
      - Dummy load of 12.5 ohm and an on-switch replica in the IMSET reference branch.
-     - Partly. switch_pair has the on-switch replica in the IMSET reference branch, and on the cell alone Imod follows 200 x IMSET within 1.6% at 10 and 40 mA at tt, ss_hot and ff_cold (``tests/test_switch_pair.py``, ``doc/sizing.rst``). The 12.5 ohm dummy load is in ``benches/lib/dummy.sp``. Row 4 waits for output_stage and the dc bench, and for the crossings.
+     - Partly. switch_pair has the on-switch replica in the IMSET reference branch, and on the cell alone Imod follows 200 x IMSET within 1.6% at 10 and 40 mA at tt, ss_hot and ff_cold (``tests/test_switch_pair.py``, ``doc/sizing.rst``). The 12.5 ohm dummy load is in ``benches/lib/dummy.sp``. Row 4 holds on the whole stage at tt, ss_hot and ff_cold: +0.40 to +6.27%, largest at 10 mA (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). The crossings are not run yet.
    * - DR10
      - medium
      - Halving W of Ma1 raises Zout at 100 MHz to 36 ohm but also halves Cgs, so the worst return loss stays at 11.6 to 14.7 dB and row 2 may pass.
@@ -100,7 +100,7 @@ These came out of the termination_cell runs. They are in the same form as the re
      - high
      - In the on state at 40 mA, OUT sits at 0.83 V while Vg sits at 1.07 to 1.13 V (``sink_ma`` = 40, every corner), so Rg carries 1.0 to 1.1 mA from Vg to OUT. The bias driver is off in that state, so the Vg sink alone would have to supply that current, and a sink cannot. The architecture's own numbers (OUT from 0.85 to 1.75 V, Vg about 1.1 V) give the same: a sink-only Vg node needs OUT's low level above Vg at every Imod.
      - For vg_sink to choose: a small cascoded source at Vg inside the 0.1 pF budget, a reference that may run both ways, or a lower Vg from a wider Ma1 (which costs return loss, DR12).
-     - The dc bench's correction current and its margins at 40 mA, when vg_sink exists. Listed under vg_sink in ``signoff/pending``. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
+     - vg_sink has a PMOS source into VG, a share of Imod, beside its sink. The dc bench holds VG in both states at every corner, Imod and laser supply (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic), except at ff_cold with 3.465 V, where the servo reaches its end (DR1, DR29). What the source costs at VG is DR28. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
    * - DR14
      - medium
      - Ma2 shares Ma1's fingers (250 um at L = 0.15 um), so its gate must sit at 1.04 V (ff_cold), 1.15 V (tt) and 1.27 V (ss_hot) for 6.5 ohm. At ss_hot, with VDD at 1.62 V, a diode-connected Ms1 at that voltage leaves 0.35 V for the PMOS mirror of the constant-gm bias.
@@ -125,7 +125,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - At 40 mA with switch A on, OUT sits below Vg and the bias driver is off, so Rg takes current out of Vg that something must feed. A sink-only Vg node cannot, and Vg then sags until Ma1 loses much of its current. The termination_cell bench shows it on the re-cut: with the servo held, 0.5 to 2.6 mA must go into VG at every corner and laser-supply limit (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). This is the project's DR13 again.
      - A fixed cascoded PMOS source from VDD into Vg, larger than the worst deficit, with the sink trimming against it. Both drains count at Vg.
-     - Partly. The source is not built yet. The rule stands in the vg_sink row of ``signoff/pending``, and the dc bench prints the servo's correction and its margins at both laser-supply limits when it exists. The sizing tool computes the current into VG over every corner, Imod and laser-supply limit, and ``tests/test_sizing_proof.py`` checks equation 3-12 on the off state's levels against the bench's hold (both -1.72 mA at tt) and the Rg current of the on state against an operating point, sign included (``doc/sizing.rst``).
+     - Partly. vg_sink's source is one PMOS, a copy of 0.107 Imod, because VG needs feeding only at the larger Imod settings and no cascode fits under VDD (DR25). The dc bench prints the servo's correction and its margins at 40 mA and both laser-supply limits at every corner, met except at ff_cold with 3.465 V (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). The source's output resistance at VG is DR28. The sizing tool computes the current into VG over every corner, Imod and laser-supply limit, and ``tests/test_sizing_proof.py`` checks equation 3-12 on the off state's levels against the bench's hold (both -1.72 mA at tt) and the Rg current of the on state against an operating point, sign included (``doc/sizing.rst``).
    * - DR16
      - high
      - A bench that takes an operating point in each data state lets the servo re-centre Vg in each, and lets the replica's drain follow that state's OUT. Under data the servo holds only the mean, so the bench hides Ma1's current change between the bits. We ran the first cut's termination_cell bench, which did exactly that, against the held bench on the re-cut schematic (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, once more with the bench deck of 39ba4fb in its place). At L = 0.18 um the error is small: \|Zout\| moves by 0.1 ohm at most at tt, ss_hot and ff_cold. At this current density Ma1's gm follows its current only weakly (11% more current gave 3% more gm in an operating-point sweep of Ma1 alone at tt, a scratch deck that was not kept), and with the servo held, VG rises by 18 mV in the OUT-low state (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7, laser supply 3.3 V) and takes back part of the current that Ma1 loses there.
@@ -135,7 +135,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - With the laser supply 5% low the servo keeps Ma1's current, so OUT's low level drops by the whole supply step. On the extracted re-cut at 40 mA it sits at 0.70 V (tt and ss_hot) and 0.71 V (ff_cold) with 3.135 V, against 0.84 to 0.85 V with 3.3 V (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). Switches sized for 50 mV of margin at 3.3 V would leave saturation there, and no bench ran the low supply.
      - Switches, tail and VIHREF sized for their Vds margin at OUT low with the laser supply at 3.135 V. The dc and termination benches run at both laser-supply limits at every corner.
-     - Partly. The termination_cell rows now run at 3.135, 3.3 and 3.465 V at every corner. The sizing tool sizes the switch pair's switches, tail and VIHREF at OUT low with the laser supply at 3.135 V (``doc/sizing.rst``). The dc and termination bench rows at both limits stand in ``signoff/pending``.
+     - Partly. The termination_cell rows now run at 3.135, 3.3 and 3.465 V at every corner. The sizing tool sizes the switch pair's switches, tail and VIHREF at OUT low with the laser supply at 3.135 V (``doc/sizing.rst``). The dc bench's margin rows run at 3.135, 3.3 and 3.465 V at every corner (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic): the switch keeps 0.16 V or more at OUT low with 3.135 V, and the tail's miss is at 10 mA, not at the low supply. The termination bench's rows at both limits stand in ``signoff/pending``.
    * - DR18
      - high
      - With the laser supply up and no bias, no current flows in the termination and both OUT and Vg sit at the laser supply less the forward voltage. An operating point of the SKY130 cell with VB, REPG and REPD at 0 V (a scratch ``.op`` deck on the schematic netlist at 7aa904a, tt, not kept) gives 2.10 V on both. On SG13G2 the cascode shields only the switches, while Ma1 and every device on Vg keep a terminal at that voltage against 0 V.
@@ -165,7 +165,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - high
      - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
      - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
-     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains themselves and the extracted VG net against the tool's figure wait for vg_sink, whose row in ``signoff/pending`` carries the rule.
+     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains are now built, and the tool checks the stage's VG load against what it carried: 448 fF against 162 fF, which it records as unmet (DR28). The extracted VG net waits for the stage's layout.
    * - DR21
      - high
      - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
@@ -180,7 +180,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - medium
      - An NMOS cascode cannot hold the replica drain at the mean of OUT, because its gate would need more than VDD. Ma1 then runs over its design current and \|Zout\| comes out low. Worked by hand for the re-cut, where the replica carries 0.48 mA (r = 25): a 48 mV drop allows only 100 ohm from OUT, a 4 MHz pole then needs about 400 pF of MIM capacitor (near 0.2 mm² at 2 fF/um²), and above the pole the 100 ohm shunts OUT, which takes 25 ohm down to 20 ohm. With r = 250 and 1 kohm the shunt costs 2.4%, but that replica is smaller than one unit of the array.
      - The replica draws its current from OUT through a poly resistor with a MIM capacitor at its drain. r, the resistor and the capacitor are chosen against the drop, the pole and the replica's mismatch, and the shunt at OUT is carried in Zin(s).
-     - Not built yet. The termination_cell bench still holds REPD with an ideal source. The replica_drain row of ``signoff/pending`` carries the rule, and the dc bench row the check of the replica's Vds. The sizing tool must choose r again with it.
+     - Built, with r = 25: 1 kohm and 20 pF from OUT, and a PMOS copy of the bias current that feeds 80% of the replica's current, so the drop is 0.11 V and the resistor shunts OUT with 2.4% above the 8 MHz pole, which the tool carries in the stage's Zin(s). The dc bench prints the replica's Vds against Ma1's mean: 0.07 to 0.24 V lower (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). The termination_cell bench still holds REPD with an ideal source, as a cell bench should.
    * - DR24
      - medium
      - With the switch drains at OUT and fast edges, OUT rings above its settled high level at the high laser supply and below its settled low level at the low one. On the re-cut cell OUT high settles at 1.84 V at tt with 3.465 V (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7), which leaves 0.14 V to the 1.98 V limit of Ma1's drain.
@@ -216,3 +216,33 @@ These came out of ``reed-match size --kit sky130``, ``tests/test_sizing_proof.py
      - The switches that keep 50 mV of margin at OUT low with the laser supply at 3.135 V come out at 1590 um each (``reed-match size --kit sky130`` at dd62a02). The level resistor that sets the tail node moves it from 0.307 to 0.392 V over the corners, so the switch must be sized for the highest tail node, and VIHREF must stay 0.25 V under VDD for its PMOS mirror, which with the kit's pfet threshold near 1 V widens the switch again. By the kit table, 1590 um at L = 0.15 um has about 2.1 pF of gate capacitance when on and 1.4 pF when off, against the plan's 0.4 to 0.6 pF. Through the pre-driver's 50 ohm that is a time constant near 100 ps, against 80 ps for the laser current's rise and fall (row 5).
      - For the sizing tool and the pre-driver to weigh: a level that tracks the switch pair instead of a poly resistor (a replica tail in a feedback loop, as the plan first drew it), a VIHREF source that needs less headroom than a PMOS mirror, or a pre-driver stronger than 50 ohm.
      - Row 5 on the prbs bench, listed in ``signoff/pending``.
+
+Found by the stage's cells
+--------------------------
+
+These came out of sizing and emitting the rest of the stage (``reed-match size --kit sky130 --record-unmet``) and of the dc bench on the whole stage (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR28
+     - high
+     - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.9 ohm and 8.6 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
+     - Not fixed. The ways out change the plan: a laser supply high enough that OUT low stays above VG, so that VG is only sunk (as DR21 does on SG13G2, though on SKY130 OUT high would then pass the 1.98 V limit at 40 mA), a lower VG from a low-threshold or wider Ma1, a source into VG that is a current source at the data rate (which needs more headroom than VDD leaves), or a larger Rg that shrinks the current range at VG at the cost of return loss. Whichever is chosen, the tool must carry the drains' conductance in Zin(s) as well as their capacitance, as it now does for the stage's own prediction.
+     - The design file's ``[unmet]`` table (vg_capacitance, termination_impedance, return_loss) and the output_stage and vg_sink rows of ``signoff/pending``. Rows 1 and 2 on the stage wait for its termination bench.
+   * - DR29
+     - high
+     - The dc bench found the tool's stage wrong in three places, each of which it now checks. The replica's drain follows OUT in a static state, and with 1 kohm and 0.5 mA it fell to 0.2 V with OUT low at ss_hot, where the servo drove VG to 1.31 V and Ma1 to 18.5 mA. The sink's mirror at L = 0.15 um lost 40% of its current with 0.26 V across it at ff_cold, where the tool had called it saturated by gm/gds. And in the stage the constant-gm current runs 5 to 10% under the tool's tables (107 uA against 118 uA at ff_cold, 1.98 V), which takes the sink cascode's gate 50 mV down. With all three the servo reached its end at ff_cold at every laser supply.
+     - A PMOS copy of the bias current feeds 80% of the replica's current into its drain, and the tool checks the replica's saturation with OUT low. The sink is at L = 0.5 um and is checked for its current against the reference's, not only for gm/gds. The cascode is checked with its gate 60 mV under the tables' figure and 30% more current than each case needs, and grows until it passes.
+     - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.15 mA at the lower supplies.
+   * - DR30
+     - medium
+     - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, about 60 mV) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 1.7% of Ma1's current. The servo's input pair is 2 um² a device, chosen for a small Miller capacitor.
+     - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). The offset is not yet run with mismatch.
+     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``.

@@ -1,7 +1,7 @@
 Sizing tool
 ===========
 
-``reed-match size --kit sky130`` sizes the termination cell and the constant-gm bias at the corners of the locked limits file and writes ``designs/sky130/design.toml``. ``reed-match emit`` then renders the xschem schematics and symbols of both cells from it, and make turns them into netlists, the layout sizes and the bench parameters. Every size is typed once, in the design file, and the tool writes that file.
+``reed-match size --kit sky130 --record-unmet`` sizes every cell of the output stage at the corners of the locked limits file and writes ``designs/sky130/design.toml``. ``reed-match emit`` then renders the xschem schematics and symbols of the cells and of output_stage from it, and make turns them into netlists, the layout sizes and the bench parameters. Every size is typed once, in the design file, and the tool writes that file.
 
 The tool works from three parts of the package.
 
@@ -140,7 +140,7 @@ Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 20
    * - VDD, VSS
      - Supply of the VIHREF mirror, and ground
 
-The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V, over every corner it sizes at. That is 0.690 V, at ff and 80 C with Rg high. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 3.6 mm. Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
+The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V, over every corner it sizes at, with Ma1 at the stage's current there (The rest of the stage, below). That was 0.690 V, at ff and 80 C with Rg high, with Ma1 at 12 mA everywhere, and is 0.697 V at ff and 80 C with the stage's current, which shrinks the switches' fingers from 7.95 to 7.65 um. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 3.6 mm. Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
 
 .. list-table:: switch_pair, ``reed-match size --kit sky130`` at dd62a02
    :header-rows: 1
@@ -162,4 +162,43 @@ The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V
 
 ``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at 0.690 V, switch A's gate at VIHREF and B's 0.6 V under it (at dd62a02). The tail node came within 3 mV of the tool's figure at tt, ss_hot and ff_cold (0.349, 0.392 and 0.304 V against 0.350, 0.392 and 0.307 V). VIHREF came within 14 mV (1.261, 1.328 and 1.163 V). Imod was within 1.6% of 200 x IMSET at 10 and 40 mA at all three corners, and switch A's gm/gds stayed at 9.5 to 10.8 with OUT 50 mV lower. The tests hold the tail node and VIHREF to 30 mV, Imod to 3% and the gain to the sizing's 5.
 
-The switches come out at 1590 um each, against the plan's 600 to 1000 um (DR27 in ``doc/design_review.rst``).
+The switches came out at 1590 um each there, and come out at 1530 um each with the stage's Ma1 current, against the plan's 600 to 1000 um (DR27 in ``doc/design_review.rst``).
+
+The rest of the stage
+---------------------
+
+After the termination, the bias and the switch pair, the tool sizes the other cells of the stage and checks the figures that only the whole stage has (``reed_match.stage``).
+
+In the stage Ma1's current follows the constant-gm current through the replica's reference, so the tool gives Ma1 12 mA where the bias current is largest (ss_hot) and the bias's share of that elsewhere, 0.63 to 1.0. The current range at VG and OUT low for the switch pair are taken with that current. The termination's own sizing keeps 12 mA at every corner, as the termination_cell bench holds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - How the tool sizes it
+   * - vg_sink (``reed_match.vg_sink``)
+     - The source into VG is a share of Imod, the least that feeds every case with 10% to spare, mirrored from the IMSET reference in whole fingers. The sink's cascode runs at the density that its gate diode can reach under the lowest VDD, and grows until it and the sink under it stay saturated at every case with 30% more current and its gate 60 mV low. The sink's ratio makes the copy of Imod whole fingers of the tail's reference. The constant part and the servo's steering tail put the servo's pull 15% inside its range at the least and the greatest need, in the bias's own units, because both follow the bias current.
+   * - servo_amp (``reed_match.servo_amp``)
+     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are as long as the tables go, and the Miller capacitor sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner.
+   * - bias_driver (``reed_match.bias_driver``)
+     - The pair runs at a third of the switches' density or less, Rs is cut until the tail stays saturated, Cs sets Rs Cs to 0.1 ns, and the tail is 1200/k fingers of the Imod tail. It must switch 99% of its tail into VG at 40 mA at every corner.
+   * - replica (``reed_match.replica``)
+     - The drain feed is 40 Z0 (1 kohm) with a MIM capacitor for an 8 MHz pole, and a PMOS copy feeds 80% of the replica's current. CAL's PMOS copy carries the replica current that puts Ma1 at 12 mA at ss_hot, less what the feed's drop takes from the replica. The replica must stay saturated with OUT low.
+
+The stage's own checks, each at every corner, resistor corner and laser-supply limit the tool covers, are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's switched share at 40 mA, the servo's range with the source in place, and the capacitance at VG against the figure that the termination's sizing carried in Zin(s). The tool then predicts \|Zout\| and the return loss of the stage at the locked corners with its own Ma1 current, the whole load at VG (capacitance and output conductance) and the replica's drain feed.
+
+Where the stage's capacitance at VG, \|Zout\| or return loss misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR28 in ``doc/design_review.rst``):
+
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 85241a8
+   :header-rows: 1
+
+   * - Figure
+     - Best
+   * - Capacitance at VG beside Ma1, at tt
+     - 448 fF, against 162 fF carried
+   * - \|Zout\| of the stage, with 1.0 ohm for extraction
+     - 36.9 ohm at ss_hot
+   * - Least return loss of the stage, less 0.4 dB for extraction
+     - 8.22 dB at ss_hot
+
+``tests/test_stage_sizing.py`` checks the servo's margin just either side of its 10% limit, both orders of the cases, a sink that would have to source, a case without its feed, the capacitance check just either side of 5% with and without ``--record-unmet``, and the replica feed's pole and drop by hand. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents are worked by hand, and holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.

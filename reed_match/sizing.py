@@ -76,6 +76,13 @@ class Settings:
     ma1_ratio: dict = field(default_factory=dict)
 
 
+def stage_settings(settings, bias_points):
+    """The settings with Ma1's current following the bias current, at ma1_current where the bias current
+    is largest, because OUT low and the headroom at VG are worst there."""
+    largest = max(values["current_ua"] for values in bias_points.values())
+    return replace(settings, ma1_ratio={name: values["current_ua"] / largest for name, values in bias_points.items()})
+
+
 def at_corner(settings, corner):
     """The settings with Ma1's current as the stage runs it at a corner."""
     ratio = settings.ma1_ratio.get(corner.name, 1.0)
@@ -691,10 +698,7 @@ def size(kit_name, limits_path, settings=None, report=print, keep_going=False):
     bias = size_bias(kit, limits, settings, fingers)
     bias_points = check_bias(kit, limits, settings, bias, fingers)
     vb_of = {name: values["vb_v"] for name, values in bias_points.items()}
-    # Ma1 carries ma1_current where the bias current is largest, because OUT and VG sit worst there
-    largest = max(values["current_ua"] for values in bias_points.values())
-    settings = replace(settings, ma1_ratio={name: values["current_ua"] / largest
-                                            for name, values in bias_points.items()})
+    settings = stage_settings(settings, bias_points)
 
     # Ma1's length: the longest that holds rows 1, 2 and 3, because a longer Ma1 moves less between the states
     chosen, last_error = None, None

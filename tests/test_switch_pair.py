@@ -10,11 +10,18 @@ CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
 SIM = ROOT / "build/sky130/sim"
 
 
+def stage():
+    """The sizing's settings with Ma1's current as the stage runs it, from the committed bias."""
+    limits = sizing.read_limits(LIMITS)
+    points = sizing.check_bias(KIT, limits, sizing.Settings(), DESIGN["constant_gm"], DESIGN["termination"]["ma1"]["fingers"])
+    return sizing.stage_settings(sizing.Settings(), points)
+
+
 @pytest.fixture(scope="module")
 def checks():
     """The sizing's checks of the committed switch pair at every corner it covers."""
     limits = sizing.read_limits(LIMITS)
-    return switch_pair.size(KIT, limits, sizing.Settings(), sizing.cell_of(DESIGN), report=lambda line: None)[1]
+    return switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), report=lambda line: None)[1]
 
 
 def run_pair(tmp_path, corner, imod_ma, out_v):
@@ -72,7 +79,7 @@ def test_out_low_without_room_stops_the_sizing(monkeypatch):
     limits = sizing.read_limits(LIMITS)
     monkeypatch.setattr(switch_pair, "out_low", lambda *args: (0.30, "tt", "nom"))
     with pytest.raises(sizing.SizingError, match="switch_pair: OUT low of 0.300 V .* leaves no room"):
-        switch_pair.size(KIT, limits, sizing.Settings(), sizing.cell_of(DESIGN), report=lambda line: None)
+        switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), report=lambda line: None)
 
 
 def width(device):
@@ -85,7 +92,7 @@ def test_switch_grows_for_vihref_headroom(checks, step, wider):
     limits = sizing.read_limits(LIMITS)
     gap = min(corner.vdd - checks[corner.name]["vihref_v"] for corner in sizing.crossings(KIT, limits))
     settings = switch_pair.Settings(vihref_headroom=gap + step)
-    pair, _ = switch_pair.size(KIT, limits, sizing.Settings(), sizing.cell_of(DESIGN), settings, report=lambda line: None)
+    pair, _ = switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), settings, report=lambda line: None)
     assert (width(pair["switch"]) > width(PAIR["switch"])) == wider
 
 
@@ -93,4 +100,4 @@ def test_headroom_that_no_switch_gives_stops_the_sizing():
     limits = sizing.read_limits(LIMITS)
     settings = switch_pair.Settings(vihref_headroom=0.6)
     with pytest.raises(sizing.SizingError, match="VIHREF sits at .* best"):
-        switch_pair.size(KIT, limits, sizing.Settings(), sizing.cell_of(DESIGN), settings, report=lambda line: None)
+        switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), settings, report=lambda line: None)

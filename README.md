@@ -1,6 +1,6 @@
 # reed-match
 
-reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes the termination (Ma1 on Ma2 with its replica, and Rg), the constant-gm bias and the switch pair at the corners from its kit tables and writes their schematics. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows.
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes every cell of the stage at the corners from its kit tables (the termination with its replica and Rg, the constant-gm bias with its mirrors, the switch pair, the bias driver, the drains that hold VG, the servo amplifier and the replica's drain feed) and writes their schematics and the top cell, output_stage. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows. The whole stage runs on the dc bench at schematic level.
 
 ## Set-up and use
 
@@ -16,12 +16,12 @@ Both install the Python packages (numpy, scipy, scikit-rf, jinja2, pytest) on fi
 The design file and the schematics are generated and committed. To size again, and to characterise the kit again, which is seldom needed:
 
 ```sh
-reed-match size --kit sky130                          # writes designs/sky130/design.toml, about 100 s
+reed-match size --kit sky130 --record-unmet          # writes designs/sky130/design.toml, about 3 min
 make schematics                                       # xschem/sky130/*.sch and *.sym from it
 python -m reed_match.kits.characterise sky130 --jobs 6  # the kit tables in reed_match/kits/sky130, about 40 s
 ```
 
-A test checks that the committed design file is what `reed-match size` writes.
+A test checks that the committed design file is what `reed-match size` writes. Without `--record-unmet` the tool stops where a figure of the whole stage misses what the termination was sized with. With it, the tool writes the design anyway and lists each miss in the file's `[unmet]` table, and the committed design is written that way until those misses are mended (`doc/sizing.rst`).
 
 ## Tools
 
