@@ -1,8 +1,11 @@
 """Running the project's decks outside signoff, for the tests."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
+
+import jinja2
 
 from reed_match import kits, sizing
 
@@ -61,3 +64,27 @@ def run_spice(text, folder, name="deck"):
         raise DeckError(f"{name}: {complaint[0] if complaint else f'ngspice exit {done.returncode}'}\n{output}")
     figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
     return figures, output
+
+
+def netlist_cell(cell, values, folder):
+    """A cell's templates rendered with values, netlisted by xschem and opened up as the Makefile's simnet
+    rule does, for a cell sized afresh rather than the committed one."""
+    folder = Path(folder)
+    templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
+                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    for kind in ("sch", "sym"):
+        (folder / f"{cell}.{kind}").write_text(templates.get_template(f"{cell}.{kind}.j2").render(values))
+    (folder / "home/.xschem").mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, HOME=str(folder / "home"))
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment.setdefault("PDK", "sky130A")
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
+                           "--tcl", "set top_subckt 1; set lvs_netlist 0", "-o", str(folder),
+                           "-N", f"{cell}.spice", str(folder / f"{cell}.sch")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise DeckError(f"xschem could not netlist {cell}:\n{done.stdout}{done.stderr}")
+    path = folder / f"{cell}.spice"
+    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", path.read_text())
+    path.write_text(re.sub(r"(?m)^\*\*\.ends", ".ends", text))
+    return path

@@ -1,12 +1,9 @@
-import os
 import re
-import subprocess
 import tomllib
 
-import jinja2
 import pytest
 
-from bench import KIT, LIMITS, ROOT, corner_models, run_spice
+from bench import KIT, LIMITS, ROOT, corner_models, netlist_cell, run_spice
 from reed_match import bias_driver, sizing
 
 DESIGN = tomllib.loads((ROOT / "designs/sky130/design.toml").read_text())
@@ -25,24 +22,9 @@ def driver():
 
 @pytest.fixture(scope="module")
 def netlist(driver, tmp_path_factory):
-    """The cell rendered, netlisted by xschem as the Makefile's simnet rule does, and its .subckt lines restored."""
-    folder = tmp_path_factory.mktemp("bias_driver")
-    templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
-                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    for kind in ("sch", "sym"):
-        text = templates.get_template(f"bias_driver.{kind}.j2").render(source="designs/sky130/design.toml",
-                                                                       driver=driver)
-        (folder / f"bias_driver.{kind}").write_text(text)
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-                    "--tcl", "set top_subckt 1; set lvs_netlist 0", "-o", str(folder), "-N", "bias_driver.spice",
-                    str(folder / "bias_driver.sch")],
-                   cwd=ROOT, env=dict(os.environ, HOME=str(home)), check=True, capture_output=True, timeout=120)
-    path = folder / "bias_driver.spice"
-    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", path.read_text())
-    path.write_text(re.sub(r"(?m)^\*\*\.ends", ".ends", text))
-    return path
+    """The cell rendered and netlisted as the Makefile's simnet rule does."""
+    return netlist_cell("bias_driver", {"source": "designs/sky130/design.toml", "driver": driver},
+                        tmp_path_factory.mktemp("bias_driver"))
 
 
 def mos(name, drain, gate, source, body, device):

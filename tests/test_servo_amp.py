@@ -1,14 +1,8 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import jinja2
 import pytest
 
-from bench import KIT, LIMITS, ROOT, corner_models, run_spice
+from bench import KIT, LIMITS, ROOT, corner_models, netlist_cell, run_spice
 from reed_match import design, servo_amp, sizing
 
 DESIGN_PATH = ROOT / "designs/sky130/design.toml"
@@ -25,27 +19,9 @@ def servo():
 
 @pytest.fixture(scope="module")
 def netlist(servo, tmp_path_factory):
-    """The cell rendered, netlisted by xschem and opened up as the Makefile's simnet rule does."""
-    folder = tmp_path_factory.mktemp("servo_amp")
-    templates = jinja2.Environment(loader=jinja2.PackageLoader("reed_match", "templates/xschem"),
-                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    for kind in ("sch", "sym"):
-        text = templates.get_template(f"servo_amp.{kind}.j2").render(source=DESIGN_PATH.relative_to(ROOT),
-                                                                     servo=servo)
-        (folder / f"servo_amp.{kind}").write_text(text)
-    (folder / "home/.xschem").mkdir(parents=True)
-    environment = dict(os.environ, HOME=str(folder / "home"))
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    environment.setdefault("PDK", "sky130A")
-    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-                           "--tcl", "set top_subckt 1; set lvs_netlist 0", "-o", str(folder),
-                           "-N", "servo_amp.spice", str(folder / "servo_amp.sch")],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    path = folder / "servo_amp.spice"
-    text = re.sub(r"(?m)^\*\*\.subckt ", ".subckt ", path.read_text())
-    path.write_text(re.sub(r"(?m)^\*\*\.ends", ".ends", text))
-    return path
+    """The cell rendered and netlisted as the Makefile's simnet rule does."""
+    return netlist_cell("servo_amp", {"source": DESIGN_PATH.relative_to(ROOT), "servo": servo},
+                        tmp_path_factory.mktemp("servo_amp"))
 
 
 def mirror_line():
