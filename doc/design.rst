@@ -340,4 +340,4 @@ Row 4 holds at every corner, with the error largest at 10 mA, where the tail's r
 What VG carries
 ~~~~~~~~~~~~~~~
 
-The drains that hold VG at DC are far heavier than the termination was sized with. The tool counts 448 fF beside Ma1 at tt: 49 fF from the source, 265 fF from the sink's cascode, 104 fF from the bias driver's cascode, 10 fF from the replica's gate and 20 fF for wiring, against the 162 fF that it carried when it chose Rg. The source is one PMOS at L = 0.15 um with about 0.75 V across it at tt, so it is no current source at the data rate: the tool puts 329 ohm from VG to ground, nearly all of it the source's output resistance. A resistor from VG to ground on the termination_cell bench, added in a scratch copy of the deck and run at tt on the schematic of the committed design of 48365c7, raised \|Zout\| from 23.5 ohm to 24.9 ohm at 2 kohm, 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm. With its own Ma1 current, the VG load and the drain feed, the tool predicts the stage at 31.8 to 35.9 ohm and 8.6 to 9.8 dB at tt and ss_hot, against rows 1 and 2. The design file lists these misses in its ``[unmet]`` table, and DR28 in ``doc/design_review.rst`` gives the reasons and the ways out.
+The drains that hold VG at DC are far heavier than the termination was sized with. The tool counts 448 fF beside Ma1 at tt: 49 fF from the source, 265 fF from the sink's cascode, 104 fF from the bias driver's cascode, 10 fF from the replica's gate and 20 fF for wiring, against the 162 fF that it carried when it chose Rg. The source is one PMOS at L = 0.15 um with about 0.75 V across it at tt, so it is no current source at the data rate: the tool puts 329 ohm from VG to ground, nearly all of it the source's output resistance. A resistor from VG to ground on the termination_cell bench, added in a scratch copy of the deck and run at tt on the schematic of the committed design of 48365c7, raised \|Zout\| from 23.5 ohm to 24.9 ohm at 2 kohm, 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm. With its own Ma1 current, the VG load and the drain feed, the tool predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot, against rows 1 and 2. With the bias driver's tail fixed at Imod/7.02, the tool also predicts a delivered share of 77.2% at ff_cold, against the 80% of row 3, because the tail does not follow Rg (DR7). The design file lists these misses in its ``[unmet]`` table, and DR28 in ``doc/design_review.rst`` gives the reasons and the ways out.

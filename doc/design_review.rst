@@ -46,7 +46,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - Rg falls about 16% at the low resistor corner and 0 C while k is a device ratio. At ff_cold with Rg = 168 ohm the delivered share is 78.6%.
      - The tool sizes at the resistor corners and may raise Rg. Where rows 2 and 3 cannot both hold, k follows Rg through a resistor matched to Rg against RREF.
-     - Partly. The re-cut takes Rg = 160 ohm and lets k follow Rg. Its termination_cell bench, with ideal switch and bias-driver stand-ins, delivers 81.8% at ff_cold on the schematic (``doc/design.rst``). The prbs bench at ff_cold (row 3) and a tool test of the delivered-share formula at both resistor corners are still to come. The sizing tool takes Rg as the least value whose share holds row 3 plus one point at the resistor corners with k following Rg (150 ohm), and ``tests/test_sizing_proof.py`` holds its share to one point of the bench's at ss_hot and ff_cold (81.47% against 80.97% at ff_cold on the schematic, ``doc/sizing.rst``).
+     - Partly. The re-cut takes Rg = 160 ohm and lets k follow Rg. Its termination_cell bench, with ideal switch and bias-driver stand-ins, delivers 81.8% at ff_cold on the schematic (``doc/design.rst``). The prbs bench at ff_cold (row 3) and a tool test of the delivered-share formula at both resistor corners are still to come. The sizing tool takes Rg as the least value whose share holds row 3 plus one point at the resistor corners with k following Rg (150 ohm), and ``tests/test_sizing_proof.py`` holds its share to one point of the bench's at ss_hot and ff_cold (81.47% against 80.97% at ff_cold on the schematic, ``doc/sizing.rst``). The stage's bias driver has a fixed tail of Imod/7.02, because a tail that follows Rg against RREF needs a multiplier that is not built, and with it the tool predicts 77.2% at ff_cold (``doc/sizing.rst``, bias_driver row of ``signoff/pending``).
    * - DR8
      - medium
      - A bias driver at the switch's current density with Rs of 100 or 200 ohm switches only 92% or 71% of Imod/k with a 0.6 V swing.
@@ -233,7 +233,7 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - Covered by
    * - DR28
      - high
-     - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.9 ohm and 8.6 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
+     - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
      - Not fixed. The ways out change the plan: a laser supply high enough that OUT low stays above VG, so that VG is only sunk (as DR21 does on SG13G2, though on SKY130 OUT high would then pass the 1.98 V limit at 40 mA), a lower VG from a low-threshold or wider Ma1, a source into VG that is a current source at the data rate (which needs more headroom than VDD leaves), or a larger Rg that shrinks the current range at VG at the cost of return loss. Whichever is chosen, the tool must carry the drains' conductance in Zin(s) as well as their capacitance, as it now does for the stage's own prediction.
      - The design file's ``[unmet]`` table (vg_capacitance, termination_impedance, return_loss) and the output_stage and vg_sink rows of ``signoff/pending``. Rows 1 and 2 on the stage wait for its termination bench.
    * - DR29

@@ -185,11 +185,11 @@ In the stage Ma1's current follows the constant-gm current through the replica's
    * - replica (``reed_match.replica``)
      - The drain feed is 40 Z0 (1 kohm) with a MIM capacitor for an 8 MHz pole, and a PMOS copy feeds 80% of the replica's current. CAL's PMOS copy carries the replica current that puts Ma1 at 12 mA at ss_hot, less what the feed's drop takes from the replica. The replica must stay saturated with OUT low.
 
-The stage's own checks, each at every corner, resistor corner and laser-supply limit the tool covers, are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's switched share at 40 mA, the servo's range with the source in place, and the capacitance at VG against the figure that the termination's sizing carried in Zin(s). The tool then predicts \|Zout\| and the return loss of the stage at the locked corners with its own Ma1 current, the whole load at VG (capacitance and output conductance) and the replica's drain feed.
+The stage's own checks, each at every corner, resistor corner and laser-supply limit the tool covers, are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's switched share at 40 mA, the servo's range with the source in place, and the capacitance at VG against the figure that the termination's sizing carried in Zin(s). The tool then predicts \|Zout\|, the return loss and the delivered share of the stage at the locked corners with its own Ma1 current, the whole load at VG (capacitance and output conductance), the replica's drain feed and the bias driver's k, which is fixed at its tt value.
 
-Where the stage's capacitance at VG, \|Zout\| or return loss misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR28 in ``doc/design_review.rst``):
+Where the stage's capacitance at VG, \|Zout\|, return loss or delivered share misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR28 in ``doc/design_review.rst``):
 
-.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 85241a8
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet``, committed design
    :header-rows: 1
 
    * - Figure
@@ -197,8 +197,10 @@ Where the stage's capacitance at VG, \|Zout\| or return loss misses, the tool st
    * - Capacitance at VG beside Ma1, at tt
      - 448 fF, against 162 fF carried
    * - \|Zout\| of the stage, with 1.0 ohm for extraction
-     - 36.9 ohm at ss_hot
+     - 36.4 ohm at ss_hot
    * - Least return loss of the stage, less 0.4 dB for extraction
-     - 8.22 dB at ss_hot
+     - 8.09 dB at ss_hot
+   * - Delivered share of the stage with the bias driver's fixed tail
+     - 77.2% at ff_cold
 
 ``tests/test_stage_sizing.py`` checks the servo's margin just either side of its 10% limit, both orders of the cases, a sink that would have to source, a case without its feed, the capacitance check just either side of 5% with and without ``--record-unmet``, and the replica feed's pole and drop by hand. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents are worked by hand, and holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.

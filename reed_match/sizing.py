@@ -871,6 +871,7 @@ def design_toml(result, command):
         lines += [f"stage_ma1_ma = {settings.ma1_current * settings.ma1_ratio.get(name, 1.0) * 1e3:.2f}",
                   f"stage_zout_100m_ohm = [{staged.zout_ohm[0]:.2f}, {staged.zout_ohm[1]:.2f}]",
                   f"stage_rl_min_db = {staged.rl_min_db:.2f}",
+                  f"stage_share_pct = {staged.share_pct:.2f}",
                   f"stage_out_v = [{staged.vo_v[0]:.3f}, {staged.vo_v[1]:.3f}]",
                   f"stage_vg_v = [{staged.vg_v[0]:.3f}, {staged.vg_v[1]:.3f}]"]
         for cell, values in (("servo", result["servo_amp"]["predicted"]), ("driver", result["bias_driver"]["predicted"])):

@@ -47,12 +47,14 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         unmet["vg_capacitance"] = message
 
     # the stage's own prediction at the locked corners, with its Ma1 current, VG load and drain feed
+    # The bias driver's tail is a fixed copy of Imod, so k stays at its tt value at every corner
+    k_fixed = pair["tail"]["fingers"] / driver["tail"]["fingers"] if driver else k
     shunt = {"g_vg": load["conductance"], "r_shunt": feed["feed_ohm"], "c_shunt": feed["hold_pf"] * 1e-12}
     stage_predictions = {}
     for corner in limits.corners:
         prediction = predict_cell(kit, corner, cell, at_corner(settings, corner), cell.rg_l,
                                   vb=bias_points[corner.name]["vb_v"], c_out=settings.out_cap,
-                                  c_vg=load["capacitance"], stage=shunt)
+                                  c_vg=load["capacitance"], stage=shunt, fixed_k=k_fixed)
         stage_predictions[corner.name] = prediction
     zout = [(value + settings.extraction_zout_ohm, name) for name, prediction in stage_predictions.items()
             for value in prediction.zout_ohm]
@@ -70,6 +72,14 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         if not keep_going:
             raise SizingError(f"row return_loss: {message}")
         unmet["return_loss"] = message
+    share = min((prediction.share_pct, name) for name, prediction in stage_predictions.items())
+    if share[0] < limits.share_min + settings.share_margin_pct:
+        message = (f"the stage's delivered share is {share[0]:.1f}% at {share[1]} with the bias driver's tail fixed "
+                   f"at k = {k_fixed:.3f}, where Rg has moved; it needs {limits.share_min + settings.share_margin_pct:g}% "
+                   f"with the steering allowance; best {share[0]:.1f}%")
+        if not keep_going:
+            raise SizingError(f"row delivered_current: {message}")
+        unmet["delivered_current"] = message
     return {"vg_sink": sink, "servo_amp": servo, "bias_driver": driver, "replica": feed, "vg_load": load,
             "stage_predictions": stage_predictions}
 
