@@ -305,7 +305,7 @@ The dc bench
    * - ma1_mean_ma, replica_scaled_ma
      - Ma1's current and 25 times the replica's, each the mean over the two states
 
-The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V.
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V. ``.ci/run`` on a clean clone of 6b94da0 gave the same values to the last digit.
 
 .. list-table:: output_stage on the dc bench, 85241a8
    :header-rows: 1

@@ -13,7 +13,6 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     the whole stage that misses what the termination was sized with stops the tool, or with keep_going
     is recorded in result["unmet"]."""
     bias, bias_points, pair = result["bias"], result["bias_points"], result["switch_pair"]
-    tt = nominal(limits)
     top_name = max(bias_points, key=lambda name: bias_points[name]["current_ua"])
     corners = {corner.name: corner for corner in crossings(kit, limits)}
     k = result["k"]

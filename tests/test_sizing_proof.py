@@ -1,6 +1,5 @@
 import re
 
-import numpy as np
 import pytest
 
 from bench import KIT, LIMITS, ROOT, run_deck
