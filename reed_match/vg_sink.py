@@ -217,7 +217,7 @@ def check(kit, limits, stage, sizes, cases, bias, bias_points, pair, settings):
     top = max(point["current_ua"] for point in bias_points.values()) * 1e-6
     ratio = sizes["ratio"]
     tail_fingers = pair["tail"]["fingers"]
-    margins, cascode = [], {}
+    margins, cascode, losses, gains = [], {}, [], []
     for case in cases:
         corner = corners[case["corner"]]
         share = stage.ma1_ratio.get(corner.name, 1.0)
@@ -244,7 +244,8 @@ def check(kit, limits, stage, sizes, cases, bias, bias_points, pair, settings):
         vsd = corner.vdd - case["vg_v"]
         vsg = sizing.table_vgs(table, source / width(sizes["source"]), max(vsd, 0.02))
         values = table(vsg, vsd)
-        if values["gm"] / values["gds"] < stage.drain_gain:
+        gains.append(values["gm"] / values["gds"])
+        if gains[-1] < stage.drain_gain:
             raise SizingError(f"vg_sink at {where}: the source is out of saturation with {vsd:.3f} V across it")
 
         # the cascode's node, from its gate at that corner
@@ -269,10 +270,11 @@ def check(kit, limits, stage, sizes, cases, bias, bias_points, pair, settings):
         vgs = brentq(lambda v: sink_table(v, v)["id"] * reference_w - sink / ratio, 0.05, 1.8, xtol=1e-6)
         values = sink_table(vgs, node)
         carried = values["id"] * width(sizes["sink"])
-        if values["gm"] / values["gds"] < stage.drain_gain or carried < (1 - settings.mirror_loss) * sink:
+        losses.append(1 - carried / sink)
+        if values["gm"] / values["gds"] < stage.drain_gain or losses[-1] > settings.mirror_loss:
             raise Unsaturated(f"vg_sink at {where}: the sink carries {carried * 1e3:.2f} of {sink * 1e3:.2f} mA with "
                               f"{node:.3f} V across it", part="sink" if node >= settings.node_v else "cascode")
-    return {"servo_margin": margins, "cascode_gate_v": cascode}
+    return {"servo_margin": margins, "cascode_gate_v": cascode, "sink_loss": losses, "source_gain": gains}
 
 
 def cascode_gate(kit, corner, sizes, bias, finger):

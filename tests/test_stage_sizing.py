@@ -151,3 +151,34 @@ def test_replica_saturated_with_out_low(help_share, stops):
 
 POINTS = sizing.check_bias(KIT, LIMITS_READ, sizing.Settings(), DESIGN["constant_gm"],
                            DESIGN["termination"]["ma1"]["fingers"])
+
+
+def test_sink_mirror_loss_just_either_side():
+    # the sink under its cascode against its reference times the ratio, at the checks' own figure
+    cases = [case(feed_at_margin(0.3))]
+    loss = sink_check(cases)["sink_loss"][0]
+    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
+    for limit, stops in ((loss + 0.001, False), (loss - 0.001, True)):
+        settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0, mirror_loss=limit)
+        run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), DESIGN["vg_sink"], cases,
+                                    DESIGN["constant_gm"], points, DESIGN["switch_pair"], settings)
+        if stops:
+            with pytest.raises(vg_sink.Unsaturated, match="the sink carries"):
+                run()
+        else:
+            run()
+
+
+def test_source_saturation_just_either_side():
+    cases = [case(feed_at_margin(0.3))]
+    gain = sink_check(cases)["source_gain"][0]
+    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
+    for limit, stops in ((gain - 0.01, False), (gain + 0.01, True)):
+        run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(drain_gain=limit), DESIGN["vg_sink"], cases,
+                                    DESIGN["constant_gm"], points, DESIGN["switch_pair"],
+                                    vg_sink.Settings(sink_margin=1.0, gate_error=0.0))
+        if stops:
+            with pytest.raises(sizing.SizingError, match="source is out of saturation"):
+                run()
+        else:
+            run()
