@@ -242,7 +242,7 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - A PMOS copy of the bias current feeds 80% of the replica's current into its drain, and the tool checks the replica's saturation with OUT low. The sink is at L = 0.5 um and is checked for its current against the reference's, not only for gm/gds. The cascode is checked with its gate 60 mV under the tables' figure and 30% more current than each case needs, and grows until it passes.
      - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.15 mA at the lower supplies.
    * - DR30
-     - medium
+     - high
      - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, about 60 mV) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 1.7% of Ma1's current. The servo's input pair is 2 um² a device, chosen for a small Miller capacitor.
-     - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). The offset is not yet run with mismatch.
+     - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench finds Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970). At tt REPS sits at 38 mV, so a few mV of offset in the servo amplifier, whose input pair and mirror are 2 um² a device, and in the copies of Ma2 move Ma1 by tens of percent. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or an amplifier with far less offset.
      - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``.
