@@ -262,14 +262,14 @@ The whole stage
    * - vg_sink
      - A PMOS source of 0.107 Imod into VG, and the cascoded sink out of VG. The sink mirrors a reference node that takes a constant part, less a copy of Imod, less what the servo's pair steers away.
    * - servo_amp
-     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground
+     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground and a 7.0 pF Miller capacitor
    * - RFEED, CHOLD
      - The replica's drain feed from OUT, 1 kohm of poly and 20 pF of MIM capacitor, at the top level
 
 The servo
 ~~~~~~~~~
 
-The plan had the servo compare VG with the gate of a replica that carries 1/25 of Ma1's current with its drain at the mean of OUT. Such a replica needs a loop of its own to set its gate, because its drain current comes through a resistor from OUT and no current source can feed a node that rises above VDD. The stage instead puts the replica's gate on VG, so the replica carries 1/25 of Ma1's current whatever VG is, and senses that current at REPS, the node between the replica's Ma1 and Ma2. The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current. Both sit between about 30 and 65 mV over the corners, so the amplifier has a PMOS input pair, and a few mV of offset moves Ma1's current by tens of percent: over 30 mismatch samples at tt Ma1 runs anywhere from 5.3 to 12.2 mA (DR30). If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls, its steering pair pulls less out of the sink's reference, the sink takes more out of VG, and VG falls. REPS goes to the amplifier's inverting input for that reason. The node that the benches hold by name is SERVO, the amplifier's output, and REPD, the replica's filtered drain.
+The plan had the servo compare VG with the gate of a replica that carries 1/25 of Ma1's current with its drain at the mean of OUT. Such a replica needs a loop of its own to set its gate, because its drain current comes through a resistor from OUT and no current source can feed a node that rises above VDD. The stage instead puts the replica's gate on VG, so the replica carries 1/25 of Ma1's current whatever VG is, and senses that current at REPS, the node between the replica's Ma1 and Ma2. The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current. Both sit between about 30 and 65 mV over the corners, so the amplifier has a PMOS input pair, and a few mV of offset moves Ma1's current by tens of percent. The amplifier's input pair and mirror are 50 um² a device for that, and over 30 mismatch samples at tt Ma1 still runs anywhere from 6.4 to 10.3 mA (DR30). If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls, its steering pair pulls less out of the sink's reference, the sink takes more out of VG, and VG falls. REPS goes to the amplifier's inverting input for that reason. The node that the benches hold by name is SERVO, the amplifier's output, and REPD, the replica's filtered drain.
 
 The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, as the plan intends. That current runs from 0.63 to 1.0 of its value at ss_hot over the corners the tool sizes at. The tool puts Ma1 at 12 mA where the bias current is largest, because OUT low and the headroom at VG are worst there, so Ma1 carries 9.28 mA at tt and 8.77 mA at ff_cold. On the dc bench it carries 8.6, 11.0 and 8.1 mA at tt, ss_hot and ff_cold (3.3 V, 40 mA), because the constant-gm current in the stage runs 5 to 10% under the tool's tables. The termination was sized with 12 mA at every corner, as its own bench holds it. Its impedance in the stage is a figure for the stage's termination bench, which is not built yet.
 

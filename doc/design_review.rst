@@ -244,5 +244,5 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
    * - DR30
      - high
      - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, about 60 mV) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 1.7% of Ma1's current. The servo's input pair is 2 um² a device, chosen for a small Miller capacitor.
-     - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench finds Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970). At tt REPS sits at 38 mV, so a few mV of offset in the servo amplifier, whose input pair and mirror are 2 um² a device, and in the copies of Ma2 move Ma1 by tens of percent. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or an amplifier with far less offset.
+     - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench found Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970), with the amplifier's input pair and mirror at 2 um² a device. At tt REPS sits at 38 mV, so a few mV of offset moves Ma1 by tens of percent. The pair and mirror are now 50 um² a device, in weak inversion, so their gm and the Miller capacitor (3.7 to 7.0 pF) hardly grew, and the same run gives 6.4 to 10.3 mA, a sigma of 0.98 mA (11%), with the servo still at an end in some samples. We have not separated what is left among the amplifier, the copies of Ma2 and the constant-gm's small Ms1 and Ms2. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or less offset.
      - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``.

@@ -179,7 +179,7 @@ In the stage Ma1's current follows the constant-gm current through the replica's
    * - vg_sink (``reed_match.vg_sink``)
      - The source into VG is a share of Imod, the least that feeds every case with 10% to spare, mirrored from the IMSET reference in whole fingers. The sink's cascode runs at the density that its gate diode can reach under the lowest VDD, and grows until it and the sink under it stay saturated at every case with 30% more current and its gate 60 mV low. The sink's ratio makes the copy of Imod whole fingers of the tail's reference. The constant part and the servo's steering tail put the servo's pull 15% inside its range at the least and the greatest need, in the bias's own units, because both follow the bias current.
    * - servo_amp (``reed_match.servo_amp``)
-     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are as long as the tables go, and the Miller capacitor sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner.
+     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um for a small offset, and the Miller capacitor (7.0 pF) sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner.
    * - bias_driver (``reed_match.bias_driver``)
      - The pair runs at a third of the switches' density or less, Rs is cut until the tail stays saturated, Cs sets Rs Cs to 0.1 ns, and the tail is 1200/k fingers of the Imod tail. It must switch 99% of its tail into VG at 40 mA at every corner.
    * - replica (``reed_match.replica``)

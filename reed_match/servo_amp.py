@@ -21,14 +21,15 @@ MIRROR_FIELDS = ("model", "l_um", "finger_w_um", "fingers", "current_ua")
 class Settings:
     tail_fingers: int = 1
     load_fingers: int = 2
-    # The input pair is as long and narrow as the table goes, because a weak gm keeps the Miller
-    # capacitor small. Two fingers make it the table's own device.
+    # The servo holds REPS, 30 to 65 mV, on CAL, so a mV of offset is a few percent of Ma1's current.
+    # The input pair and its mirror are 50 um² a device for that, in weak inversion, where their gm and
+    # so the Miller capacitor hardly grow with their area.
     input_l: float = 1.0
-    input_finger_w: float = 1.0
-    input_fingers: int = 2
+    input_finger_w: float = 5.0
+    input_fingers: int = 10
     mirror_l: float = 1.0
-    mirror_finger_w: float = 1.0
-    mirror_fingers: int = 2
+    mirror_finger_w: float = 5.0
+    mirror_fingers: int = 10
     load_pf: float = 0.1
     common_modes: tuple = (0.03, 0.15)
     swing: float = 0.2
@@ -39,7 +40,7 @@ class Settings:
     gain_min_db: float = 60.0
     phase_min_deg: float = 60.0
     iq_max_ua: float = 20.0
-    capacitor_max_pf: float = 5.0
+    capacitor_max_pf: float = 8.0
 
 
 def check_mirror(kit, bias_mirror):
