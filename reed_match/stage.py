@@ -45,8 +45,8 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
             raise SizingError(f"stage: {message}")
         unmet["vg_capacitance"] = message
 
-    # the stage's own prediction at the locked corners, with its Ma1 current, VG load and drain feed
-    # The bias driver's tail is a fixed copy of Imod, so k stays at its tt value at every corner
+    # The stage's own prediction at the locked corners, with its Ma1 current, VG load and drain feed. The
+    # bias driver's tail is a fixed copy of Imod, so k stays at its tt value at every corner.
     k_fixed = pair["tail"]["fingers"] / driver["tail"]["fingers"] if driver else k
     shunt = {"g_vg": load["conductance"], "r_shunt": feed["feed_ohm"], "c_shunt": feed["hold_pf"] * 1e-12}
     stage_predictions = {}
@@ -57,7 +57,8 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         stage_predictions[corner.name] = prediction
     zout = [(value + settings.extraction_zout_ohm, name) for name, prediction in stage_predictions.items()
             for value in prediction.zout_ohm]
-    worst = max(zout) if max(zout)[0] - 25 > 25 - min(zout)[0] else min(zout)
+    centre = (limits.zout_min + limits.zout_max) / 2
+    worst = max(zout) if max(zout)[0] - centre > centre - min(zout)[0] else min(zout)
     if not limits.zout_min <= worst[0] <= limits.zout_max:
         message = (f"|Zout| of the stage reaches {worst[0]:.1f} ohm at {worst[1]} with the VG drains' "
                    f"conductance, the extraction allowance included; best {worst[0]:.1f} ohm")

@@ -182,3 +182,25 @@ def test_source_saturation_just_either_side():
                 run()
         else:
             run()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("values, worst", [([24.0, 31.5, 19.0], "31.5"), ([24.0, 30.2, 18.9], "18.9")])
+def test_zout_worst_is_the_farthest_from_the_window_centre(monkeypatch, order, values, worst):
+    # |Zout| with the extraction allowance of 1.0 ohm: the reported figure is the farther end
+    load = {"parts": {}, "capacitance": 90e-15, "conductance": 1e-6}
+    result = {"bias": DESIGN["constant_gm"], "switch_pair": DESIGN["switch_pair"], "k": DESIGN["termination"]["k"],
+              "c_vg": 100e-15, "drains": None, "cases": None, "switch_checks": {},
+              "bias_points": {corner.name: {"vb_v": 0.995, "current_ua": 125.3}
+                              for corner in sizing.crossings(KIT, LIMITS_READ)}}
+    monkeypatch.setattr(stage.vg_sink, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.servo_amp, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.bias_driver, "size", lambda *args, **kwargs: None)
+    monkeypatch.setattr(stage.replica, "size", lambda *args, **kwargs: {"feed_ohm": 1000.0, "hold_pf": 20.0})
+    monkeypatch.setattr(stage, "vg_load", lambda *args: load)
+    given = dict(zip([corner.name for corner in LIMITS_READ.corners], [value - 1.0 for value in values[::order]]))
+    monkeypatch.setattr(stage, "predict_cell", lambda kit, corner, *args, **kwargs: dataclasses.replace(
+        PREDICTION, zout_ohm=[given[corner.name], given[corner.name]], rl_min_db=15.0))
+    with pytest.raises(sizing.SizingError, match=f"reaches {worst} ohm"):
+        stage.size(KIT, LIMITS_READ, sizing.Settings(), sizing.cell_of(DESIGN), dict(result),
+                   report=lambda line: None)
