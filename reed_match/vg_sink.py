@@ -70,8 +70,8 @@ def finger_current(bias, corner_current):
 
 
 def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings=None, report=print):
-    """The VG drains from the tool's sizes of the source and the sink cascode, the reference of the sink,
-    the servo's PMOS and the cascode's bias, then the checks of every case."""
+    """The VG drains from the tool's sizes of the source and the sink, the sink's reference, the servo's
+    steering pair and the cascode's bias, then the checks of every case."""
     settings = settings or Settings()
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     tt = sizing.nominal(limits)
@@ -120,8 +120,7 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     best = None
     for reference_fingers in range(1, 65):
         for copy_fingers in range(1, 65):
-            ratio = copy_fingers / (tail_fingers * slope)
-            ratio = 1 / ratio
+            ratio = tail_fingers * slope / copy_fingers
             fingers = round(ratio * reference_fingers)
             if fingers < sink_fingers or not settings.ratios[0] <= ratio <= settings.ratios[1]:
                 continue
@@ -129,6 +128,9 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
             key = (round(error, 3), fingers)
             if best is None or key < best[0]:
                 best = (key, reference_fingers, copy_fingers, fingers)
+    if best is None:
+        raise SizingError(f"vg_sink: no whole-finger reference copies {slope:.4f} Imod onto a sink of "
+                          f"{sink_fingers} fingers")
     _, reference_fingers, copy_fingers, sink_fingers = best
     ratio = sink_fingers / reference_fingers
     sizes["sink"] = device(nfet.model, settings.sink_l, settings.mirror_finger_w, sink_fingers)
@@ -136,7 +138,7 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     sizes["imod_copy"] = device(nfet.model, pair["tail"]["l_um"], pair["tail"]["finger_w_um"], copy_fingers)
 
     # The cascode's gate is one long diode from a PMOS copy of the bias mirror, at the voltage that puts
-    # the node under the cascode at sink_node_v with the largest sink current at tt. A stack of diode
+    # the node under the cascode at node_v with the largest sink current at tt. A stack of diode
     # copies would put that node a whole Vgs up, past VG.
     table = point(nfet, tt, drain_l, settings.cascode_finger_w)
     largest_tt = sink["current"]
