@@ -11,6 +11,21 @@ from reed_match import design, replica, sizing, stage, vg_sink
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
 LIMITS_READ = sizing.read_limits(LIMITS)
 TT = sizing.nominal(LIMITS_READ)
+# the tt bias at every corner, so that the made-up cases see one bias current
+FLAT_POINTS = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
+
+
+def stand_in_cells(monkeypatch, capacitance, carried):
+    """stage.size's inputs with its cells and VG load stood in for, the VG load at capacitance against the
+    figure carried."""
+    load = {"parts": {}, "capacitance": capacitance, "conductance": 1e-6}
+    monkeypatch.setattr(stage.vg_sink, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.servo_amp, "size", lambda *args, **kwargs: {})
+    monkeypatch.setattr(stage.bias_driver, "size", lambda *args, **kwargs: None)
+    monkeypatch.setattr(stage.replica, "size", lambda *args, **kwargs: {"feed_ohm": 1000.0, "hold_pf": 20.0})
+    monkeypatch.setattr(stage, "vg_load", lambda *args: load)
+    return {"bias": DESIGN["constant_gm"], "switch_pair": DESIGN["switch_pair"], "k": DESIGN["termination"]["k"],
+            "c_vg": carried, "drains": None, "cases": None, "switch_checks": {}, "bias_points": FLAT_POINTS}
 
 
 def case(feed_ma, imod_ma=40.0, corner="tt", vg=1.0):
@@ -21,9 +36,8 @@ def case(feed_ma, imod_ma=40.0, corner="tt", vg=1.0):
 def sink_check(cases, **changes):
     """vg_sink's checks of the committed cell at the made-up cases."""
     sizes = dict(DESIGN["vg_sink"], **changes)
-    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
     settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0)
-    return vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), sizes, cases, DESIGN["constant_gm"], points,
+    return vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), sizes, cases, DESIGN["constant_gm"], FLAT_POINTS,
                          DESIGN["switch_pair"], settings)
 
 
@@ -95,16 +109,7 @@ def test_vg_capacitance_against_what_was_carried(monkeypatch, scale, stops):
     # The whole stage's VG load against the figure that the termination was sized with: 5% over
     # stops the tool, or is recorded with keep_going.
     carried = 100e-15
-    load = {"parts": {}, "capacitance": carried * scale, "conductance": 1e-6}
-    result = {"bias": DESIGN["constant_gm"], "switch_pair": DESIGN["switch_pair"], "k": DESIGN["termination"]["k"],
-              "c_vg": carried, "drains": None, "cases": None, "switch_checks": {},
-              "bias_points": {corner.name: {"vb_v": 0.995, "current_ua": 125.3}
-                              for corner in sizing.crossings(KIT, LIMITS_READ)}}
-    monkeypatch.setattr(stage.vg_sink, "size", lambda *args, **kwargs: {})
-    monkeypatch.setattr(stage.servo_amp, "size", lambda *args, **kwargs: {})
-    monkeypatch.setattr(stage.bias_driver, "size", lambda *args, **kwargs: None)
-    monkeypatch.setattr(stage.replica, "size", lambda *args, **kwargs: {"feed_ohm": 1000.0, "hold_pf": 20.0})
-    monkeypatch.setattr(stage, "vg_load", lambda *args: load)
+    result = stand_in_cells(monkeypatch, carried * scale, carried)
     monkeypatch.setattr(stage, "predict_cell", lambda *args, **kwargs: dataclasses.replace(
         PREDICTION, zout_ohm=[25.0, 25.0], rl_min_db=15.0))
     cell = sizing.cell_of(DESIGN)
@@ -157,11 +162,10 @@ def test_sink_mirror_loss_just_either_side():
     # the sink under its cascode against its reference times the ratio, at the checks' own figure
     cases = [case(feed_at_margin(0.3))]
     loss = sink_check(cases)["sink_loss"][0]
-    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
     for limit, stops in ((loss + 0.001, False), (loss - 0.001, True)):
         settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0, mirror_loss=limit)
         run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), DESIGN["vg_sink"], cases,
-                                    DESIGN["constant_gm"], points, DESIGN["switch_pair"], settings)
+                                    DESIGN["constant_gm"], FLAT_POINTS, DESIGN["switch_pair"], settings)
         if stops:
             with pytest.raises(vg_sink.Unsaturated, match="the sink carries"):
                 run()
@@ -172,10 +176,9 @@ def test_sink_mirror_loss_just_either_side():
 def test_source_saturation_just_either_side():
     cases = [case(feed_at_margin(0.3))]
     gain = sink_check(cases)["source_gain"][0]
-    points = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
     for limit, stops in ((gain - 0.01, False), (gain + 0.01, True)):
         run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(drain_gain=limit), DESIGN["vg_sink"], cases,
-                                    DESIGN["constant_gm"], points, DESIGN["switch_pair"],
+                                    DESIGN["constant_gm"], FLAT_POINTS, DESIGN["switch_pair"],
                                     vg_sink.Settings(sink_margin=1.0, gate_error=0.0))
         if stops:
             with pytest.raises(sizing.SizingError, match="source is out of saturation"):
@@ -188,16 +191,7 @@ def test_source_saturation_just_either_side():
 @pytest.mark.parametrize("values, worst", [([24.0, 31.5, 19.0], "31.5"), ([24.0, 30.2, 18.9], "18.9")])
 def test_zout_worst_is_the_farthest_from_the_window_centre(monkeypatch, order, values, worst):
     # |Zout| with the extraction allowance of 1.0 ohm: the reported figure is the farther end
-    load = {"parts": {}, "capacitance": 90e-15, "conductance": 1e-6}
-    result = {"bias": DESIGN["constant_gm"], "switch_pair": DESIGN["switch_pair"], "k": DESIGN["termination"]["k"],
-              "c_vg": 100e-15, "drains": None, "cases": None, "switch_checks": {},
-              "bias_points": {corner.name: {"vb_v": 0.995, "current_ua": 125.3}
-                              for corner in sizing.crossings(KIT, LIMITS_READ)}}
-    monkeypatch.setattr(stage.vg_sink, "size", lambda *args, **kwargs: {})
-    monkeypatch.setattr(stage.servo_amp, "size", lambda *args, **kwargs: {})
-    monkeypatch.setattr(stage.bias_driver, "size", lambda *args, **kwargs: None)
-    monkeypatch.setattr(stage.replica, "size", lambda *args, **kwargs: {"feed_ohm": 1000.0, "hold_pf": 20.0})
-    monkeypatch.setattr(stage, "vg_load", lambda *args: load)
+    result = stand_in_cells(monkeypatch, 90e-15, 100e-15)
     given = dict(zip([corner.name for corner in LIMITS_READ.corners], [value - 1.0 for value in values[::order]]))
     monkeypatch.setattr(stage, "predict_cell", lambda kit, corner, *args, **kwargs: dataclasses.replace(
         PREDICTION, zout_ohm=[given[corner.name], given[corner.name]], rl_min_db=15.0))
