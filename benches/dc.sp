@@ -75,6 +75,11 @@ while state < 2
   let servo_low_margin_pct = 100*servo_pull_ua/servo_tail_ua
   let servo_high_margin_pct = 100*(servo_tail_ua - servo_pull_ua)/servo_tail_ua
   print servo_pull_ua servo_low_margin_pct servo_high_margin_pct
+
+  * the servo's two inputs
+  let reps_mv = 1000*v(xstage.reps)
+  let cal_mv = 1000*v(xstage.cal)
+  print reps_mv cal_mv
   setplot const
   let state = state + 1
 end

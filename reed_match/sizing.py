@@ -699,6 +699,9 @@ def size(kit_name, limits_path, settings=None, report=print, keep_going=False):
     bias_points = check_bias(kit, limits, settings, bias, fingers)
     vb_of = {name: values["vb_v"] for name, values in bias_points.items()}
     settings = stage_settings(settings, bias_points)
+    least = min(settings.ma1_ratio.values())
+    report(f"constant-gm bias: {least * 100:.1f} to 100% of its largest current over the corners, and Ma1's "
+           f"stage current with it")
 
     # Ma1's length: the longest that holds rows 1, 2 and 3, because a longer Ma1 moves less between the states
     chosen, last_error = None, None

@@ -99,7 +99,7 @@ def test_switched_share(driver, measured, corner, imod):
 # at ff_cold, which the 5% does not hold.
 @pytest.mark.parametrize("imod, corner", [
     (40, "tt"), (40, "ss_hot"), (40, "ff_cold"), (10, "tt"), (10, "ss_hot"),
-    pytest.param(10, "ff_cold", marks=pytest.mark.xfail(strict=True, reason="tail about 6% high at 10 mA")),
+    pytest.param(10, "ff_cold", marks=pytest.mark.xfail(strict=True, reason="tail 1.512 mA against 1.429 mA, +5.9%")),
 ])
 def test_tail_carries_imod_over_k(measured, corner, imod):
     assert measured(corner)[f"tail_on_{imod}"] == pytest.approx(imod / K, rel=0.05)

@@ -34,18 +34,40 @@ def test_figures_by_hand(tmp_path):
     assert printed(output, "servo_pull_ua") == pytest.approx([30.0, 30.0], abs=1e-3)
     assert printed(output, "servo_low_margin_pct") == pytest.approx([30.0, 30.0], abs=1e-3)
     assert printed(output, "servo_high_margin_pct") == pytest.approx([70.0, 70.0], abs=1e-3)
+    assert printed(output, "reps_mv") == pytest.approx([50.0, 50.0], abs=1e-3)
+    assert printed(output, "cal_mv") == pytest.approx([45.0, 45.0], abs=1e-3)
     assert figures["replica_vds_offset_v"] == pytest.approx(1.15 - (1.3 - 0.06), abs=1e-4)
     assert figures["ma1_mean_ma"] == pytest.approx(10.0, abs=1e-3)
     assert figures["replica_scaled_ma"] == pytest.approx(DESIGN["termination"]["replica_ratio"] * 0.4, abs=1e-3)
 
-    # a diode is saturated, so each margin is positive and one is printed for each state
-    assert len(printed(output, "switch_margin_v")) == 2
-    assert all(value > 0 for value in printed(output, "switch_margin_v") + printed(output, "tail_margin_v"))
+
+def test_margins_by_hand(tmp_path):
+    # Switch A, switch B and the tail of the stand-in are one device on one gate voltage with their
+    # drains at 0.60, 0.35 and 0.45 V, so each margin is its drain less one vdsat. The first state
+    # has switch A on and the second switch B, so the switch margins are 0.25 V apart in that order,
+    # and the tail sits 0.15 V under switch A and 0.10 V over switch B.
+    _, output = run_dc(tmp_path, stage="dc_stage_stub.sp", output=True)
+    switch = printed(output, "switch_margin_v")
+    tail = printed(output, "tail_margin_v")
+    assert len(switch) == len(tail) == 2
+    assert switch[0] - switch[1] == pytest.approx(0.25, abs=1e-3)
+    assert tail[0] == pytest.approx(switch[0] - 0.15, abs=1e-3)
+    assert tail[1] == pytest.approx(switch[1] + 0.10, abs=1e-3)
+
+    # vdsat itself sits a little under the overdrive, 0.9 V on a threshold near 0.59 V at L = 1 um
+    vdsat = 0.60 - switch[0]
+    assert 0.2 < vdsat < 0.31
 
 
 def test_garbled_stage_fails(tmp_path):
+    # the stand-in with one source garbled, so that nothing else keeps the deck from running
+    stub = (CASES / "dc_stage_stub.sp").read_text()
+    good = "bdummy OUTB VSS i = 1.05*{imod_ma}"
+    assert good in stub
+    garbled = tmp_path / "garbled_stage.sp"
+    garbled.write_text(stub.replace(good, "bdummy OUTB VSS i = 1.05 garbled(*{imod_ma}"))
     with pytest.raises(DeckError):
-        run_dc(tmp_path, stage="dc_stage_stub_garbled.sp")
+        run_dc(tmp_path, stage=garbled)
 
 
 def test_missing_stage_fails(tmp_path):
