@@ -26,7 +26,7 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD, REPS) lets the 
    * - VSS
      - Ground, also the guard ring
 
-The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130`` writes (``doc/sizing.rst``).
+The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130`` writes (``doc/sizing.rst``). Rg at the corners is the tool's figure in the same file. VB is what the termination_cell bench's Rds regulator sets on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 1428124).
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -44,15 +44,15 @@ The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit s
      - one unit of the array, 2 fingers of each
      - r = 25, 0.48 mA
    * - Rg
-     - res_high_po_5p73, L = 1.54 um
-     - 150 ohm at tt, 27 C (L = 1.36 um), so k = 7.0. 128 ohm at ff_cold, 173 ohm at ss_hot
+     - res_high_po_5p73, L = 1.36 um
+     - 150 ohm at tt, 27 C, so k = 7.0. 128 ohm at ff_cold, 173 ohm at ss_hot
 
 The re-cut
 ~~~~~~~~~~
 
-The first cut had Ma1 at L = 0.3 um and reached only 5.0 dB of return loss at ss_hot after extraction, because Ma1's gate capacitance put the zero 1/(Cgs Rg) far below 2.5 GHz (DR12 in ``doc/design_review.rst``). Ma1 now sits at L = 0.18 um and 160 um, the first cut of the architecture, where its fT with all its gate capacitance is roughly twice as high.
+The first cut had Ma1 at L = 0.3 um and reached only 5.0 dB of return loss at ss_hot after extraction, because Ma1's gate capacitance put the zero 1/(Cgs Rg) far below 2.5 GHz (DR12 in ``doc/design_review.rst``). Ma1 now sits at L = 0.18 um and 160 um, the first cut of the architecture, where its fT with all its gate capacitance is roughly twice as high (33 to 40 GHz against 15 to 18 GHz, from the sweep in the design review of the architecture, section Return loss after the termination cell, which was not run here).
 
-Ma1 and Ma2 still share one diffusion, but no longer one finger width. With Ma1's 160 um, Ma2 would need its gate at 1.80 V at tt for 5 ohm, and more than VDD at ss_hot (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, with Ma2's fingers set to 3.2 um in the schematic and in ``design.toml``), which leaves nothing for the constant-gm mirror (DR14). So Ma2 has its own 10 um fingers, and the diffusion steps up from Ma1's 3.2 um to Ma2's 10 um inside each shared node. VB now sits at 0.98 V at tt and 1.04 V at ss_hot, against 1.15 and 1.27 V before.
+Ma1 and Ma2 still share one diffusion, but no longer one finger width. With Ma1's 160 um, Ma2 would need its gate at 1.80 V at tt for 5 ohm, and more than VDD at ss_hot (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, with Ma2's fingers set to 3.2 um in the schematic and in ``design.toml``), which leaves nothing for the constant-gm mirror (DR14). So Ma2 has its own 10 um fingers, and the diffusion steps up from Ma1's 3.2 um to Ma2's 10 um inside each shared node. VB now sits at 0.98 V at tt and 1.04 V at ss_hot (``signoff run signoff/output_stage_sky130.toml`` at 1428124, on the extracted cell), against 1.15 and 1.27 V with the shared 250 um fingers of the first cut (DR14, at 3e24542).
 
 Rg was chosen from the schematic runs below, each the termination_cell bench at commit 7aa904a (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0``) with Rg's length set in the schematic and in ``design.toml`` and k = 1 + Rg/Z0. Every figure is the worst over both data states and the three laser supplies. The share is the delivered share that the bench measures with its ideal switch and bias-driver stand-ins, so it already holds Ma1's output conductance and the resistor corners, with k following Rg.
 
@@ -90,7 +90,7 @@ Rg was chosen from the schematic runs below, each the termination_cell bench at 
      - 84.2 / 86.9%
      - 21.7 to 26.8 ohm
 
-Each 10 ohm of Rg costs about 0.3 dB at ss_hot and gains about 0.8 points of share at ff_cold. At 150 ohm the share at ff_cold is 0.8 points over the 80% of row 3, and the bias driver's incomplete steering (up to 1 point in the budget) would take that. At 170 ohm the cell keeps 0.9 dB over 10 dB on the schematic, and extraction takes about 0.4 dB of that. We took 160 ohm, which keeps 1.6 points of share at ff_cold and 0.8 dB of return loss at ss_hot after extraction. The extra capacitance at VG favours the lower values. With 0.1 pF at VG and 0.5 pF at OUT the return loss still rises from the bare cell at 160 ohm, while at 200 ohm it falls.
+Each 10 ohm of Rg costs about 0.3 dB at ss_hot and gains about 0.8 points of share at ff_cold. At 150 ohm the share at ff_cold is 0.8 points over the 80% of row 3, and the bias driver's incomplete steering (up to 1 point in the budget) would take that. At 170 ohm the cell keeps 0.9 dB over 10 dB on the schematic, and extraction takes about 0.4 dB of that (Results, below). We took 160 ohm, which keeps 1.6 points of share at ff_cold and 0.8 dB of return loss at ss_hot after extraction. The extra capacitance at VG favours the lower values. With 0.1 pF at VG and 0.5 pF at OUT the return loss still rises from the bare cell at 160 ohm, while at 200 ohm it falls.
 
 Ma2's channel was then set to 5 ohm so that \|Zout\| sits near 25 ohm at tt after extraction, which adds 0.9 to 1.3 ohm (see Results).
 
@@ -123,12 +123,12 @@ The sizing tool keeps the re-cut's Ma1 and Ma2 and moves Rg from 160 to 150 ohm 
      - 15.78 dB
      - 82.9 to 83.2%
 
-Over the 30 mismatch samples at tt the cell stays between 24.4 and 25.7 ohm. Ma1's current changes by up to 17.2% between the states with VG held (ff_cold, 3.135 V).
+In the same run, the cell stays between 24.4 and 25.7 ohm over the 30 mismatch samples at tt, and Ma1's current changes by up to 17.2% between the states with VG held (ff_cold, 3.135 V). The sign-off at 1428124 gives the same figures, but for the loaded return loss at ff_cold, 15.77 dB.
 
 Layout
 ~~~~~~
 
-The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The strip is 10 um tall under Ma2 and its sources and 3.2 um tall under Ma1 and its drains. Each shared node steps between the two heights 75 nm clear of Ma1's gate end cap, and its one contact column runs the full 10 um on the Ma2 side of the step. The OUT straps rise between the shared-node strips, so their width follows from Ma1's length, 0.9 um at L = 0.18 um. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing, and it refuses Ma2 fingers narrower than Ma1's. The cell is 1859 um².
+The array is drawn by our own procedure in ``layout/sky130/stack_array.tcl``. Ma1 and Ma2 share one diffusion strip in units of Ma2 source, Ma2 gate, shared node, Ma1 gate, drain, mirrored. The source is shared between neighbouring units. The strip is 10 um tall under Ma2 and its sources and 3.2 um tall under Ma1 and its drains. Each shared node steps between the two heights 75 nm clear of Ma1's gate end cap, and its one contact column runs the full 10 um on the Ma2 side of the step. The OUT straps rise between the shared-node strips, so their width follows from Ma1's length, 0.9 um at L = 0.18 um. The replica unit sits in the middle of the array, a dummy gate on VSS closes each end, and a P+ guard ring on VSS surrounds the array and Rg. The shared node of every unit is contacted and strapped into one net, as in the schematic. Rg is drawn by Magic's kit generator beside the array, and VG leaves at Rg's end so that Rg's DC current does not run along the gate bus. The layout script checks the guard ring from the drawn geometry and stops if it is missing, and it refuses Ma2 fingers narrower than Ma1's. The cell is 1859 um² (``signoff run signoff/output_stage_sky130.toml`` at 1428124).
 
 The termination_cell bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -269,18 +269,18 @@ The whole stage
 The servo
 ~~~~~~~~~
 
-The plan had the servo compare VG with the gate of a replica that carries 1/25 of Ma1's current with its drain at the mean of OUT. Such a replica needs a loop of its own to set its gate, because its drain current comes through a resistor from OUT and no current source can feed a node that rises above VDD. The stage instead puts the replica's gate on VG, so the replica carries 1/25 of Ma1's current whatever VG is, and senses that current at REPS, the node between the replica's Ma1 and Ma2. The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current. Both sit between about 30 and 65 mV over the corners, so the amplifier has a PMOS input pair, and a few mV of offset moves Ma1's current by tens of percent. The amplifier's input pair and mirror are 50 um² a device for that, and over 30 mismatch samples at tt Ma1 still runs anywhere from 6.4 to 10.3 mA (DR30). If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls, its steering pair pulls less out of the sink's reference, the sink takes more out of VG, and VG falls. REPS goes to the amplifier's inverting input for that reason. The node that the benches hold by name is SERVO, the amplifier's output, and REPD, the replica's filtered drain.
+The plan had the servo compare VG with the gate of a replica that carries 1/25 of Ma1's current with its drain at the mean of OUT. Such a replica needs a loop of its own to set its gate, because its drain current comes through a resistor from OUT and no current source can feed a node that rises above VDD. The stage instead puts the replica's gate on VG, so the replica carries 1/25 of Ma1's current whatever VG is, and senses that current at REPS, the node between the replica's Ma1 and Ma2. The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current. Both sit between 32 and 51 mV on the dc bench at the three corners, Imod settings and laser supplies, 42.0 mV at tt with 40 mA and 3.3 V (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 0`` at 1428124, figures reps_mv and cal_mv). So the amplifier has a PMOS input pair, and each mV of offset moves Ma1's current by 2 to 3%, 2.4% at tt. The amplifier's input pair and mirror are 50 um² a device for that, and over 30 mismatch samples at tt Ma1 still runs anywhere from 6.4 to 10.3 mA (DR30). If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls, its steering pair pulls less out of the sink's reference, the sink takes more out of VG, and VG falls. REPS goes to the amplifier's inverting input for that reason. The node that the benches hold by name is SERVO, the amplifier's output, and REPD, the replica's filtered drain.
 
-The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, as the plan intends. That current runs from 0.63 to 1.0 of its value at ss_hot over the corners the tool sizes at. The tool puts Ma1 at 12 mA where the bias current is largest, because OUT low and the headroom at VG are worst there, so Ma1 carries 9.28 mA at tt and 8.77 mA at ff_cold. On the dc bench it carries 8.6, 11.0 and 8.1 mA at tt, ss_hot and ff_cold (3.3 V, 40 mA), because the constant-gm current in the stage runs 5 to 10% under the tool's tables. The termination was sized with 12 mA at every corner, as its own bench holds it. Its impedance in the stage is a figure for the stage's termination bench, which is not built yet.
+The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, as the plan intends. That current runs from 0.64 to 1.0 of its value at ss_hot over the corners the tool sizes at (63.5 to 100%, as ``reed-match size --kit sky130 --record-unmet`` at 1428124 reports it). The tool puts Ma1 at 12 mA where the bias current is largest, because OUT low and the headroom at VG are worst there, so the tool puts Ma1 at 9.28 mA at tt and 8.77 mA at ff_cold (``stage_ma1_ma`` in the design file). On the dc bench it carries 8.6, 11.0 and 8.1 mA at tt, ss_hot and ff_cold (3.3 V, 40 mA, ``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 0`` at 1428124), because the constant-gm current in the stage runs 8 to 10% under the tool's tables: 115, 148 and 107 uA against 125, 162 and 118 uA. That comparison is a scratch run of the same bench at 1428124 with a print of MP2's current added, which was not kept. The termination was sized with 12 mA at every corner, as its own bench holds it. Its impedance in the stage is a figure for the stage's termination bench, which is not built yet.
 
-The replica's drain is fed from OUT through 1 kohm, with 20 pF to VSS, so it sits at the mean of OUT under data. In a static state it follows that state's OUT down. A PMOS copy of the bias current feeds 80% of the replica's current into the drain, so the resistor drops 0.1 V, not 0.5 V, and the replica stays saturated with OUT low. The first stage we ran had no such copy, and at ss_hot its replica left saturation with OUT low, the servo drove VG to 1.31 V and Ma1 ran at 18.5 mA (DR29).
+The replica's drain is fed from OUT through 1 kohm, with 20 pF to VSS, so it sits at the mean of OUT under data. In a static state it follows that state's OUT down. A PMOS copy of the bias current feeds 80% of the replica's current into the drain, so the resistor drops 0.1 V, not 0.5 V, and the replica stays saturated with OUT low. The first stage we ran had no such copy, and at ss_hot its replica left saturation with OUT low, the servo drove VG to 1.31 V and Ma1 ran at 18.5 mA (DR29). That stage was never committed, and the dc bench run on it was not kept.
 
 Holding VG at DC
 ~~~~~~~~~~~~~~~~
 
-VG needs feeding only at the larger Imod settings with the laser supply low, and sinking everywhere else. The source into VG is therefore a copy of Imod, mirrored from the IMSET reference. A fixed source as large would leave the sink 9.0 mA to take back at 10 mA, against 6.5 mA with the copy. The sink's reference takes a copy of Imod/k less the source's share of Imod, so that the servo only trims what the laser supply, the corners and the resistors move. The servo does not add its own current. It steers the tail of an NMOS pair, a copy of Ms1 on VB, between the sink's reference and VDD, with the pair's other gate on VB. Its range is then the whole tail at every corner, and both the constant part and the tail follow the bias current.
+VG needs feeding only at the larger Imod settings with the laser supply low, and sinking everywhere else. The source into VG is therefore a copy of Imod, mirrored from the IMSET reference. A fixed source as large as the copy at 44 mA (4.73 mA) would leave the sink up to 10.3 mA to take back where VG needs sinking most, against 6.6 mA with the copy. These come from the tool's own cases for the committed design, in a scratch call of ``reed_match.sizing.size`` at 1428124 that was not kept. The sink's reference takes a copy of Imod/k less the source's share of Imod, so that the servo only trims what the laser supply, the corners and the resistors move. The servo does not add its own current. It steers the tail of an NMOS pair, a copy of Ms1 on VB, between the sink's reference and VDD, with the pair's other gate on VB. Its range is then the whole tail at every corner, and both the constant part and the tail follow the bias current.
 
-The sink's cascode takes its gate from a diode on a PMOS copy of the bias current, which must stay under VDD less the PMOS copy's saturation. At ff_cold that gate runs 50 mV under the tables' figure in the stage, and the cascode must carry up to 8.6 mA there, so the tool widened it to 485 um.
+The sink's cascode takes its gate from a diode on a PMOS copy of the bias current, which must stay under VDD less the PMOS copy's saturation. The cascode must carry up to 8.6 mA at ff_cold (10 mA, 3.465 V, with the check's 30% added), and the tool widened it to 485 um for that. In the stage, at 40 mA and 3.3 V, that gate sits 45 mV (tt), 67 mV (ss_hot) and 47 mV (ff_cold) under the tables' figure. The tool checks the cascode with its gate 60 mV low, which ss_hot passes by 7 mV, and there the dc bench still keeps the servo 17% or more inside its range. The gate figures come from a scratch run of the dc bench at 1428124 with a print of the gate added, and the 8.6 mA from the scratch call above; neither was kept.
 
 The dc bench
 ~~~~~~~~~~~~
@@ -300,14 +300,16 @@ The dc bench
      - The servo's correction, and its margin to each end of its range, in each state
    * - switch_margin_v, tail_margin_v
      - The on switch and the tail, each against its own saturation edge, in each state
+   * - reps_mv, cal_mv
+     - The servo's two inputs, REPS and CAL, in each state
    * - replica_vds_offset_v
      - The replica's Vds less Ma1's, each the mean over the two states
    * - ma1_mean_ma, replica_scaled_ma
      - Ma1's current and 25 times the replica's, each the mean over the two states
 
-The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V. ``.ci/run`` on a clean clone of 6b94da0 gave the same values to the last digit.
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 1428124, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V. They are the figures first taken at 85241a8, before the servo amplifier's input pair grew in 1568fb7, and none of them has changed since.
 
-.. list-table:: output_stage on the dc bench, 85241a8
+.. list-table:: output_stage on the dc bench, 1428124
    :header-rows: 1
 
    * - Figure
@@ -335,9 +337,9 @@ The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 
      - 62% / 17%
      - 0% (3.465 V) / 42%
 
-Row 4 holds at every corner, with the error largest at 10 mA, where the tail's reference sits low (below). The supply power is 36 to 41 mW against the 60 mW of the stretch row. The switch keeps its margin at OUT low with the laser supply 5% low. The tail keeps 90 mV or more at 25 and 40 mA but only 21 to 46 mV at 10 mA, because the switch pair is sized at 40 mA and VIHREF falls with Imod, so the tail node falls with it. The servo stays inside its range at tt and ss_hot. At ff_cold with the laser supply at 3.465 V it pulls none of its tail in four of the six cases, so the sink runs at its most and Ma1 runs at 8.6 to 8.8 mA, against 8.15 mA at the lower laser supplies. Both misses are listed in ``signoff/pending`` (dc_tail_margin, dc_servo_low_margin).
+Row 4 holds at every corner, with the error largest at 10 mA, where the tail's reference sits low (below). The supply power is 36 to 41 mW against the 60 mW of the stretch row. The switch keeps its margin at OUT low with the laser supply 5% low. The tail keeps 90 mV or more at 25 and 40 mA but only 21 to 46 mV at 10 mA, because the switch pair is sized at 40 mA and VIHREF falls with Imod, so the tail node falls with it. The servo stays inside its range at tt and ss_hot. At ff_cold with the laser supply at 3.465 V it pulls none of its tail in four of the six cases, so the sink runs at its most and Ma1 runs at 8.6 to 8.8 mA, against 8.13 mA at the lower laser supplies. Both misses are listed in ``signoff/pending`` (dc_tail_margin, dc_servo_low_margin).
 
 What VG carries
 ~~~~~~~~~~~~~~~
 
-The drains that hold VG at DC are far heavier than the termination was sized with. The tool counts 448 fF beside Ma1 at tt: 49 fF from the source, 265 fF from the sink's cascode, 104 fF from the bias driver's cascode, 10 fF from the replica's gate and 20 fF for wiring, against the 162 fF that it carried when it chose Rg. The source is one PMOS at L = 0.15 um with about 0.75 V across it at tt, so it is no current source at the data rate: the tool puts 329 ohm from VG to ground, nearly all of it the source's output resistance. A resistor from VG to ground on the termination_cell bench, added in a scratch copy of the deck and run at tt on the schematic of the committed design of 48365c7, raised \|Zout\| from 23.5 ohm to 24.9 ohm at 2 kohm, 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm. With its own Ma1 current, the VG load and the drain feed, the tool predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot, against rows 1 and 2. With the bias driver's tail fixed at Imod/7.02, the tool also predicts a delivered share of 77.2% at ff_cold, against the 80% of row 3, because the tail does not follow Rg (DR7). The design file lists these misses in its ``[unmet]`` table, and DR28 in ``doc/design_review.rst`` gives the reasons and the ways out.
+The drains that hold VG at DC are far heavier than the termination was sized with. The tool counts 448 fF beside Ma1 at tt: 49 fF from the source, 265 fF from the sink's cascode, 104 fF from the bias driver's cascode, 10 fF from the replica's gate and 20 fF for wiring, against the 162 fF that it carried when it chose Rg. The source is one PMOS at L = 0.15 um with about 0.75 V across it at tt (the tool takes VG at 1.05 V), so it is no current source at the data rate: the tool puts 329 ohm from VG to ground, nearly all of it the source's output resistance. ``reed-match size --kit sky130 --record-unmet`` at 1428124 reports the sums, and the parts come from the scratch call of ``reed_match.sizing.size`` named above. A resistor from VG to ground on the termination_cell bench, added in a scratch copy of the deck and run at tt on the schematic of the committed design of 48365c7, raised \|Zout\| from 23.5 ohm to 24.9 ohm at 2 kohm, 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm. With its own Ma1 current, the VG load and the drain feed, the tool predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot, against rows 1 and 2. These are the design file's ``stage_zout_100m_ohm`` and ``stage_rl_min_db``, on the schematic without the extraction allowance. With the allowance (1.0 ohm and 0.4 dB) the worst is 36.4 ohm and 8.09 dB at ss_hot, the figures of the design file's ``[unmet]`` table. With the bias driver's tail fixed at Imod/7.02, the tool also predicts a delivered share of 77.2% at ff_cold, against the 80% of row 3, because the tail does not follow Rg (DR7). The design file lists these misses in its ``[unmet]`` table, and DR28 in ``doc/design_review.rst`` gives the reasons and the ways out.

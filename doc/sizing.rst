@@ -11,7 +11,7 @@ The tool works from three parts of the package.
    * - Part
      - Contents
    * - ``reed_match.kits``
-     - Tables of nfet_01v8 and pfet_01v8 (id, gm, gds, gmb, cgs, cgd, cgb and cdb against vgs, vds, L and finger width, at tt, ss and ff and 0, 27 and 80 C) and of res_high_po_5p73 against its length, written by ``python -m reed_match.kits.characterise sky130 --jobs 6`` (279 ngspice runs in about 40 s)
+     - Tables of nfet_01v8 and pfet_01v8 (id, gm, gds, gmb, cgs, cgd, cgb and cdb against vgs, vds, L and finger width, at tt, ss and ff and 0, 27 and 80 C) and of res_high_po_5p73 against its length, written by ``python -m reed_match.kits.characterise sky130 --jobs 6`` (279 ngspice runs in about 40 s when the tables were made at 5eee049)
    * - ``reed_match.equations``
      - Zin of the cell (Active Back-Termination thesis, equation 3-9, with Ma2, gds, gmb and the capacitance at OUT, VG and the shared node), Rds of the constant-gm stack (equations 3-10 and 3-11), k and the delivered share, Ic (equation 3-12), the renormalisation of S-parameters between any two reference impedances (equations 2-3 to 2-7) and the shunt-peaking factor (equations 3-13 to 3-15)
    * - ``reed_match.sizing``
@@ -115,7 +115,7 @@ Predictions against ngspice
      - +0.6% (-4.55 against -4.52 mA, and 4.07 against 4.05 mA)
      - ff_cold with the resistors low at 10 mA and 3.465 V, and ss at 0 C with the resistors low at 44 mA and 3.135 V
 
-The share at ff_cold is the figure to watch. On the schematic it is 80.97% at 3.3 V, one point over row 3, and the tool reads it 0.5 points high, so the margin that the tool kept for the bias driver's steering is mostly gone on the schematic. The extracted cell delivers 83.1% there, because Magic puts about 6.5 ohm of contact and strap resistance into Rg that the bench copy of Rg, which sets k, does not have (``doc/design.rst``). Row 3 is judged by the prbs bench, which is not built yet.
+The share at ff_cold is the figure to watch. On the schematic it is 80.97% at 3.3 V, one point over row 3, and the tool reads it 0.5 points high, so the margin that the tool kept for the bias driver's steering is mostly gone on the schematic. The extracted cell delivers 83.1% there (``signoff run signoff/output_stage_sky130.toml`` at 4721c2c), because Magic puts about 6.5 ohm of contact and strap resistance into Rg that the bench copy of Rg, which sets k, does not have (``doc/design.rst``). Row 3 is judged by the prbs bench, which is not built yet.
 
 The tables were checked against ngspice themselves, in ``tests/test_kits.py``: id and gm within 3% and gds within 15% off the grid, gmb within 10%, and the capacitances against an .ac run within 10%. The equations were checked in ``tests/test_equations.py`` against hand calculations, against .ac and .op runs of the same linear networks, and the renormalisation against scikit-rf.
 
@@ -140,7 +140,7 @@ Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 20
    * - VDD, VSS
      - Supply of the VIHREF mirror, and ground
 
-The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V, over every corner it sizes at, with Ma1 at the stage's current there (The rest of the stage, below). That was 0.690 V, at ff and 80 C with Rg high, with Ma1 at 12 mA everywhere, and is 0.697 V at ff and 80 C with the stage's current, which shrinks the switches' fingers from 7.95 to 7.65 um. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 3.6 mm. Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
+The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V, over every corner it sizes at, with Ma1 at the stage's current there (The rest of the stage, below). That was 0.690 V, at ff and 80 C with Rg high, with Ma1 at 12 mA everywhere (at dd62a02), and is 0.697 V at ff and 80 C with the stage's current, which shrinks the switches' fingers from 7.95 to 7.65 um (``reed-match size --kit sky130 --record-unmet`` at 1428124). The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 3.6 mm. Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
 
 .. list-table:: switch_pair, ``reed-match size --kit sky130`` at dd62a02
    :header-rows: 1
@@ -162,14 +162,14 @@ The tool takes OUT low with switch A on at 40 mA and the laser supply at 3.135 V
 
 ``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at 0.690 V, switch A's gate at VIHREF and B's 0.6 V under it (at dd62a02). The tail node came within 3 mV of the tool's figure at tt, ss_hot and ff_cold (0.349, 0.392 and 0.304 V against 0.350, 0.392 and 0.307 V). VIHREF came within 14 mV (1.261, 1.328 and 1.163 V). Imod was within 1.6% of 200 x IMSET at 10 and 40 mA at all three corners, and switch A's gm/gds stayed at 9.5 to 10.8 with OUT 50 mV lower. The tests hold the tail node and VIHREF to 30 mV, Imod to 3% and the gain to the sizing's 5.
 
-The switches came out at 1590 um each there, and come out at 1530 um each with the stage's Ma1 current, against the plan's 600 to 1000 um (DR27 in ``doc/design_review.rst``).
+The switches came out at 1590 um each there, and come out at 1530 um each with the stage's Ma1 current (the same run at 1428124), against the plan's 600 to 1000 um (DR27 in ``doc/design_review.rst``).
 
 The rest of the stage
 ---------------------
 
 After the termination, the bias and the switch pair, the tool sizes the other cells of the stage and checks the figures that only the whole stage has (``reed_match.stage``).
 
-In the stage Ma1's current follows the constant-gm current through the replica's reference, so the tool gives Ma1 12 mA where the bias current is largest (ss_hot) and the bias's share of that elsewhere, 0.63 to 1.0. The current range at VG and OUT low for the switch pair are taken with that current. The termination's own sizing keeps 12 mA at every corner, as the termination_cell bench holds it.
+In the stage Ma1's current follows the constant-gm current through the replica's reference, so the tool gives Ma1 12 mA where the bias current is largest (ss_hot) and the bias's share of that elsewhere, 0.64 to 1.0 (``reed-match size --kit sky130 --record-unmet`` at 1428124 reports 63.5 to 100%). The current range at VG and OUT low for the switch pair are taken with that current. The termination's own sizing keeps 12 mA at every corner, as the termination_cell bench holds it.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ In the stage Ma1's current follows the constant-gm current through the replica's
    * - vg_sink (``reed_match.vg_sink``)
      - The source into VG is a share of Imod, the least that feeds every case with 10% to spare, mirrored from the IMSET reference in whole fingers. The sink's cascode runs at the density that its gate diode can reach under the lowest VDD, and grows until it and the sink under it stay saturated at every case with 30% more current and its gate 60 mV low. The sink's ratio makes the copy of Imod whole fingers of the tail's reference. The constant part and the servo's steering tail put the servo's pull 15% inside its range at the least and the greatest need, in the bias's own units, because both follow the bias current.
    * - servo_amp (``reed_match.servo_amp``)
-     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um for a small offset, and the Miller capacitor (7.0 pF) sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner.
+     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um for a small offset, and the Miller capacitor (7.0 pF) sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner, and the Miller capacitor must stay at 8.0 pF or less at tt. That limit was 5.0 pF until 1568fb7, which grew the input pair from 2 to 50 um² a device against the servo's offset (DR30). The larger pair runs nearer weak inversion, and its gm at tt went from 23.6 to 44.3 uS, so the capacitor for 1 MHz went from 3.72 to 7.00 pF, and the limit was raised to 8.0 pF so that the design passes. No reason was written down for the 5.0 pF when the cell was first sized (6eb2ad8). What the limit holds down is MIM area, about 3500 um² at 7 pF.
    * - bias_driver (``reed_match.bias_driver``)
      - The pair runs at a third of the switches' density or less, Rs is cut until the tail stays saturated, Cs sets Rs Cs to 0.1 ns, and the tail is 1200/k fingers of the Imod tail. It must switch 99% of its tail into VG at 40 mA at every corner.
    * - replica (``reed_match.replica``)
@@ -189,7 +189,7 @@ The stage's own checks, each at every corner, resistor corner and laser-supply l
 
 Where the stage's capacitance at VG, \|Zout\|, return loss or delivered share misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR28 in ``doc/design_review.rst``):
 
-.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet``, committed design
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 1428124, which writes the committed design
    :header-rows: 1
 
    * - Figure
@@ -203,4 +203,4 @@ Where the stage's capacitance at VG, \|Zout\|, return loss or delivered share mi
    * - Delivered share of the stage with the bias driver's fixed tail
      - 77.2% at ff_cold
 
-``tests/test_stage_sizing.py`` checks the servo's margin just either side of its 10% limit, both orders of the cases, a sink that would have to source, a case without its feed, the capacitance check just either side of 5% with and without ``--record-unmet``, and the replica feed's pole and drop by hand. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents are worked by hand, and holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.
+``tests/test_stage_sizing.py`` checks the servo's margin just either side of its 10% limit, that each case's margin comes back with that case in either order (vg_sink's check picks no worst), a sink that would have to source, a case without its feed, the capacitance check just either side of 5% with and without ``--record-unmet``, and the replica feed's pole and drop by hand. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents, servo inputs and margins are worked by hand, with the two switches on unequal drains so that a bench that read the wrong one in a state would fail, and holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.

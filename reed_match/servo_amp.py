@@ -21,9 +21,10 @@ MIRROR_FIELDS = ("model", "l_um", "finger_w_um", "fingers", "current_ua")
 class Settings:
     tail_fingers: int = 1
     load_fingers: int = 2
-    # The servo holds REPS, 30 to 65 mV, on CAL, so a mV of offset is a few percent of Ma1's current.
-    # The input pair and its mirror are 50 um² a device for that, in weak inversion, where their gm and
-    # so the Miller capacitor hardly grow with their area.
+    # The servo holds REPS, 32 to 51 mV on the dc bench, on CAL, so a mV of offset is 2 to 3% of Ma1's
+    # current. The input pair and its mirror are 50 um² a device for that. The larger pair sits nearer
+    # weak inversion, so its gm and the Miller capacitor both nearly doubled against the 2 um² pair's,
+    # and capacitor_max_pf went from 5 to 8 pF with them.
     input_l: float = 1.0
     input_finger_w: float = 5.0
     input_fingers: int = 10
