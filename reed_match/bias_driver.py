@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq, root
 
-from . import sizing
-from .sizing import SizingError, drain_current, point, table_vgs
+from . import constant_gm
+from .corners import SizingError, crossings, drain_current, nominal, point, table_vgs
 
 
 @dataclass
@@ -76,7 +76,7 @@ def checked_inputs(kit, limits, k, vihref, imset_ratio):
         raise SizingError(f"bias_driver: imset_ratio must be a whole number of at least 1, not {imset_ratio!r}")
     if not hasattr(vihref, "items"):
         raise SizingError(f"bias_driver: VIHREF must be given by process or corner, not {vihref!r}")
-    for corner in sizing.crossings(kit, limits):
+    for corner in crossings(kit, limits):
         value = vihref_at(vihref, corner)
         if isinstance(value, bool) or not isinstance(value, numbers.Real) or not 0.5 < value < corner.vdd:
             raise SizingError(f"bias_driver: VIHREF at {corner.name} must be a level from 0.5 V to VDD "
@@ -145,7 +145,7 @@ def resistance(kit, sizes, corner):
 def pb_gate(kit, corner, settings, bias):
     """VDD less PB: from the constant-gm bias's own operating point if its design is given."""
     if bias is not None:
-        return corner.vdd - sizing.bias_point(kit, corner, bias)[2]
+        return corner.vdd - constant_gm.bias_point(kit, corner, bias)[2]
     mirror = point(kit.device("pfet_01v8"), corner, settings.source_l, settings.source_finger_w)
     density = settings.mirror_current / (settings.mirror_fingers * settings.source_finger_w)
     return brentq(lambda vsg: mirror(vsg, vsg)["id"] - density, 0.3, 1.8, xtol=1e-6)
@@ -183,12 +183,12 @@ def operating_point(tables, corner, sizes, settings, vih, imod, vg, vc, rs, inn_
     pair_w, tail_w = width(sizes["pair"]), width(sizes["tail"])
     cascode_w = width(sizes["cascode"]) if vc is not None else 0.0
     gate = tail_gate(tables, sizes, settings, imod)
-    nominal = imod * sizes["tail"]["fingers"] / (sizes["imset_ratio"] * settings.reference_fingers)
+    nominal_current = imod * sizes["tail"]["fingers"] / (sizes["imset_ratio"] * settings.reference_fingers)
     vin = (vih, vih - settings.data_swing) if inn_high else (vih - settings.data_swing, vih)
 
     def unpack(x):
         drain = vg if vc is None else vg - math.exp(min(x[3], math.log(vg)))
-        ia, ib = (math.exp(min(max(value, -60.0), 5.0)) * nominal for value in x[1:3])
+        ia, ib = (math.exp(min(max(value, -60.0), 5.0)) * nominal_current for value in x[1:3])
         return float(x[0]), float(drain), ia, ib
 
     def residuals(x):
@@ -197,27 +197,28 @@ def operating_point(tables, corner, sizes, settings, vih, imod, vg, vc, rs, inn_
         a = current(tables.pair, pair_w, vin[0] - sa, drain - sa, vsb=sa)
         b = current(tables.pair, pair_w, vin[1] - sb, corner.vdd - sb, vsb=sb)
         t = current(tables.tail, tail_w, gate, node)
-        errors = [math.log(max(a, 1e-20) / ia), math.log(max(b, 1e-20) / ib), (ia + ib - t) / nominal]
+        errors = [math.log(max(a, 1e-20) / ia), math.log(max(b, 1e-20) / ib), (ia + ib - t) / nominal_current]
         if vc is not None:
             errors.append(math.log(max(current(tables.cascode, cascode_w, vc - drain, vg - drain), 1e-20) / ia))
         return errors
 
     # start from the on side alone carrying the nominal tail current
     def source_for(vds_of):
-        return brentq(lambda v: current(tables.pair, pair_w, vih - v, vds_of(v), vsb=v) - nominal, 0.0, vih,
+        return brentq(lambda v: current(tables.pair, pair_w, vih - v, vds_of(v), vsb=v) - nominal_current, 0.0, vih,
                       xtol=1e-6)
     if inn_high:
         drain = vg
         if vc is not None:
-            drain = brentq(lambda v: current(tables.cascode, cascode_w, vc - v, vg - v) - nominal, 0.0, vg, xtol=1e-6)
-        node = source_for(lambda v: drain - v) - nominal * rs
+            drain = brentq(lambda v: current(tables.cascode, cascode_w, vc - v, vg - v) - nominal_current, 0.0, vg,
+                           xtol=1e-6)
+        node = source_for(lambda v: drain - v) - nominal_current * rs
         leak = current(tables.pair, pair_w, vin[1] - node, corner.vdd - node, vsb=node)
-        x0 = [node, 0.0, math.log(max(leak, 1e-18) / nominal), math.log(max(vg - drain, 1e-9))]
+        x0 = [node, 0.0, math.log(max(leak, 1e-18) / nominal_current), math.log(max(vg - drain, 1e-9))]
     else:
-        node = source_for(lambda v: corner.vdd - v) - nominal * rs
+        node = source_for(lambda v: corner.vdd - v) - nominal_current * rs
         leak = current(tables.pair, pair_w, vin[0] - node, vg - node, vsb=node)
         conductance = current(tables.cascode, cascode_w, vc - vg, 0.02) / 0.02 if vc is not None else 1.0
-        x0 = [node, math.log(max(leak, 1e-18) / nominal), 0.0, math.log(max(leak, 1e-18) / conductance)]
+        x0 = [node, math.log(max(leak, 1e-18) / nominal_current), 0.0, math.log(max(leak, 1e-18) / conductance)]
     x0 = x0 if vc is not None else x0[:3]
     for method in ("hybr", "lm"):
         solution = root(residuals, x0, method=method, options={"xtol": 1e-12})
@@ -247,7 +248,7 @@ def size(kit, limits, k, vihref_by_process, imset_ratio=200, bias=None, settings
     first-cut current at every corner."""
     settings = settings or Settings()
     checked_inputs(kit, limits, k, vihref_by_process, imset_ratio)
-    corners = sizing.crossings(kit, limits)
+    corners = crossings(kit, limits)
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     resistor = kit.resistor("res_high_po_5p73")
     imod = max(limits.imod_ma) * 1e-3
@@ -340,7 +341,7 @@ def size(kit, limits, k, vihref_by_process, imset_ratio=200, bias=None, settings
 
     # The diodes leave the cascode's gate at several kohm, so at the data rate it would float with VG and
     # show VG the pair's drain. A MIM capacitor to VSS holds it.
-    tt = sizing.nominal(limits)
+    tt = nominal(limits)
     tables = Tables(kit, tt, sizes)
     vc = gates[tt.name]
     drain = operating_point(tables, tt, sizes, settings, vih[tt.name], imod, settings.vg_bench, vc,
@@ -389,7 +390,7 @@ def check(kit, limits, sizes, vihref_by_process, bias=None, settings=None, corne
     with INN high and low. The margins are the least with VG at vg_low: the tail's and the pair's at
     Imod 10% high, the cascode's there and at the smallest Imod."""
     settings = settings or Settings()
-    corners = corners or sizing.crossings(kit, limits)
+    corners = corners or crossings(kit, limits)
     imods = [min(limits.imod_ma) * 1e-3, max(limits.imod_ma) * 1e-3]
     cascode_w = width(sizes["cascode"])
     figures = {}

@@ -10,8 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import sizing
-from .sizing import SizingError, point
+from . import termination
+from .corners import SizingError, Z0, crossings, nominal, point, table_vgs
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 # the kit's MIM: ca (W + dw)(L + dw) per unit at nominal
@@ -38,13 +38,13 @@ def size(kit, limits, stage, cell, bias, bias_points, pair_out, settings=None, r
     settings = settings or Settings()
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     resistor = kit.resistor("res_high_po_5p73")
-    tt = sizing.nominal(limits)
+    tt = nominal(limits)
     top_name = max(bias_points, key=lambda name: bias_points[name]["current_ua"])
-    corners = {corner.name: corner for corner in sizing.crossings(kit, limits)}
+    corners = {corner.name: corner for corner in crossings(kit, limits)}
     top = corners[top_name]
 
     # drain feed
-    ohm = settings.feed_z0 * sizing.Z0
+    ohm = settings.feed_z0 * Z0
     feed_l = round(resistor.length_for(ohm, tt.res, tt.temp), 2)
     units = int(np.ceil(1 / (2 * np.pi * ohm * settings.pole_hz)
                         / (MIM_DENSITY * (settings.unit_um + MIM_GROW) ** 2)))
@@ -57,11 +57,11 @@ def size(kit, limits, stage, cell, bias, bias_points, pair_out, settings=None, r
     current = stage.ma1_current
     replica_current = current / ratio
     table = point(nfet, top, cell.ma1_l, cell.ma1_finger_w)
-    rds = sizing.ma2_rds(kit, top, stage, cell.fingers, bias_points[top_name]["vb_v"])
+    rds = termination.ma2_rds(kit, top, stage, cell.fingers, bias_points[top_name]["vb_v"])
     mean_out = sum(pair_out) / 2
     drop = replica_current * (1 - settings.help_share) * resistor.value(feed_l, top.res, top.temp)
     vs = current * rds
-    vgs = sizing.table_vgs(table, current / cell.ma1_width, mean_out - vs)
+    vgs = table_vgs(table, current / cell.ma1_width, mean_out - vs)
     share = table(vgs, mean_out - vs - drop)["id"] / table(vgs, mean_out - vs)["id"]
     replica_current *= share
     values = table(vgs, mean_out - vs - drop)
@@ -72,9 +72,9 @@ def size(kit, limits, stage, cell, bias, bias_points, pair_out, settings=None, r
     # CAL's PMOS copies the bias's diode in whole fingers at its own Vds
     mirror = point(pfet, top, settings.mirror_l, settings.mirror_finger_w)
     finger = bias_points[top_name]["current_ua"] * 1e-6 / bias["mp2"]["fingers"]
-    vsg = sizing.table_vgs(mirror, finger / settings.mirror_finger_w, 1.0)
+    vsg = table_vgs(mirror, finger / settings.mirror_finger_w, 1.0)
     for _ in range(3):
-        vsg = sizing.table_vgs(mirror, finger / settings.mirror_finger_w, vsg)
+        vsg = table_vgs(mirror, finger / settings.mirror_finger_w, vsg)
     cal_v = replica_current * rds * ratio
     per_finger = mirror(vsg, top.vdd - cal_v)["id"] * settings.mirror_finger_w
     cal_fingers = int(round(replica_current / per_finger))

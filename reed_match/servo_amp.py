@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .kits import KitError
-from .sizing import SizingError, nominal, point
+from .corners import SizingError, nominal, point
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 # The kit's MIM model is ca (W + dw)(L + dw), with ca and dw from parameters_cap_{nom,high,low}.spice.

@@ -4,8 +4,8 @@ driver, the servo amplifier and the replica's reference, with the checks that on
 from scipy.optimize import brentq
 
 from . import bias_driver, replica, servo_amp, vg_sink
-from .sizing import (LASER_SUPPLY, SizingError, at_corner, crossings, drain_current, nominal, point, predict_cell,
-                     static_state, table_vgs)
+from .corners import LASER_SUPPLY, SizingError, at_corner, crossings, drain_current, nominal, point, table_vgs
+from .termination import predict_cell, static_state
 
 
 def size(kit, limits, settings, cell, result, report=print, keep_going=False):

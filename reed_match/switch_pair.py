@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import sizing
-from .sizing import SizingError, drain_current, point
+from . import termination
+from .corners import SizingError, at_corner, crossings, drain_current, nominal, point, saturated_vgs, table_vgs
 
 
 @dataclass
@@ -34,7 +34,7 @@ class Settings:
 
 def saturated_density(table, vds, gain):
     """The largest current density per um at which a device is still saturated at vds."""
-    return table(sizing.saturated_vgs(table, vds, gain), vds)["id"]
+    return table(saturated_vgs(table, vds, gain), vds)["id"]
 
 
 def out_low(kit, limits, stage, cell, supply):
@@ -43,11 +43,11 @@ def out_low(kit, limits, stage, cell, supply):
     resistor = kit.resistor("res_high_po_5p73")
     imod = max(limits.imod_ma) * 1e-3
     least = None
-    for corner in sizing.crossings(kit, limits):
+    for corner in crossings(kit, limits):
         table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
         for res in ("low", "high"):
             rg = resistor.value(cell.rg_l, res, corner.temp)
-            vo, _ = sizing.static_state(table, cell, sizing.at_corner(stage, corner), rg, stage.rds, imod, supply)
+            vo, _ = termination.static_state(table, cell, at_corner(stage, corner), rg, stage.rds, imod, supply)
             if least is None or vo < least[0]:
                 least = (vo, corner.name, res)
     return least
@@ -56,8 +56,8 @@ def out_low(kit, limits, stage, cell, supply):
 def level_spread(kit, corners):
     """The level resistor's value at each corner over its value at tt, 27 C: the tail node follows it."""
     resistor = kit.resistor("res_high_po_5p73")
-    nominal = resistor.value(10.0, "nom", 27)
-    return {corner.name: resistor.value(10.0, corner.res, corner.temp) / nominal for corner in corners}
+    typical = resistor.value(10.0, "nom", 27)
+    return {corner.name: resistor.value(10.0, corner.res, corner.temp) / typical for corner in corners}
 
 
 def widths_for(kit, corners, settings, imod, vt, vo_low, spread):
@@ -96,7 +96,7 @@ def pair_point(kit, corner, sizes, imod, out_v):
 
     tail_v = 0.3
     for _ in range(40):
-        gate_t = sizing.table_vgs(tail, imod / width_t, max(tail_v, 0.02))
+        gate_t = table_vgs(tail, imod / width_t, max(tail_v, 0.02))
 
         # the tail replica's current through the diode side of the mirror
         def diode(pd):
@@ -134,7 +134,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
     switch_finger_w, switch_fingers = switch
     switch_width = switch_finger_w * switch_fingers
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
-    tt = sizing.nominal(limits)
+    tt = nominal(limits)
     resistor = kit.resistor("res_high_po_5p73")
 
     # PMOS mirror of the VIHREF branch near 1.2 V of gate, as the kit's pfet needs
@@ -190,7 +190,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
 def size(kit, limits, stage, cell, settings=None, report=print):
     """Sizes of the switch pair, with the tail node's target and the checks at every corner."""
     settings = settings or Settings()
-    corners = sizing.crossings(kit, limits)
+    corners = crossings(kit, limits)
     imod = max(limits.imod_ma) * 1e-3
     low_supply = stage.laser_supplies[0]
     vo_low, where, res = out_low(kit, limits, stage, cell, low_supply)

@@ -6,8 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from . import sizing
-from .sizing import SizingError, drain_current, point
+from .corners import Corner, SizingError, crossings, drain_current, nominal, point, saturated_vgs, table_vgs
 
 
 class Unsaturated(SizingError):
@@ -74,7 +73,7 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     steering pair and the cascode's bias, then the checks of every case."""
     settings = settings or Settings()
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
-    tt = sizing.nominal(limits)
+    tt = nominal(limits)
     current_tt = bias_points[tt.name]["current_ua"] * 1e-6
     top = max(point["current_ua"] for point in bias_points.values()) * 1e-6
     drain_l = stage.drain_l
@@ -98,16 +97,16 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     # it at node_v; the tool's budget took it at the highest density that still saturates.
     sink = drains["sink"]
     node = settings.node_v
-    slow = sizing.Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
+    slow = Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
     vg_min = min(case["vg_v"] for case in cases)
     table = point(nfet, slow, drain_l, settings.cascode_finger_w)
-    cascode_vgs = min(sizing.saturated_vgs(table, vg_min - node, stage.drain_gain),
+    cascode_vgs = min(saturated_vgs(table, vg_min - node, stage.drain_gain),
                       kit.vdd_min - settings.gate_room - node)
     cascode_fingers = int(np.ceil(sink["current"] / table(cascode_vgs, vg_min - node)["id"]
                                   / settings.cascode_finger_w))
     sizes["cascode"] = device(nfet.model, drain_l, settings.cascode_finger_w, cascode_fingers)
     mirror = point(nfet, slow, settings.sink_l, settings.mirror_finger_w)
-    sink_vgs = sizing.saturated_vgs(mirror, node - settings.node_margin, stage.drain_gain)
+    sink_vgs = saturated_vgs(mirror, node - settings.node_margin, stage.drain_gain)
     sink_fingers = int(np.ceil(sink["current"] / mirror(sink_vgs, node - settings.node_margin)["id"]
                                / settings.mirror_finger_w))
 
@@ -142,7 +141,7 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     # copies would put that node a whole Vgs up, past VG.
     table = point(nfet, tt, drain_l, settings.cascode_finger_w)
     largest_tt = sink["current"]
-    gate_vgs = sizing.table_vgs(table, largest_tt / width(sizes["cascode"]), tt.vdd / 2)
+    gate_vgs = table_vgs(table, largest_tt / width(sizes["cascode"]), tt.vdd / 2)
     values = table(gate_vgs, 0.5)
     target = node + gate_vgs + min(max(values["gmb"] / values["gm"], 0.0), 0.6) * node
     diode = point(nfet, tt, settings.diode_l, 1.0)
@@ -157,7 +156,7 @@ def size(kit, limits, stage, drains, cases, bias, bias_points, k, pair, settings
     # the constant part and that tail follow the bias current, so in the bias's own units the pull
     # must stay inside the tail with the margin at every case:
     # pull = constant - (Imod copy + sink/ratio), from margin x tail to (1 - margin) x tail.
-    corners = {corner.name: corner for corner in sizing.crossings(kit, limits)}
+    corners = {corner.name: corner for corner in crossings(kit, limits)}
     scales = {case["corner"]: stage.ma1_ratio.get(case["corner"], 1.0) for case in cases}
     taken = [((share * case["imod_ma"] * 1e-3 - case["feed_ma"] * 1e-3) / ratio
               + case["imod_ma"] * 1e-3 * copy_fingers / tail_fingers) / scales[case["corner"]] for case in cases]
@@ -215,7 +214,7 @@ def check(kit, limits, stage, sizes, cases, bias, bias_points, pair, settings):
     """At every case: the servo's correction within its range with the margin, the source and the sink
     cascode saturated, and the sink device under the cascode above its edge."""
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
-    corners = {corner.name: corner for corner in sizing.crossings(kit, limits)}
+    corners = {corner.name: corner for corner in crossings(kit, limits)}
     top = max(point["current_ua"] for point in bias_points.values()) * 1e-6
     ratio = sizes["ratio"]
     tail_fingers = pair["tail"]["fingers"]
@@ -244,7 +243,7 @@ def check(kit, limits, stage, sizes, cases, bias, bias_points, pair, settings):
         # the source mirrors its diode only while saturated
         table = point(pfet, corner, sizes["source"]["l_um"], sizes["source"]["finger_w_um"])
         vsd = corner.vdd - case["vg_v"]
-        vsg = sizing.table_vgs(table, source / width(sizes["source"]), max(vsd, 0.02))
+        vsg = table_vgs(table, source / width(sizes["source"]), max(vsd, 0.02))
         values = table(vsg, vsd)
         gains.append(values["gm"] / values["gds"])
         if gains[-1] < stage.drain_gain:

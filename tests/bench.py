@@ -7,7 +7,7 @@ from pathlib import Path
 
 import jinja2
 
-from reed_match import kits, sizing
+from reed_match import corners, kits
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/output_stage_sky130.limits.toml"
@@ -24,7 +24,7 @@ def corner_models(corner):
     if isinstance(corner, tuple):
         process, res, temp = corner
         return f"{KIT.model_lines(process, res, res)}.temp {temp:g}\n"
-    for entry in sizing.read_limits(LIMITS).corners:
+    for entry in corners.read_limits(LIMITS).corners:
         if entry.name == corner:
             return f"{KIT.model_lines(entry.process, entry.res, entry.res)}.temp {entry.temp:g}\n"
     raise KeyError(f"no corner {corner} in {LIMITS}")

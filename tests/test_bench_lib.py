@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from bench import ROOT, run_deck
-from reed_match import equations, sizing
+from reed_match import corners, equations
 
 LIB = ROOT / "benches/lib"
 SPEC = importlib.util.spec_from_file_location("prbs7", LIB / "prbs7.py")
@@ -133,8 +133,8 @@ def test_sizing_uses_the_bench_loads():
     params = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)$", (LIB / "laser.sp").read_text()))
     elements = {line.split()[0]: line.split()[-1] for line in (LIB / "package.sp").read_text().splitlines()
                 if line and line[0] in "lc"}
-    assert sizing.LASER_FORWARD == spice_number(params["laser_forward"])
-    assert sizing.LASER_OHM == spice_number(params["laser_ohm"]) + spice_number(params["damping_ohm"])
+    assert corners.LASER_FORWARD == spice_number(params["laser_forward"])
+    assert corners.LASER_OHM == spice_number(params["laser_ohm"]) + spice_number(params["damping_ohm"])
     defaults = inspect.signature(equations.package_plane).parameters
     assert defaults["bond_h"].default == spice_number(elements["lbond"])
     assert defaults["pin_f"].default == spice_number(elements["cpin"])

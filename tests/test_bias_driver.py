@@ -4,11 +4,11 @@ import tomllib
 import pytest
 
 from bench import KIT, LIMITS, ROOT, corner_models, netlist_cell, run_spice
-from reed_match import bias_driver, sizing
+from reed_match import bias_driver, corners
 
 DESIGN = tomllib.loads((ROOT / "designs/sky130/design.toml").read_text())
 PREDICTED = {name: values for name, values in DESIGN["predicted"].items() if isinstance(values, dict)}
-CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+CORNERS = {corner.name: corner for corner in corners.read_limits(LIMITS).corners}
 VIHREF = {corner.process: PREDICTED[name]["switch_vihref_v"] for name, corner in CORNERS.items()}
 SIM = ROOT / "build/sky130/sim"
 K = DESIGN["termination"]["k"]
@@ -16,7 +16,7 @@ K = DESIGN["termination"]["k"]
 
 @pytest.fixture(scope="module")
 def driver():
-    limits = sizing.read_limits(LIMITS)
+    limits = corners.read_limits(LIMITS)
     return bias_driver.size(KIT, limits, K, VIHREF, DESIGN["switch_pair"]["imset_ratio"], bias=DESIGN["constant_gm"])
 
 
@@ -111,5 +111,5 @@ def test_tail_carries_imod_over_k(measured, corner, imod):
     (K, dict(VIHREF, ff="1.174"), "VIHREF at ff_cold must be a level"),
 ])
 def test_garbled_input_stops_the_sizing(k, vihref, message):
-    with pytest.raises(sizing.SizingError, match=re.escape(message)):
-        bias_driver.size(KIT, sizing.read_limits(LIMITS), k, vihref)
+    with pytest.raises(corners.SizingError, match=re.escape(message)):
+        bias_driver.size(KIT, corners.read_limits(LIMITS), k, vihref)

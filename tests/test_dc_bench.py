@@ -1,12 +1,12 @@
 import pytest
 
 from bench import LIMITS, ROOT, DeckError, run_deck
-from reed_match import design, sizing
+from reed_match import corners, design
 
 CASES = ROOT / "tests/cases"
 STAGE = ".include ../build/sky130/output_stage.spice"
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
-CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+CORNERS = {corner.name: corner for corner in corners.read_limits(LIMITS).corners}
 
 
 def run_dc(tmp_path, corner="tt", stage=None, imod_ma=40, laser_supply=3.3, output=False):

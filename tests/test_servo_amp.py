@@ -3,18 +3,18 @@ import re
 import pytest
 
 from bench import KIT, LIMITS, ROOT, corner_models, netlist_cell, run_spice
-from reed_match import design, servo_amp, sizing
+from reed_match import corners, design, servo_amp
 
 DESIGN_PATH = ROOT / "designs/sky130/design.toml"
 BIAS = design.load(DESIGN_PATH)["constant_gm"]
 MIRROR = dict(BIAS["mp1"], current_ua=BIAS["current_ua"])
-CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+CORNERS = {corner.name: corner for corner in corners.read_limits(LIMITS).corners}
 SETTINGS = servo_amp.Settings()
 
 
 @pytest.fixture(scope="module")
 def servo():
-    return servo_amp.size(KIT, sizing.read_limits(LIMITS), MIRROR)
+    return servo_amp.size(KIT, corners.read_limits(LIMITS), MIRROR)
 
 
 @pytest.fixture(scope="module")
@@ -138,11 +138,11 @@ def test_second_stage_saturated_over_the_swing(measured, corner):
 ])
 def test_garbled_mirror_stops_the_sizing(change, message):
     mirror = {key: value for key, value in dict(MIRROR, **change).items() if value is not None}
-    with pytest.raises(sizing.SizingError, match=message):
-        servo_amp.size(KIT, sizing.read_limits(LIMITS), mirror)
+    with pytest.raises(corners.SizingError, match=message):
+        servo_amp.size(KIT, corners.read_limits(LIMITS), mirror)
 
 
 def test_unmet_gain_names_the_figure_and_its_value():
     settings = servo_amp.Settings(gain_min_db=80)
-    with pytest.raises(sizing.SizingError, match=r"open-loop gain of \d+\.\d+ dB at \w+, under 80 dB"):
-        servo_amp.size(KIT, sizing.read_limits(LIMITS), MIRROR, settings)
+    with pytest.raises(corners.SizingError, match=r"open-loop gain of \d+\.\d+ dB at \w+, under 80 dB"):
+        servo_amp.size(KIT, corners.read_limits(LIMITS), MIRROR, settings)

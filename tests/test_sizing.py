@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from bench import KIT, LIMITS, ROOT
-from reed_match import sizing
+from reed_match import corners, sizing, termination
 from reed_match.cli import main
 
 LIMITS_TEXT = LIMITS.read_text()
@@ -45,14 +45,14 @@ def test_bad_limits_file(tmp_path, change, message):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS_TEXT)
     change(path)
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.read_limits(path)
+    with pytest.raises(corners.SizingError, match=message):
+        corners.read_limits(path)
 
 
 def test_limits_are_read_not_typed(tmp_path):
-    limits = sizing.read_limits(limits_with(tmp_path, 'min = 80\nunit = "%"', 'min = 81.5\nunit = "%"'))
+    limits = corners.read_limits(limits_with(tmp_path, 'min = 80\nunit = "%"', 'min = 81.5\nunit = "%"'))
     assert limits.share_min == 81.5
-    assert sizing.read_limits(LIMITS).share_min == 80
+    assert corners.read_limits(LIMITS).share_min == 80
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -61,8 +61,8 @@ def test_limits_are_read_not_typed(tmp_path):
 ])
 def test_target_that_no_size_meets(tmp_path, old, new, message):
     # one length and a short Rg grid keep the run short; the stop is the same
-    settings = sizing.Settings(ma1_lengths=(0.18,), rg_grid=(140.0, 150.0, 160.0))
-    with pytest.raises(sizing.SizingError, match=message):
+    settings = corners.Settings(ma1_lengths=(0.18,), rg_grid=(140.0, 150.0, 160.0))
+    with pytest.raises(corners.SizingError, match=message):
         sizing.size("sky130", limits_with(tmp_path, old, new), settings, report=lambda line: None)
 
 
@@ -76,8 +76,8 @@ def case(feed, vg=1.1, imod=40.0):
 def test_vg_drains_take_both_ends_of_the_range(cases):
     # the source is a share of Imod: 2 mA at 40 mA with the margin, so 0.55 mA at 10 mA, where the
     # sink takes that and the 3 mA that VG sheds
-    limits = sizing.read_limits(LIMITS)
-    drains, _, span = sizing.vg_drains(KIT, limits, sizing.Settings(), cases)
+    limits = corners.read_limits(LIMITS)
+    drains, _, span = termination.vg_drains(KIT, limits, corners.Settings(), cases)
     assert span == pytest.approx((-3e-3, 2e-3))
     assert drains["source"]["share"] == pytest.approx(2 / 40 * 1.1)
     assert drains["source"]["current"] == pytest.approx(2e-3 * 1.1)
@@ -87,37 +87,37 @@ def test_vg_drains_take_both_ends_of_the_range(cases):
 
 
 def test_vg_without_headroom_for_its_source():
-    limits = sizing.read_limits(LIMITS)
-    with pytest.raises(sizing.SizingError, match="DR21"):
-        sizing.vg_drains(KIT, limits, sizing.Settings(), [case(2.0, 1.45), case(-1.0, 1.0)])
+    limits = corners.read_limits(LIMITS)
+    with pytest.raises(corners.SizingError, match="DR21"):
+        termination.vg_drains(KIT, limits, corners.Settings(), [case(2.0, 1.45), case(-1.0, 1.0)])
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_impedance_window_takes_the_least_and_greatest(monkeypatch, order):
-    limits = sizing.read_limits(LIMITS)
-    values = {corner.name: [24.0, 25.0] for corner in sizing.crossings(KIT, limits)}
+    limits = corners.read_limits(LIMITS)
+    values = {corner.name: [24.0, 25.0] for corner in corners.crossings(KIT, limits)}
     values.update({"ss_hot": [27.9, 26.0], "ff_cold": [21.0, 22.0]})
 
     def predict(kit, corner, cell, settings, rg_l, supply, vb):
         return SimpleNamespace(zout_ohm=values[corner.name][::order])
-    monkeypatch.setattr(sizing, "predict_cell", predict)
-    settings = sizing.Settings()
-    vb_of = {corner.name: 1.0 for corner in sizing.crossings(KIT, limits)}
-    low, high = sizing.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
+    monkeypatch.setattr(termination, "predict_cell", predict)
+    settings = corners.Settings()
+    vb_of = {corner.name: 1.0 for corner in corners.crossings(KIT, limits)}
+    low, high = termination.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
     assert (low, high) == pytest.approx((21.0 + settings.extraction_zout_ohm, 27.9 + settings.extraction_zout_ohm))
 
     # just inside and just past the window's top, which leaves room for mismatch
     top = limits.zout_max - settings.mismatch_zout_ohm - settings.extraction_zout_ohm
     values["ss_hot"] = [top - 0.01, 26.0]
-    sizing.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
+    termination.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
     values["ss_hot"] = [top + 0.01, 26.0]
-    with pytest.raises(sizing.SizingError, match="row termination_impedance: .* at ss_hot"):
-        sizing.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
+    with pytest.raises(corners.SizingError, match="row termination_impedance: .* at ss_hot"):
+        termination.impedance_span(KIT, limits, settings, None, 1.0, vb_of)
 
 
 @pytest.mark.parametrize("shares", [{120: 79.0, 125: 80.9, 130: 81.0}, {120: 80.99, 125: 81.2, 130: 79.0}])
 def test_least_rg_that_holds_the_share(monkeypatch, shares):
-    limits = sizing.read_limits(LIMITS)
+    limits = corners.read_limits(LIMITS)
     resistor = KIT.resistor("res_high_po_5p73")
     lengths = {round(resistor.length_for(float(rg), "nom", 27), 6): rg for rg in range(120, 255, 5)}
 
@@ -125,8 +125,8 @@ def test_least_rg_that_holds_the_share(monkeypatch, shares):
         rg = lengths[round(rg_l, 6)]
         share = shares.get(rg, 90.0) + (0.5 if corner.name == "tt" else 0.0)
         return SimpleNamespace(share_pct=share, rl_min_db=12.0)
-    monkeypatch.setattr(sizing, "predict_cell", predict)
-    monkeypatch.setattr(sizing, "vg_capacitance", lambda *args: (0.1e-12, {}, (0, 0), []))
-    rg, _, share, _ = sizing.choose_rg(KIT, limits, sizing.Settings(), None)
+    monkeypatch.setattr(termination, "predict_cell", predict)
+    monkeypatch.setattr(termination, "vg_capacitance", lambda *args: (0.1e-12, {}, (0, 0), []))
+    rg, _, share, _ = termination.choose_rg(KIT, limits, corners.Settings(), None)
     least = min(rg for rg, value in shares.items() if value >= 81.0)
     assert (rg, share) == (least, shares[least])

@@ -3,12 +3,12 @@ import re
 import pytest
 
 from bench import KIT, LIMITS, ROOT, run_deck
-from reed_match import design, equations, sizing
+from reed_match import constant_gm, corners, design, equations, termination
 
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
-SETTINGS = sizing.Settings()
-CELL = sizing.cell_of(DESIGN)
-CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+SETTINGS = corners.Settings()
+CELL = termination.cell_of(DESIGN)
+CORNERS = {corner.name: corner for corner in corners.read_limits(LIMITS).corners}
 SIM = ROOT / "build/sky130/sim"
 IMOD = 40e-3
 STATES = ("off", "on")
@@ -68,7 +68,7 @@ def bench(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted():
-    return {name: sizing.predict_cell(KIT, corner, CELL, SETTINGS, CELL.rg_l) for name, corner in CORNERS.items()}
+    return {name: termination.predict_cell(KIT, corner, CELL, SETTINGS, CELL.rg_l) for name, corner in CORNERS.items()}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
@@ -108,9 +108,9 @@ def test_least_return_loss(bench, predicted, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_rds_of_ma2_from_the_constant_gm_bias(tmp_path, corner):
     bias = DESIGN["constant_gm"]
-    vb, _, _ = sizing.bias_point(KIT, CORNERS[corner], bias)
+    vb, _, _ = constant_gm.bias_point(KIT, CORNERS[corner], bias)
     fingers = DESIGN["termination"]["ma2"]["fingers"]
-    rds = sizing.ma2_rds(KIT, CORNERS[corner], SETTINGS, fingers, vb)
+    rds = termination.ma2_rds(KIT, CORNERS[corner], SETTINGS, fingers, vb)
 
     # Ma2 on the bias's VB, with Ma1's current forced into its drain; RREF off-chip at 1%
     deck = (f"* Ma2 on the constant-gm bias\n.include {SIM / 'constant_gm.spice'}\n"
@@ -127,7 +127,7 @@ def test_rds_of_ma2_from_the_constant_gm_bias(tmp_path, corner):
 def test_zin_with_capacitance_at_vg(tmp_path, predicted):
     # 0.1 pF more at VG, which the bare analysis then carries (review case DR2)
     figures = run_cell(tmp_path, "tt", 0, {"cvg_added vg 0 0": "cvg_added vg 0 0.1p"})
-    loaded = sizing.predict_cell(KIT, CORNERS["tt"], CELL, SETTINGS, CELL.rg_l, c_vg=0.1e-12)
+    loaded = termination.predict_cell(KIT, CORNERS["tt"], CELL, SETTINGS, CELL.rg_l, c_vg=0.1e-12)
     guess = compared("|Zin| at 2.5 GHz, 0.1 pF at VG, ohm", "tt", "off", loaded.zin_2g5_ohm[0], figures["zin_2g5_ohm"])
     assert guess == pytest.approx(figures["zin_2g5_ohm"], rel=0.15)
     assert loaded.zin_2g5_ohm[0] > predicted["tt"].zin_2g5_ohm[0]
@@ -152,7 +152,7 @@ def test_compensation_current_at_40_ma(bench, predicted):
     # review case DR15: equation 3-12 on the off state's levels is the current that must be fed into
     # VG, the bench's hold, with its sign; and Rg carries current out of VG in the on state
     off, on = bench["tt", 0], bench["tt", 1]
-    ic = equations.compensation_current(off["out_v"], off["vg_v"], off["k"], sizing.Z0, IMOD)
+    ic = equations.compensation_current(off["out_v"], off["vg_v"], off["k"], corners.Z0, IMOD)
     assert ic < 0
     compared("Ic of equation 3-12 against the hold, mA", "tt", "off", ic * 1e3, -off["hold_ma"])
     assert ic == pytest.approx(-off["hold_ma"] * 1e-3, rel=0.02)
@@ -167,7 +167,7 @@ def test_compensation_current_at_40_ma(bench, predicted):
 
 @pytest.fixture(scope="module")
 def vg_cases():
-    cases = sizing.vg_range(KIT, sizing.read_limits(LIMITS), SETTINGS, CELL, CELL.rg_l)
+    cases = termination.vg_range(KIT, corners.read_limits(LIMITS), SETTINGS, CELL, CELL.rg_l)
     return min(cases, key=lambda case: case["feed_ma"]), max(cases, key=lambda case: case["feed_ma"])
 
 
@@ -175,7 +175,7 @@ def vg_cases():
 def test_vg_range_ends(tmp_path, vg_cases, end):
     # review case DR20: the two ends of the net DC current at VG against operating points
     case = vg_cases[end]
-    corner = CORNERS.get(case["corner"]) or sizing.Corner("ss_cold", "ss", 0.0, KIT.vdd_min)
+    corner = CORNERS.get(case["corner"]) or corners.Corner("ss_cold", "ss", 0.0, KIT.vdd_min)
     params = DESIGN["termination"]
     values = {"laser_supply": case["supply"], "vg_level": case["vg_v"],
               "sink_ma": case["imod_ma"] if case["state"] == "on" else 0,

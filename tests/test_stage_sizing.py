@@ -6,13 +6,13 @@ import math
 import pytest
 
 from bench import KIT, LIMITS, ROOT
-from reed_match import design, replica, sizing, stage, vg_sink
+from reed_match import constant_gm, corners, design, replica, stage, termination, vg_sink
 
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
-LIMITS_READ = sizing.read_limits(LIMITS)
-TT = sizing.nominal(LIMITS_READ)
+LIMITS_READ = corners.read_limits(LIMITS)
+TT = corners.nominal(LIMITS_READ)
 # the tt bias at every corner, so that the made-up cases see one bias current
-FLAT_POINTS = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in sizing.crossings(KIT, LIMITS_READ)}
+FLAT_POINTS = {corner.name: {"vb_v": 0.995, "current_ua": 125.3} for corner in corners.crossings(KIT, LIMITS_READ)}
 
 
 def stand_in_cells(monkeypatch, capacitance, carried):
@@ -37,7 +37,7 @@ def sink_check(cases, **changes):
     """vg_sink's checks of the committed cell at the made-up cases."""
     sizes = dict(DESIGN["vg_sink"], **changes)
     settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0)
-    return vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), sizes, cases, DESIGN["constant_gm"], FLAT_POINTS,
+    return vg_sink.check(KIT, LIMITS_READ, corners.Settings(), sizes, cases, DESIGN["constant_gm"], FLAT_POINTS,
                          DESIGN["switch_pair"], settings)
 
 
@@ -68,7 +68,7 @@ def feed_at_margin(margin):
 def test_servo_margin_just_either_side(margin, stops):
     cases = [case(feed_at_margin(margin))]
     if stops:
-        with pytest.raises(sizing.SizingError, match="servo pulls"):
+        with pytest.raises(corners.SizingError, match="servo pulls"):
             sink_check(cases)
     else:
         assert sink_check(cases)["servo_margin"][0][0] == pytest.approx(margin, abs=1e-3)
@@ -86,7 +86,7 @@ def test_servo_margin_stays_with_its_case(order):
 
 
 def test_sink_that_would_have_to_source():
-    with pytest.raises(sizing.SizingError, match="would have to source"):
+    with pytest.raises(corners.SizingError, match="would have to source"):
         sink_check([case(DESIGN["vg_sink"]["source_share"] * 40 + 0.5)])
 
 
@@ -116,10 +116,10 @@ def test_vg_capacitance_against_what_was_carried(monkeypatch, scale, stops):
     result = stand_in_cells(monkeypatch, carried * scale, carried)
     monkeypatch.setattr(stage, "predict_cell", lambda *args, **kwargs: dataclasses.replace(
         PREDICTION, zout_ohm=[25.0, 25.0], rl_min_db=15.0))
-    cell = sizing.cell_of(DESIGN)
-    settings = sizing.Settings()
+    cell = termination.cell_of(DESIGN)
+    settings = corners.Settings()
     if stops:
-        with pytest.raises(sizing.SizingError, match="fF at VG"):
+        with pytest.raises(corners.SizingError, match="fF at VG"):
             stage.size(KIT, LIMITS_READ, settings, cell, dict(result), report=lambda line: None)
         kept = dict(result)
         stage.size(KIT, LIMITS_READ, settings, cell, kept, report=lambda line: None, keep_going=True)
@@ -130,7 +130,7 @@ def test_vg_capacitance_against_what_was_carried(monkeypatch, scale, stops):
         assert kept["unmet"] == {}
 
 
-PREDICTION = sizing.Prediction("tt", 3.3, [25.0, 25.0], [25.0, 25.0], [25.0, 25.0], 15.0, 15.0, 85.0, [50.0, 50.0],
+PREDICTION = termination.Prediction("tt", 3.3, [25.0, 25.0], [25.0, 25.0], [25.0, 25.0], 15.0, 15.0, 85.0, [50.0, 50.0],
                                [1.0, 1.0], [1.7, 0.9], [12.0, 12.0], 1.0, 1.0, 150.0, 7.0)
 
 
@@ -145,20 +145,20 @@ def test_committed_stage_records_its_misses():
 def test_replica_saturated_with_out_low(help_share, stops):
     # Without the PMOS copy the whole replica current drops across 1 kohm, and with OUT low the replica
     # leaves saturation, as the first stage on the dc bench did at ss_hot.
-    settings = sizing.stage_settings(sizing.Settings(), POINTS)
-    cell = sizing.cell_of(DESIGN)
+    settings = corners.stage_settings(corners.Settings(), POINTS)
+    cell = termination.cell_of(DESIGN)
     top = max(POINTS, key=lambda name: POINTS[name]["current_ua"])
     levels = DESIGN["predicted"][top]["stage_out_v"]
     run = lambda: replica.size(KIT, LIMITS_READ, settings, cell, DESIGN["constant_gm"], POINTS, levels,
                                replica.Settings(help_share=help_share), report=lambda line: None)
     if stops:
-        with pytest.raises(sizing.SizingError, match="out of saturation"):
+        with pytest.raises(corners.SizingError, match="out of saturation"):
             run()
     else:
         assert run()["cal_mirror"] == DESIGN["replica"]["cal_mirror"]
 
 
-POINTS = sizing.check_bias(KIT, LIMITS_READ, sizing.Settings(), DESIGN["constant_gm"],
+POINTS = constant_gm.check_bias(KIT, LIMITS_READ, corners.Settings(), DESIGN["constant_gm"],
                            DESIGN["termination"]["ma1"]["fingers"])
 
 
@@ -168,7 +168,7 @@ def test_sink_mirror_loss_just_either_side():
     loss = sink_check(cases)["sink_loss"][0]
     for limit, stops in ((loss + 0.001, False), (loss - 0.001, True)):
         settings = vg_sink.Settings(sink_margin=1.0, gate_error=0.0, mirror_loss=limit)
-        run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(), DESIGN["vg_sink"], cases,
+        run = lambda: vg_sink.check(KIT, LIMITS_READ, corners.Settings(), DESIGN["vg_sink"], cases,
                                     DESIGN["constant_gm"], FLAT_POINTS, DESIGN["switch_pair"], settings)
         if stops:
             with pytest.raises(vg_sink.Unsaturated, match="the sink carries"):
@@ -181,11 +181,11 @@ def test_source_saturation_just_either_side():
     cases = [case(feed_at_margin(0.3))]
     gain = sink_check(cases)["source_gain"][0]
     for limit, stops in ((gain - 0.01, False), (gain + 0.01, True)):
-        run = lambda: vg_sink.check(KIT, LIMITS_READ, sizing.Settings(drain_gain=limit), DESIGN["vg_sink"], cases,
+        run = lambda: vg_sink.check(KIT, LIMITS_READ, corners.Settings(drain_gain=limit), DESIGN["vg_sink"], cases,
                                     DESIGN["constant_gm"], FLAT_POINTS, DESIGN["switch_pair"],
                                     vg_sink.Settings(sink_margin=1.0, gate_error=0.0))
         if stops:
-            with pytest.raises(sizing.SizingError, match="source is out of saturation"):
+            with pytest.raises(corners.SizingError, match="source is out of saturation"):
                 run()
         else:
             run()
@@ -199,6 +199,6 @@ def test_zout_worst_is_the_farthest_from_the_window_centre(monkeypatch, order, v
     given = dict(zip([corner.name for corner in LIMITS_READ.corners], [value - 1.0 for value in values[::order]]))
     monkeypatch.setattr(stage, "predict_cell", lambda kit, corner, *args, **kwargs: dataclasses.replace(
         PREDICTION, zout_ohm=[given[corner.name], given[corner.name]], rl_min_db=15.0))
-    with pytest.raises(sizing.SizingError, match=f"reaches {worst} ohm"):
-        stage.size(KIT, LIMITS_READ, sizing.Settings(), sizing.cell_of(DESIGN), dict(result),
+    with pytest.raises(corners.SizingError, match=f"reaches {worst} ohm"):
+        stage.size(KIT, LIMITS_READ, corners.Settings(), termination.cell_of(DESIGN), dict(result),
                    report=lambda line: None)

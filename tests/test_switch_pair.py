@@ -1,27 +1,27 @@
 import pytest
 
 from bench import KIT, LIMITS, ROOT, run_deck
-from reed_match import design, sizing, switch_pair
+from reed_match import constant_gm, corners, design, switch_pair, termination
 
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
 PAIR = DESIGN["switch_pair"]
 PREDICTED = {name: values for name, values in DESIGN["predicted"].items() if isinstance(values, dict)}
-CORNERS = {corner.name: corner for corner in sizing.read_limits(LIMITS).corners}
+CORNERS = {corner.name: corner for corner in corners.read_limits(LIMITS).corners}
 SIM = ROOT / "build/sky130/sim"
 
 
 def stage():
     """The sizing's settings with Ma1's current as the stage runs it, from the committed bias."""
-    limits = sizing.read_limits(LIMITS)
-    points = sizing.check_bias(KIT, limits, sizing.Settings(), DESIGN["constant_gm"], DESIGN["termination"]["ma1"]["fingers"])
-    return sizing.stage_settings(sizing.Settings(), points)
+    limits = corners.read_limits(LIMITS)
+    points = constant_gm.check_bias(KIT, limits, corners.Settings(), DESIGN["constant_gm"], DESIGN["termination"]["ma1"]["fingers"])
+    return corners.stage_settings(corners.Settings(), points)
 
 
 @pytest.fixture(scope="module")
 def checks():
     """The sizing's checks of the committed switch pair at every corner it covers."""
-    limits = sizing.read_limits(LIMITS)
-    return switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), report=lambda line: None)[1]
+    limits = corners.read_limits(LIMITS)
+    return switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), report=lambda line: None)[1]
 
 
 def run_pair(tmp_path, corner, imod_ma, out_v):
@@ -76,10 +76,10 @@ def test_switch_keeps_its_margin_at_out_low(tmp_path, corner):
 
 
 def test_out_low_without_room_stops_the_sizing(monkeypatch):
-    limits = sizing.read_limits(LIMITS)
+    limits = corners.read_limits(LIMITS)
     monkeypatch.setattr(switch_pair, "out_low", lambda *args: (0.30, "tt", "nom"))
-    with pytest.raises(sizing.SizingError, match="switch_pair: OUT low of 0.300 V .* leaves no room"):
-        switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), report=lambda line: None)
+    with pytest.raises(corners.SizingError, match="switch_pair: OUT low of 0.300 V .* leaves no room"):
+        switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), report=lambda line: None)
 
 
 def width(device):
@@ -89,15 +89,15 @@ def width(device):
 @pytest.mark.parametrize("step, wider", [(-0.01, False), (0.01, True)])
 def test_switch_grows_for_vihref_headroom(checks, step, wider):
     # a headroom just under what the committed switch leaves keeps it; just over, the switch grows
-    limits = sizing.read_limits(LIMITS)
-    gap = min(corner.vdd - checks[corner.name]["vihref_v"] for corner in sizing.crossings(KIT, limits))
+    limits = corners.read_limits(LIMITS)
+    gap = min(corner.vdd - checks[corner.name]["vihref_v"] for corner in corners.crossings(KIT, limits))
     settings = switch_pair.Settings(vihref_headroom=gap + step)
-    pair, _ = switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), settings, report=lambda line: None)
+    pair, _ = switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), settings, report=lambda line: None)
     assert (width(pair["switch"]) > width(PAIR["switch"])) == wider
 
 
 def test_headroom_that_no_switch_gives_stops_the_sizing():
-    limits = sizing.read_limits(LIMITS)
+    limits = corners.read_limits(LIMITS)
     settings = switch_pair.Settings(vihref_headroom=0.6)
-    with pytest.raises(sizing.SizingError, match="VIHREF sits at .* best"):
-        switch_pair.size(KIT, limits, stage(), sizing.cell_of(DESIGN), settings, report=lambda line: None)
+    with pytest.raises(corners.SizingError, match="VIHREF sits at .* best"):
+        switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), settings, report=lambda line: None)
