@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 BUILD := build/sky130
-CELLS := termination constant_gm switch_pair bias_driver vg_sink servo_amp output_stage
+CELLS := termination constant_gm switch_pair bias_driver servo_amp output_stage
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/sky130/$(cell).sch xschem/sky130/$(cell).sym)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc

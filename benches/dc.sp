@@ -33,7 +33,7 @@ binp inp 0 v = v(vihref) - data_swing*(1 - v(sel))
 binn inn 0 v = v(vihref) - data_swing*v(sel)
 .param data_swing=0.6
 
-.nodeset v(xstage.vg)=1.0 v(xstage.vb)=1.0 v(xstage.servo)=0.9 v(xstage.pb)=0.7
+.nodeset v(xstage.vgb)=1.1 v(xstage.vb)=1.0 v(xstage.pb)=0.7
 
 .control
 setplot const
@@ -68,13 +68,10 @@ while state < 2
     print power_mw
   end
 
-  * The servo steers its pair's tail, pulling part of it out of the sink's reference; its range is
-  * the whole tail, from none to all of it.
-  let servo_pull_ua = 1e6*@m.xstage.xsink.xmsv1.msky130_fd_pr__nfet_01v8[id]
-  let servo_tail_ua = 1e6*@m.xstage.xsink.xmst.msky130_fd_pr__nfet_01v8[id]
-  let servo_low_margin_pct = 100*servo_pull_ua/servo_tail_ua
-  let servo_high_margin_pct = 100*(servo_tail_ua - servo_pull_ua)/servo_tail_ua
-  print servo_pull_ua servo_low_margin_pct servo_high_margin_pct
+  * VC, where the bias driver pulls, and VGB, where the servo holds Ma1's gate
+  let vc_v = v(xstage.vc)
+  let vgb_v = v(xstage.vgb)
+  print vc_v vgb_v
 
   * the servo's two inputs
   let reps_mv = 1000*v(xstage.reps)

@@ -39,11 +39,34 @@ class Settings:
     mismatch_zout_ohm: float = 0.7
     # the bias driver's incomplete steering may take up to 1 point of row 3
     share_margin_pct: float = 1.0
-    out_cap: float = 0.5e-12
-    vg_allowance: float = 20e-15
     rg_grid: tuple = tuple(float(value) for value in range(120, 255, 5))
     laser_supplies: tuple = (3.135, 3.3, 3.465)
-    imod_high: float = 1.1
+
+    # The gate is AC-coupled: Cc from VC to VG and Rbias from VGB to VG put the coupling corner near
+    # 1.5 MHz. Magic extracts 39 fF from Cc's bottom plate (on VC) and 7 fF from its top plate (on VG)
+    # for 5 pF of cap_mim_m3_1, and the gate bus itself carried 28 fF in the first extracted cell.
+    cc: float = 5e-12
+    cc_unit_max: float = 30.0
+    rbias: float = 20e3
+    plate_bottom: float = 39e-15 / 5e-12
+    plate_top: float = 7e-15 / 5e-12
+    vc_wiring: float = 20e-15
+    vg_wiring: float = 28e-15
+    vc_budget: float = 150e-15
+
+    # Capacitance at OUT beyond the pin: switch A's drain, plus a MIM capacitor where the return
+    # loss wants more, up to out_cap_max in all. out_cap is the switch drain that the termination is
+    # sized with before the switch pair exists.
+    out_cap: float = 0.6e-12
+    out_cap_max: float = 1.5e-12
+    out_mim_step: float = 0.1e-12
+
+    # k nulls Ma1's current swing under data at tt, within these bounds on k over 1 + Rg/Z0
+    kfac_range: tuple = (0.8, 1.2)
+
+    # OUT low is taken at the largest Imod that the 40 mA setting delivers: row 4's error at 40 mA,
+    # up to 0.7%, plus three sigma of mismatch, 1.0% over 30 samples of the dc bench at tt
+    imod_high: float = 1.037
 
     bias_a: int = 4
     bias_l: float = 0.15
@@ -53,16 +76,13 @@ class Settings:
     mirror_finger_w: float = 3.0
     # the kit's pfet_01v8 has a threshold near 1 V, so the mirror runs at 1.1 V
     mirror_vsg: float = 1.1
-    # a drain at VG counts as saturated while its gm/gds is 5 or more
+    # a drain counts as saturated while its gm/gds is 5 or more
     drain_gain: float = 5.0
-    drain_l: float = 0.15
-    least_vds: float = 0.2
     headroom_margin: float = 0.05
-    source_margin: float = 1.1
 
     # In the stage the replica's reference comes from the constant-gm bias, so Ma1's current follows the
-    # bias current; by corner name, its share of the tt value. Empty, Ma1 holds ma1_current everywhere,
-    # as the termination_cell bench holds it.
+    # bias current; by corner name, its share of the largest value. Empty, Ma1 holds ma1_current
+    # everywhere, as the termination_cell bench holds it.
     ma1_ratio: dict = field(default_factory=dict)
 
 def stage_settings(settings, bias_points):
@@ -130,6 +150,24 @@ def read_limits(path):
     return Limits(corners, *bounds, sorted(imod))
 
 # device figures
+
+# cap_mim_m3_1 of the kit: an area and a perimeter term on the drawn sides, each widened by the kit's
+# m3_dw and the corner's tol_m3, by the cap corner (equal to the res corner in every corner here)
+MIM = {"nom": (2.00e-15, 0.19e-15, -0.025), "high": (2.231e-15, 0.35e-15, -0.0705),
+       "low": (1.778e-15, 0.03e-15, 0.0205)}
+
+
+def mim_farad(w, l, units, cap):
+    area, perimeter, widen = MIM[cap]
+    w, l = w + widen, l + widen
+    return units * (area * w * l + perimeter * 2 * (w + l))
+
+
+def mim_side(farad, units, cap="nom"):
+    """The side of a square unit, on a 0.05 um grid, that gives `farad` in `units` units."""
+    side = brentq(lambda x: mim_farad(x, x, units, cap) - farad, 1.0, 100.0, xtol=1e-4)
+    return round(side / 0.05) * 0.05
+
 
 def point(device, corner, l, finger_w):
     return device.point(corner.process, corner.temp, l, finger_w)

@@ -12,7 +12,9 @@ class DesignError(Exception):
 TERMINATION = {
     "z0_ohm": float, "k": float, "replica_ratio": int,
     "ma1_current_ma": float, "rds_ohm": float, "rg_ohm": float,
+    "loaded_out_pf": float, "loaded_vc_ff": float,
 }
+CAPACITOR = {"model": str, "w_um": float, "l_um": float, "multiplier": int}
 CONSTANT_GM = {"a": float, "rref_ohm": float, "current_ua": float}
 SWITCH_PAIR = {"imset_ratio": int, "vihref_ratio": int, "tail_target_v": float}
 PAIR_DEVICES = ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
@@ -20,10 +22,8 @@ PAIR_DEVICES = ("switch", "tail", "reference_switch", "reference_tail", "vihref_
 BIAS_DEVICES = ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3")
 STAGE_PARTS = {
     "replica": ("feed", "hold", "cal_mirror", "help_mirror"),
-    "vg_sink": ("source", "source_diode", "source_pull", "cascode", "sink", "reference", "imod_copy",
-                "cascode_bias", "cascode_diode", "constant", "servo_tail", "servo_pair"),
     "servo_amp": ("tail", "load", "input", "mirror", "driver", "miller"),
-    "bias_driver": ("tail", "pair", "rs", "cs", "cascode", "bias_source", "bias_diode", "cb"),
+    "bias_driver": ("tail", "pair"),
 }
 DEVICE = {"model": str, "l_um": float, "finger_w_um": float, "fingers": int}
 RESISTOR = {"model": str, "w_um": float, "l_um": float}
@@ -50,6 +50,8 @@ def check(design, path="design"):
     for name in ("ma1", "ma2"):
         _fields(_table(termination, name, path, "termination."), DEVICE, f"{path} [termination.{name}]")
     _fields(_table(termination, "rg", path, "termination."), RESISTOR, f"{path} [termination.rg]")
+    _fields(_table(termination, "rbias", path, "termination."), RESISTOR, f"{path} [termination.rbias]")
+    _fields(_table(termination, "cc", path, "termination."), CAPACITOR, f"{path} [termination.cc]")
     replica = _table(termination, "replica", path, "termination.")
     _fields(replica, {"fingers": int}, f"{path} [termination.replica]")
 
@@ -66,10 +68,11 @@ def check(design, path="design"):
         raise DesignError(f"{path}: the diffusion steps up from Ma1 to Ma2, so Ma2's fingers "
                           f"cannot be narrower than Ma1's")
 
-    # the bias driver's Imod/k only cancels the Rg current when k = 1 + Rg/Z0
+    # The tool trims k against Ma1's output conductance, a few percent from 1 + Rg/Z0. Far from it the
+    # bias driver no longer holds VC still and the delivered share is lost.
     k = 1 + termination["rg_ohm"] / termination["z0_ohm"]
-    if abs(termination["k"] - k) > 0.01 * k:
-        raise DesignError(f"{path}: k = {termination['k']} is not 1 + Rg/Z0 = {k:.3g}")
+    if abs(termination["k"] - k) > 0.2 * k:
+        raise DesignError(f"{path}: k = {termination['k']} is more than 20% from 1 + Rg/Z0 = {k:.3g}")
 
     for name in ("ma1", "ma2"):
         if termination[name]["l_um"] < 0.15:
@@ -96,6 +99,14 @@ def check(design, path="design"):
             raise DesignError(f"{path}: [switch_pair.{copy}] is not 1/{pair[ratio]} of [switch_pair.{main}] in "
                               f"whole fingers of the same size")
 
+    stage = _table(design, "output_stage", path)
+    mim = stage.get("out_mim_pf")
+    if not isinstance(mim, (int, float)) or isinstance(mim, bool) or mim < 0:
+        raise DesignError(f"{path} [output_stage]: out_mim_pf = {mim!r} is not a number of 0 or more")
+    if mim > 0 and "cout" not in stage:
+        raise DesignError(f"{path}: {mim} pF of MIM at OUT, but no table [output_stage.cout]")
+    if "cout" in stage:
+        _fields(_table(stage, "cout", path, "output_stage."), CAPACITOR, f"{path} [output_stage.cout]")
     check_stage(design, path)
 
 
@@ -116,31 +127,12 @@ def check_stage(design, path):
 
     # mirrors of the constant-gm's diode and of the IMSET reference are the same device as what they copy
     mirror = design["constant_gm"]["mp2"]
-    for cell, name in (("vg_sink", "constant"), ("vg_sink", "cascode_bias"), ("bias_driver", "bias_source"),
-                       ("servo_amp", "tail"), ("servo_amp", "load"), ("replica", "cal_mirror"),
+    for cell, name in (("servo_amp", "tail"), ("servo_amp", "load"), ("replica", "cal_mirror"),
                        ("replica", "help_mirror")):
         copy = design[cell][name]
         if (copy["model"], copy["l_um"], copy["finger_w_um"]) != (mirror["model"], mirror["l_um"], mirror["finger_w_um"]):
             raise DesignError(f"{path}: [{cell}.{name}] copies the constant-gm's PMOS diode, so it needs its "
                               f"model, length and finger width")
-    tail, copy = design["switch_pair"]["tail"], design["vg_sink"]["imod_copy"]
-    if (copy["model"], copy["l_um"], copy["finger_w_um"]) != (tail["model"], tail["l_um"], tail["finger_w_um"]):
-        raise DesignError(f"{path}: [vg_sink.imod_copy] copies the Imod tail, so it needs its model, length and "
-                          f"finger width")
-    sink = design["vg_sink"]
-    pull = sink["source_pull"]
-    if (pull["model"], pull["l_um"], pull["finger_w_um"]) != (tail["model"], tail["l_um"], tail["finger_w_um"]):
-        raise DesignError(f"{path}: [vg_sink.source_pull] copies the Imod tail, so it needs its model, length and "
-                          f"finger width")
-
-    # the sink's copy of Imod takes back what Imod/k and the source's share of Imod move
-    ratio = sink["sink"]["fingers"] / sink["reference"]["fingers"]
-    k = design["termination"]["k"]
-    share = sink["source"]["fingers"] * pull["fingers"] / tail["fingers"]
-    copied = copy["fingers"] * ratio / tail["fingers"]
-    if abs(copied - (1 / k - share)) > 0.02 / k:
-        raise DesignError(f"{path}: the sink's copy is {copied:.4f} Imod, where 1/k less the source's share of Imod "
-                          f"is {1 / k - share:.4f}; the difference is more than 2% of Imod/k")
 
 
 def _table(parent, name, path, prefix=""):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-OUT, VG, MID = 0, 1, 2
+OUT, VG, MID, VC = 0, 1, 2, 3
 
 
 def _require(condition, message):
@@ -10,38 +10,31 @@ def _require(condition, message):
         raise ValueError(message)
 
 
-def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, c_mid=0.0,
-        r_shunt=None, c_shunt=None, gmb=0.0, g_vg=0.0):
-    """Impedance looking into OUT of the termination cell, from the nodal equations of OUT, VG and MID.
-
-    Ma1 is a VCCS gm (v_VG - v_MID) from OUT to MID with gds across it, cgs from VG to MID and cgd
-    from VG to OUT. Its body sits at ground, so gmb adds gmb (0 - v_MID) to the VCCS. Ma2 is
-    the resistor rds from MID to ground, with c_mid beside it. c_out and c_vg
-    are everything else from OUT and VG to ground. The replica's feed, r_shunt in series with
-    c_shunt from OUT to ground, is given with both values or not at all. g_vg is the output
-    conductance of the drains that hold VG at DC.
-
-    With only gm, cgs and rg this is Active Back-Termination thesis, equation 3-9, and rds adds in
-    series for as long as gds, gmb, cgd and the capacitances to ground stay zero. At DC it is
-    rds + (1 + gmb rds)/(gm + gds).
-    """
+def _admittance(frequency, gm, cgs, rg, rds, gds, cgd, c_out, c_vg, c_mid, r_shunt, c_shunt, gmb, g_vg, cc, rbias,
+                c_vc, g_vc):
+    """Checked inputs, and the nodal admittance matrix of the cell at each frequency, with the node count."""
     _require(np.isreal(gm) and gm > 0, "gm must be positive")
     _require(np.isreal(rg) and rg > 0, "rg must be positive")
     for name, value in (("cgs", cgs), ("rds", rds), ("gds", gds), ("gmb", gmb), ("cgd", cgd),
-                        ("c_out", c_out), ("c_vg", c_vg), ("c_mid", c_mid), ("g_vg", g_vg)):
+                        ("c_out", c_out), ("c_vg", c_vg), ("c_mid", c_mid), ("g_vg", g_vg), ("c_vc", c_vc),
+                        ("g_vc", g_vc)):
         _require(np.isreal(value) and value >= 0, f"{name} must not be negative")
     _require((r_shunt is None) == (c_shunt is None), "r_shunt and c_shunt go together")
     if c_shunt is not None:
         _require(r_shunt >= 0, "r_shunt must not be negative")
         _require(c_shunt > 0, "c_shunt must be positive")
+    _require((cc is None) == (rbias is None), "cc and rbias go together")
+    if cc is not None:
+        _require(cc > 0, "cc must be positive")
+        _require(rbias > 0, "rbias must be positive")
+    else:
+        _require((c_vc == 0) & (g_vc == 0), "c_vc and g_vc need the coupled gate, cc and rbias")
 
     frequency = np.asarray(frequency, dtype=float)
-    scalar = frequency.ndim == 0
     _require(frequency >= 0, "frequency must not be negative")
     s = 2j * np.pi * frequency.reshape(-1)
-
-    # admittance matrix, one per frequency
-    y = np.zeros((s.size, 3, 3), dtype=complex)
+    nodes = 4 if cc is not None else 3
+    y = np.zeros((s.size, nodes, nodes), dtype=complex)
 
     def branch(a, b, admittance):
         y[:, a, a] += admittance
@@ -52,7 +45,14 @@ def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, 
     def to_ground(a, admittance):
         y[:, a, a] += admittance
 
-    branch(OUT, VG, 1 / rg)
+    # Rg ends on VG, or on VC with Cc on to VG and Rbias from VG to the AC ground of VGB
+    if cc is None:
+        branch(OUT, VG, 1 / rg)
+    else:
+        branch(OUT, VC, 1 / rg)
+        branch(VC, VG, s * cc)
+        to_ground(VG, 1 / rbias)
+        to_ground(VC, s * c_vc + g_vc)
     branch(OUT, VG, s * cgd)
     branch(VG, MID, s * cgs)
     branch(OUT, MID, gds)
@@ -73,15 +73,81 @@ def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, 
     # With rds at zero, MID is ground and drops out of the system.
     if rds > 0:
         to_ground(MID, 1 / rds)
-        nodes = 3
     else:
-        nodes = 2
-    y = y[:, :nodes, :nodes]
+        keep = [node for node in range(nodes) if node != MID]
+        y = y[:, keep][:, :, keep]
+    return frequency, s, y
 
-    drive = np.zeros((s.size, nodes, 1), dtype=complex)
-    drive[:, OUT, 0] = 1
-    voltage = np.linalg.solve(y, drive)[:, OUT, 0]
-    return complex(voltage[0]) if scalar else voltage.reshape(frequency.shape)
+
+def _solve(y, injections):
+    """Node voltages for currents injected into the nodes, one column a frequency."""
+    drive = np.zeros((y.shape[0], y.shape[1], 1), dtype=complex)
+    for node, current in injections.items():
+        drive[:, node, 0] = current
+    return np.linalg.solve(y, drive)[:, :, 0]
+
+
+def _index(node, rds):
+    """A node's row once MID has dropped out with rds at zero."""
+    return node if rds > 0 or node < MID else node - 1
+
+
+def zin(frequency, gm, cgs, rg, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, c_mid=0.0,
+        r_shunt=None, c_shunt=None, gmb=0.0, g_vg=0.0, cc=None, rbias=None, c_vc=0.0, g_vc=0.0):
+    """Impedance looking into OUT of the termination cell, from the nodal equations of OUT, VG, MID and,
+    with the gate AC-coupled, VC.
+
+    Ma1 is a VCCS gm (v_VG - v_MID) from OUT to MID with gds across it, cgs from VG to MID and cgd
+    from VG to OUT. Its body sits at ground, so gmb adds gmb (0 - v_MID) to the VCCS. Ma2 is
+    the resistor rds from MID to ground, with c_mid beside it. c_out and c_vg
+    are everything else from OUT and VG to ground. The replica's feed, r_shunt in series with
+    c_shunt from OUT to ground, is given with both values or not at all. g_vg is the output
+    conductance of whatever else holds VG.
+
+    Without cc, Rg runs from OUT to VG. With cc and rbias, Rg runs from OUT to VC, the coupling
+    capacitor cc from VC to VG, and rbias from VG to VGB, which is AC ground; c_vc and g_vc are
+    everything else at VC.
+
+    With only gm, cgs and rg this is Active Back-Termination thesis, equation 3-9, and rds adds in
+    series for as long as gds, gmb, cgd and the capacitances to ground stay zero. At DC it is
+    rds + (1 + gmb rds)/(gm + gds), and with the gate AC-coupled it is Ma1 as a current source.
+    """
+    frequency, _, y = _admittance(frequency, gm, cgs, rg, rds, gds, cgd, c_out, c_vg, c_mid, r_shunt, c_shunt,
+                                  gmb, g_vg, cc, rbias, c_vc, g_vc)
+    voltage = _solve(y, {OUT: 1.0})[:, OUT]
+    return complex(voltage[0]) if frequency.ndim == 0 else voltage.reshape(frequency.shape)
+
+
+def ac_share(frequency, gm, cgs, rg, k, z0, rds=0.0, gds=0.0, cgd=0.0, c_out=0.0, c_vg=0.0, c_mid=0.0,
+             r_shunt=None, c_shunt=None, gmb=0.0, g_vg=0.0, cc=None, rbias=None, c_vc=0.0, g_vc=0.0,
+             bond_h=0.5e-9, pin_f=0.2e-12):
+    """The switched current's share that reaches a z0 load behind the bond wire and pin, and Ma1's own
+    current against the switched one, both complex, with switch A and the bias driver driven in
+    anti-phase: 1 A more sunk at OUT while the bias driver draws 1/k A less out of its node (VC with
+    the gate AC-coupled, else VG).
+
+    At mid-band with the gate coupled and no capacitance this is the delivered share of the Active
+    Back-Termination thesis, section 3-3-2, rg/(rg + z0) for a diode-like Ma1 and k = 1 + rg/z0.
+    """
+    _require(np.isreal(k) and k > 0, "k must be positive")
+    _require(np.isreal(z0) and z0 > 0, "z0 must be positive")
+    _require((bond_h >= 0) & (pin_f >= 0), "bond_h and pin_f must not be negative")
+    frequency, s, y = _admittance(frequency, gm, cgs, rg, rds, gds, cgd, c_out, c_vg, c_mid, r_shunt, c_shunt,
+                                  gmb, g_vg, cc, rbias, c_vc, g_vc)
+
+    # the load: pin capacitance at the pad, then the bond wire into z0
+    line = 1 / (s * bond_h + z0)
+    y[:, OUT, OUT] += s * pin_f + line
+    driver = VC if cc is not None else VG
+    voltage = _solve(y, {OUT: -1.0, _index(driver, rds): 1.0 / k})
+    out = voltage[:, OUT]
+    gate = voltage[:, _index(VG, rds)]
+    mid = voltage[:, _index(MID, rds)] if rds > 0 else 0.0
+    load = -out * line
+    ma1 = gm * (gate - mid) + gds * (out - mid) - gmb * mid
+    if frequency.ndim == 0:
+        return complex(load[0]), complex(ma1[0])
+    return load.reshape(frequency.shape), ma1.reshape(frequency.shape)
 
 
 def package_plane(z_die, frequency, bond_h=0.5e-9, pin_f=0.2e-12):

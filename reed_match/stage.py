@@ -1,131 +1,143 @@
-"""The rest of the output stage around the termination and the switch pair: the VG drains, the bias
-driver, the servo amplifier and the replica's reference, with the checks that only the whole stage has."""
+"""The rest of the output stage around the termination and the switch pair: the bias driver at VC, the
+servo amplifier on VGB and the replica's reference, the capacitance at OUT and VC, and the checks that
+only the whole stage has."""
 
-from scipy.optimize import brentq
+from . import bias_driver, equations, replica, servo_amp, termination
+from .corners import LASER_SUPPLY, Z0, at_corner, crossings, nominal, point
 
-from . import bias_driver, replica, servo_amp, vg_sink
-from .corners import LASER_SUPPLY, SizingError, at_corner, crossings, drain_current, nominal, point, table_vgs
-from .termination import predict_cell, static_state
+
+def switch_drain(kit, limits, pair, vihref, tail, out_levels):
+    """Switch A's drain capacitance at tt, off (OUT high) and on (OUT low), from the kit table, with its
+    gate at VIHREF less the swing when off and at VIHREF when on, over the tail node."""
+    tt = nominal(limits)
+    switch = pair["switch"]
+    table = point(kit.device("nfet_01v8"), tt, switch["l_um"], switch["finger_w_um"])
+    width = switch["finger_w_um"] * switch["fingers"]
+    values = []
+    for gate, out in ((vihref - 0.6, out_levels[0]), (vihref, out_levels[1])):
+        figures = table(max(gate - tail, 0.0), max(out - tail, 0.02))
+        values.append((figures["cdb"] + figures["cgd"]) * width)
+    return values
 
 
 def size(kit, limits, settings, cell, result, report=print, keep_going=False):
-    """Sizes of the stage's other cells from the tool's termination, bias and switch pair. A figure of
-    the whole stage that misses what the termination was sized with stops the tool, or with keep_going
-    is recorded in result["unmet"]."""
+    """Sizes of the stage's other cells from the tool's termination, bias and switch pair, the MIM
+    capacitor at OUT, and the stage's own prediction. A figure of the whole stage that misses what the
+    termination was sized with stops the tool, or with keep_going is recorded in result["unmet"]."""
     bias, bias_points, pair = result["bias"], result["bias_points"], result["switch_pair"]
     top_name = max(bias_points, key=lambda name: bias_points[name]["current_ua"])
     corners = {corner.name: corner for corner in crossings(kit, limits)}
+    tt = nominal(limits)
     k = result["k"]
     unmet = result.setdefault("unmet", {})
 
-    sink = vg_sink.size(kit, limits, settings, result["drains"], result["cases"], bias, bias_points, k, pair,
-                        report=report)
     mirror = dict(bias["mp2"], current_ua=bias["current_ua"])
     servo = servo_amp.size(kit, limits, mirror)
     vihref = {name: values["vihref_v"] for name, values in result["switch_checks"].items()}
-    driver = bias_driver.size(kit, limits, k, vihref, pair["imset_ratio"])
+    # The bias driver's tail is a fixed copy of Imod, so k stays put while Rg moves, and VC in the off
+    # state sits Rg Imod/k under OUT's high level. A tail sized for Rg at its highest keeps VC from
+    # falling under OUT's low level there, where the pair would leave saturation and load VC; where
+    # Rg is low the driver is then weak and the delivered share falls (DR7).
+    imod_high = max(limits.imod_ma) * 1e-3 * settings.imod_high
+    driver_settings = bias_driver.Settings(reference_fingers=pair["reference_tail"]["fingers"])
+    rg_most = max(kit.resistor(termination.RG).value(cell.rg_l, res, corner.temp)
+                  for corner in crossings(kit, limits) for res in ("low", "high"))
+    k_driver = cell.kfac * equations.k_for(rg_most, Z0)
+    k_fixed = pair["tail"]["fingers"] / round(pair["imset_ratio"] * driver_settings.reference_fingers / k_driver)
+    vc_levels = {imod: termination.vc_low(kit, limits, settings, cell, settings.laser_supplies[0], imod, k_fixed)
+                 for imod in (min(limits.imod_ma) * 1e-3, max(limits.imod_ma) * 1e-3, imod_high)}
+    vc_low = vc_levels[imod_high]
+    driver = bias_driver.size(kit, limits, k_driver, vihref, vc_levels, pair["switch"], imod_high,
+                              pair["imset_ratio"], driver_settings)
+    margin = min((driver["predicted"][name]["pair_margin_v"], name) for name in bias_driver.LOCKED)
+    least = min(vc_low.items(), key=lambda item: item[1])
+    report(f"bias_driver: VC at {least[1]:.3f} V at its lowest ({least[0]}), where the pair keeps "
+           f"{driver['predicted']['pair_margin_min_v'] * 1e3:.0f} mV over its edge; at the locked corners "
+           f"{margin[0] * 1e3:.0f} mV at {margin[1]}")
+    if driver["predicted"]["pair_margin_min_v"] < 0:
+        message = (f"the bias driver's pair leaves saturation with VC at {least[1]:.3f} V ({least[0]}, fixed k = "
+                   f"{k_fixed:.3f}); best margin {driver['predicted']['pair_margin_min_v'] * 1e3:.0f} mV")
+        if not keep_going:
+            raise termination.SizingError(f"stage: {message}")
+        unmet["bias_driver_headroom"] = message
 
     # OUT in both static states at the corner of the largest bias, for the replica's drain
-    table = point(kit.device("nfet_01v8"), corners[top_name], cell.ma1_l, cell.ma1_finger_w)
-    rg = kit.resistor("res_high_po_5p73").value(cell.rg_l, corners[top_name].res, corners[top_name].temp)
-    stage_top = at_corner(settings, corners[top_name])
-    levels = [static_state(table, cell, stage_top, rg, settings.rds, sunk, LASER_SUPPLY)[0]
-              for sunk in (0.0, max(limits.imod_ma) * 1e-3)]
-    feed = replica.size(kit, limits, settings, cell, bias, bias_points, levels, report=report)
+    top = corners[top_name]
+    stage_top = at_corner(settings, top)
+    table = point(kit.device("nfet_01v8"), top, cell.ma1_l, cell.ma1_finger_w)
+    ma2 = termination.ma2_figures(kit, top, stage_top, cell.fingers, bias_points[top_name]["vb_v"])
+    rg = kit.resistor(termination.RG).value(cell.rg_l, top.res, top.temp)
+    held = termination.held_states(table, top, cell, stage_top, rg, ma2["rds"], max(limits.imod_ma) * 1e-3,
+                                   LASER_SUPPLY, k)
+    feed = replica.size(kit, limits, settings, cell, bias, bias_points, held.vo, report=report)
 
-    # what the stage puts at VG beside Ma1, at tt
-    load = vg_load(kit, limits, settings, cell, sink, driver)
-    carried = result["c_vg"]
-    report(f"stage: {load['capacitance'] * 1e15:.0f} fF at VG against {carried * 1e15:.0f} fF carried in Zin(s), "
-           f"and {1 / load['conductance']:.0f} ohm from VG to ground")
-    if load["capacitance"] > carried * 1.05:
-        message = (f"the stage puts {load['capacitance'] * 1e15:.0f} fF at VG, over the {carried * 1e15:.0f} fF "
-                   f"that the termination's sizing carried in Zin(s); best {load['capacitance'] * 1e15:.0f} fF")
+    # what the stage puts at VC beside Rg and Cc, at tt: the bias driver's output, Cc's bottom plate
+    # and the wiring, against VC's budget
+    plate_vc, plate_vg = termination.plates(settings, cell, tt.res)
+    driver_vc = max(driver["predicted"][tt.name]["output_capacitance_ff"]) * 1e-15
+    c_vc = plate_vc + driver_vc
+    report(f"stage: {c_vc * 1e15:.0f} fF at VC ({driver_vc * 1e15:.0f} fF of it the bias driver's output), "
+           f"against a budget of {settings.vc_budget * 1e15:.0f} fF")
+    if c_vc > settings.vc_budget:
+        message = (f"the stage puts {c_vc * 1e15:.0f} fF at VC, over the budget of {settings.vc_budget * 1e15:.0f} fF; "
+                   f"the bias driver's output is {driver_vc * 1e15:.0f} fF of it; best {c_vc * 1e15:.0f} fF")
         if not keep_going:
-            raise SizingError(f"stage: {message}")
-        unmet["vg_capacitance"] = message
+            raise termination.SizingError(f"stage: {message}")
+        unmet["vc_capacitance"] = message
 
-    # The stage's own prediction at the locked corners, with its Ma1 current, VG load and drain feed. The
-    # bias driver's tail is a fixed copy of Imod, so k stays at its tt value at every corner.
-    k_fixed = pair["tail"]["fingers"] / driver["tail"]["fingers"] if driver else k
-    shunt = {"g_vg": load["conductance"], "r_shunt": feed["feed_ohm"], "c_shunt": feed["hold_pf"] * 1e-12}
+    # the MIM capacitor at OUT, beside switch A's drain where the return loss wants more
+    tt_table = point(kit.device("nfet_01v8"), tt, cell.ma1_l, cell.ma1_finger_w)
+    tt_ma2 = termination.ma2_figures(kit, tt, settings, cell.fingers)
+    tt_held = termination.held_states(tt_table, tt, cell, settings, kit.resistor(termination.RG).value(
+        cell.rg_l, tt.res, tt.temp), tt_ma2["rds"], max(limits.imod_ma) * 1e-3, LASER_SUPPLY, k)
+    drains = switch_drain(kit, limits, pair, vihref[tt.name], result["switch_checks"][tt.name]["tail_v"], tt_held.vo)
+    try:
+        mim, out_rl = termination.out_capacitance(kit, limits, settings, cell, min(drains), c_vc)
+    except termination.SizingError as error:
+        if not keep_going:
+            raise
+        unmet["return_loss"] = str(error).removeprefix("row return_loss: ")
+        mim, out_rl = settings.out_cap_max - min(drains), None
+    report(f"stage: switch A's drain {drains[0] * 1e12:.2f} pF off and {drains[1] * 1e12:.2f} pF on at tt, and "
+           f"{mim * 1e12:.1f} pF of MIM at OUT beside it" + (f", {out_rl:.2f} dB" if out_rl is not None else ""))
+    capacitor = termination.out_mim(settings, mim)
+
+    # The stage's own prediction at the locked corners, with its Ma1 current, the load at OUT and VC,
+    # the bias driver's output conductance at VC's lowest and the replica's drain feed.
     stage_predictions = {}
     for corner in limits.corners:
-        prediction = predict_cell(kit, corner, cell, at_corner(settings, corner), cell.rg_l,
-                                  vb=bias_points[corner.name]["vb_v"], c_out=settings.out_cap,
-                                  c_vg=load["capacitance"], stage=shunt, fixed_k=k_fixed)
+        shunt = {"r_shunt": feed["feed_ohm"], "c_shunt": feed["hold_pf"] * 1e-12,
+                 "g_vc": driver["predicted"][corner.name]["output_conductance_us"] * 1e-6}
+        prediction = termination.predict_cell(kit, corner, cell, at_corner(settings, corner), cell.rg_l,
+                                              vb=bias_points[corner.name]["vb_v"], c_out=min(drains) + mim,
+                                              c_vc=c_vc, c_vg=plate_vg, stage=shunt, fixed_k=k_fixed)
         stage_predictions[corner.name] = prediction
     zout = [(value + settings.extraction_zout_ohm, name) for name, prediction in stage_predictions.items()
             for value in prediction.zout_ohm]
     centre = (limits.zout_min + limits.zout_max) / 2
     worst = max(zout) if max(zout)[0] - centre > centre - min(zout)[0] else min(zout)
     if not limits.zout_min <= worst[0] <= limits.zout_max:
-        message = (f"|Zout| of the stage reaches {worst[0]:.1f} ohm at {worst[1]} with the VG drains' "
-                   f"conductance, the extraction allowance included; best {worst[0]:.1f} ohm")
+        message = (f"|Zout| of the stage reaches {worst[0]:.1f} ohm at {worst[1]}, the extraction allowance "
+                   f"included; best {worst[0]:.1f} ohm")
         if not keep_going:
-            raise SizingError(f"row termination_impedance: {message}")
+            raise termination.SizingError(f"row termination_impedance: {message}")
         unmet["termination_impedance"] = message
     rl = min((prediction.rl_min_db - settings.extraction_rl_db, name) for name, prediction in stage_predictions.items())
     if rl[0] < limits.return_loss_min:
-        message = (f"the stage's least return loss is {rl[0]:.2f} dB at {rl[1]} with {load['capacitance'] * 1e15:.0f} fF "
-                   f"at VG, the extraction allowance included; best {rl[0]:.2f} dB")
+        message = (f"the stage's least return loss is {rl[0]:.2f} dB at {rl[1]} with {c_vc * 1e15:.0f} fF at VC, "
+                   f"the extraction allowance included; best {rl[0]:.2f} dB")
         if not keep_going:
-            raise SizingError(f"row return_loss: {message}")
+            raise termination.SizingError(f"row return_loss: {message}")
         unmet["return_loss"] = message
     share = min((prediction.share_pct, name) for name, prediction in stage_predictions.items())
     if share[0] < limits.share_min + settings.share_margin_pct:
-        message = (f"the stage's delivered share is {share[0]:.1f}% at {share[1]} with the bias driver's tail fixed "
+        message = (f"the stage's AC share is {share[0]:.1f}% at {share[1]} with the bias driver's tail fixed "
                    f"at k = {k_fixed:.3f}, where Rg has moved; it needs {limits.share_min + settings.share_margin_pct:g}% "
                    f"with the steering allowance; best {share[0]:.1f}%")
         if not keep_going:
-            raise SizingError(f"row delivered_current: {message}")
+            raise termination.SizingError(f"row delivered_current: {message}")
         unmet["delivered_current"] = message
-    return {"vg_sink": sink, "servo_amp": servo, "bias_driver": driver, "replica": feed, "vg_load": load,
-            "stage_predictions": stage_predictions}
-
-
-def vg_load(kit, limits, settings, cell, sink, driver):
-    """Capacitance and conductance at VG besides Ma1, at tt with VG and the sink at their middle."""
-    nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
-    tt = nominal(limits)
-    vg = 1.05
-    parts = {}
-
-    def part(device, table_device, vgs, vds, current=None):
-        table = point(table_device, tt, device["l_um"], device["finger_w_um"])
-        width = device["finger_w_um"] * device["fingers"]
-        if current is not None:
-            vgs = table_vgs(table, current / width, vds)
-        values = table(vgs, vds)
-        return values, width
-
-    # the source, at its current from VDD
-    imod = max(limits.imod_ma) * 1e-3
-    values, width = part(sink["source"], pfet, None, tt.vdd - vg, sink["source_share"] * imod)
-    parts["source"] = ((values["cgd"] + values["cdb"]) * width, values["gds"] * width)
-
-    # the sink's cascode at the source's current, cascoded over the sink
-    gate = sink["checks"]["cascode_gate_v"][tt.name]
-    current = sink["source_share"] * imod
-    table = point(nfet, tt, sink["cascode"]["l_um"], sink["cascode"]["finger_w_um"])
-    width = sink["cascode"]["finger_w_um"] * sink["cascode"]["fingers"]
-    node = brentq(lambda x: drain_current(table, width, gate - x, vg - x, vsb=x) - current, 0.0, vg - 0.01)
-    values = table(gate - node, vg - node)
-    under = point(nfet, tt, sink["sink"]["l_um"], sink["sink"]["finger_w_um"])
-    sink_w = sink["sink"]["finger_w_um"] * sink["sink"]["fingers"]
-    sink_values = under(table_vgs(under, current / sink_w, node), node)
-    boost = (values["gm"] + values["gmb"]) * width / (sink_values["gds"] * sink_w)
-    parts["cascode"] = ((values["cgd"] + values["cdb"]) * width, values["gds"] * width / (1 + boost))
-
-    # The bias driver's cascode, at the larger of its two states. Its output resistance at VG is tens of
-    # kohm at tt, so its conductance is left out.
-    parts["bias_driver"] = (max(driver["predicted"][tt.name]["cascode_capacitance_ff"]) * 1e-15, 0.0)
-
-    # the replica's gate, which now sits on VG
-    table = point(nfet, tt, cell.ma1_l, cell.ma1_finger_w)
-    replica_w = cell.ma1_width / settings.replica_ratio
-    values = table(vg - 0.05, 1.2)
-    parts["replica_gate"] = ((values["cgs"] + values["cgd"] + values["cgb"]) * replica_w, 0.0)
-    parts["wiring"] = (settings.vg_allowance, 0.0)
-    return {"parts": parts, "capacitance": sum(value[0] for value in parts.values()),
-            "conductance": sum(value[1] for value in parts.values())}
+    return {"servo_amp": servo, "bias_driver": driver, "replica": feed, "out_cap": capacitor,
+            "load": {"switch_drain": drains, "out_mim": mim, "c_vc": c_vc, "driver_vc": driver_vc},
+            "stage_predictions": stage_predictions, "k_fixed": k_fixed,
+            "loaded": (min(drains) + mim, driver_vc)}

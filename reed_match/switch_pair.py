@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import termination
-from .corners import SizingError, at_corner, crossings, drain_current, nominal, point, saturated_vgs, table_vgs
+from .corners import SizingError, crossings, drain_current, nominal, point, saturated_vgs, table_vgs
 
 
 @dataclass
@@ -19,7 +19,7 @@ class Settings:
     switch_finger_w: float = 3.0
     tail_l: float = 0.5
     tail_finger_w: float = 3.0
-    tail_max_width: float = 3600.0
+    tail_max_width: float = 4800.0
     margin: float = 0.05
     # a device counts as saturated while its gm/gds is 5 or more, as for the drains at VG
     gain: float = 5.0
@@ -38,19 +38,9 @@ def saturated_density(table, vds, gain):
 
 
 def out_low(kit, limits, stage, cell, supply):
-    """The least OUT level with switch A on at the largest Imod and the laser supply given, over every
-    corner the sizing covers, with the servo holding VG in that static state."""
-    resistor = kit.resistor("res_high_po_5p73")
-    imod = max(limits.imod_ma) * 1e-3
-    least = None
-    for corner in crossings(kit, limits):
-        table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
-        for res in ("low", "high"):
-            rg = resistor.value(cell.rg_l, res, corner.temp)
-            vo, _ = termination.static_state(table, cell, at_corner(stage, corner), rg, stage.rds, imod, supply)
-            if least is None or vo < least[0]:
-                least = (vo, corner.name, res)
-    return least
+    """The least OUT level with switch A on at the largest Imod that the 40 mA setting delivers and the
+    laser supply given, over every corner the sizing covers, with the servo holding Ma1's mean current."""
+    return termination.out_low(kit, limits, stage, cell, supply, max(limits.imod_ma) * 1e-3 * stage.imod_high)
 
 
 def level_spread(kit, corners):
@@ -191,7 +181,7 @@ def size(kit, limits, stage, cell, settings=None, report=print):
     """Sizes of the switch pair, with the tail node's target and the checks at every corner."""
     settings = settings or Settings()
     corners = crossings(kit, limits)
-    imod = max(limits.imod_ma) * 1e-3
+    imod = max(limits.imod_ma) * 1e-3 * stage.imod_high
     low_supply = stage.laser_supplies[0]
     vo_low, where, res = out_low(kit, limits, stage, cell, low_supply)
 
@@ -223,7 +213,7 @@ def size(kit, limits, stage, cell, settings=None, report=print):
                                                              vo_low - vt * spread[corner.name] - settings.margin,
                                                              settings.gain) for corner in corners))
             units = int(np.ceil(needed / (settings.imset_ratio * 10.0)))
-            next_w = float(np.ceil(needed / (settings.imset_ratio * units) / 0.05) * 0.05)
+            next_w = round(float(np.ceil(needed / (settings.imset_ratio * units) / 0.05) * 0.05), 3)
             if next_w == finger_w:
                 break
             finger_w = next_w

@@ -1,13 +1,18 @@
-"""Sizing of the termination cell: Ma1, Ma2 and Rg at the corners, and what its bench measures."""
+"""Sizing of the termination cell: Ma1, Ma2, Rg, Cc and Rbias at the corners, and what its bench measures."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq, root
+from scipy.optimize import brentq
 
 from . import equations
-from .corners import (LASER_FORWARD, LASER_OHM, LASER_SUPPLY, Z0, Corner, SizingError, at_corner, band,
-                      crossings, drain_current, nominal, point, size_drain, table_vgs)
+from .corners import (LASER_FORWARD, LASER_OHM, LASER_SUPPLY, Z0, SizingError, at_corner, band, crossings,
+                      drain_current, mim_farad, mim_side, nominal, point, table_vgs)
+
+RG = "res_high_po_5p73"
+RBIAS = "res_xhigh_po_0p35"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MARKS = np.array([1e6, 100e6, 2.5e9])
 
 
 @dataclass
@@ -18,16 +23,36 @@ class Cell:
     fingers: int
     rg_l: float = 0.0
     rg: float = 160.0
+    cc_side: float = 0.0
+    cc_units: int = 1
+    rbias_l: float = 0.0
+    kfac: float = 1.0
 
     @property
     def ma1_width(self):
         return self.ma1_finger_w * self.fingers
 
+
 def cell_of(design):
     """The sizing's view of a design file's termination cell."""
     termination = design["termination"]
-    ma1 = termination["ma1"]
-    return Cell(ma1["l_um"], ma1["finger_w_um"], ma1["fingers"], termination["rg"]["l_um"], termination["rg_ohm"])
+    ma1, cc = termination["ma1"], termination["cc"]
+    kfac = termination["k"] / equations.k_for(termination["rg_ohm"], termination["z0_ohm"])
+    return Cell(ma1["l_um"], ma1["finger_w_um"], ma1["fingers"], termination["rg"]["l_um"], termination["rg_ohm"],
+                cc["w_um"], cc["multiplier"], termination["rbias"]["l_um"], kfac)
+
+
+def coupling(kit, limits, settings):
+    """Cc as square MIM units no larger than the kit allows, and Rbias's length, for their values at tt."""
+    tt = nominal(limits)
+    side = settings.cc_unit_max
+    units = 1
+    while mim_farad(side, side, units, tt.res) < settings.cc:
+        units += 1
+    side = mim_side(settings.cc, units, tt.res)
+    rbias_l = round(kit.resistor(RBIAS).length_for(settings.rbias, tt.res, tt.temp), 2)
+    return side, units, rbias_l
+
 
 # operating points
 
@@ -42,82 +67,48 @@ def ma1_current(table, cell, vg, vo, rds):
         return 0.0
     return brentq(error, 0.0, top, xtol=1e-9)
 
+
 @dataclass
 class Held:
-    """The two static states with the servo and the replica drain held, as the termination_cell bench holds them."""
-    vg: list
+    """The two static states with VGB held where Ma1's mean current is its design value, as the
+    termination_cell bench holds them. Cc is open at DC, so VG sits at VGB in both."""
+    vgb: float
     vo: list
+    vc: list
     ma1: list
     laser: list
-    repg: float
-    hold: float
     k: float
 
+
 def held_states(table, corner, cell, settings, rg, rds, imod, supply, k):
-    """The servo current into VG at which VG less the replica gate, averaged over both states, is zero,
-    with the replica drain at the mean of the two OUT levels. Unknowns: OUT, VG and Ma1's current in
-    each state, the hold and the replica gate."""
-    current, width = settings.ma1_current, cell.ma1_width
+    """VGB and both static states. OUT carries the laser's current less Ma1's, the switch's and, with
+    the switch off, the bias driver's Imod/k through Rg, which sets VC that far under OUT."""
+    current = settings.ma1_current
     laser = supply - LASER_FORWARD
     sinks, biases = (0.0, imod), (imod / k, 0.0)
 
-    def residuals(x):
-        vo, vg, ma1 = x[0:2], x[2:4], x[4:6] * current
-        hold, repg = x[6] * 1e-3, x[7]
-        errors = []
-        for state in (0, 1):
-            errors += [
-                drain_current(table, width, vg[state] - ma1[state] * rds, vo[state] - ma1[state] * rds) / current
-                - ma1[state] / current,
-                ((laser - vo[state]) / LASER_OHM - ma1[state] - sinks[state] - (vo[state] - vg[state]) / rg) / current,
-                ((vo[state] - vg[state]) / rg - biases[state] + hold) / 1e-3]
-        mean_out = (vo[0] + vo[1]) / 2
-        errors += [10 * ((vg[0] + vg[1]) / 2 - repg),
-                   drain_current(table, width, repg - current * rds, mean_out - current * rds) / current - 1]
-        return errors
+    def state(vgb, sink, bias):
+        # Ma1's current fixes OUT through the laser's 25 ohm, so one unknown is enough
+        def error(ma1):
+            vo = laser - LASER_OHM * (ma1 + sink + bias)
+            return drain_current(table, cell.ma1_width, vgb - ma1 * rds, vo - ma1 * rds) - ma1
+        top = laser / LASER_OHM - sink - bias
+        if top <= 0 or error(top) > 0:
+            raise SizingError(f"termination at {corner.name}: the laser supply of {supply} V cannot carry "
+                              f"{(sink + bias) * 1e3:.1f} mA and Ma1 with VGB at {vgb:.3f} V")
+        ma1 = brentq(error, 0.0, top, xtol=1e-10)
+        return laser - LASER_OHM * (ma1 + sink + bias), ma1
 
-    # first guess: Ma1 at its design current, VG at a replica gate for OUT near 1.3 V
-    vds = 1.3 - current * rds
-    repg = table_vgs(table, current / width, vds) + current * rds
-    guess_vo = [(laser - LASER_OHM * (current + sink) + LASER_OHM * repg / rg) / (1 + LASER_OHM / rg) for sink in sinks]
-    guess_hold = biases[0] - (guess_vo[0] - repg) / rg
-    x0 = guess_vo + [repg, repg, 1.0, 1.0, guess_hold * 1e3, repg]
-    solution = root(residuals, x0, method="hybr", options={"xtol": 1e-10})
-    if not solution.success or max(abs(value) for value in residuals(solution.x)) > 1e-6:
-        raise SizingError(f"no held operating point of the termination at {corner.name}, laser supply {supply} V: "
-                          f"{solution.message}")
-    x = solution.x
-    vo, vg, ma1 = list(x[0:2]), list(x[2:4]), list(x[4:6] * current)
-    return Held(vg, vo, ma1, [(laser - level) / LASER_OHM for level in vo], x[7], x[6] * 1e-3, k)
+    def mean_error(vgb):
+        return np.mean([state(vgb, sink, bias)[1] for sink, bias in zip(sinks, biases)]) - current
+    vgb = brentq(mean_error, 0.3, 1.8, xtol=1e-7)
+    states = [state(vgb, sink, bias) for sink, bias in zip(sinks, biases)]
+    vo = [level for level, _ in states]
+    return Held(vgb, vo, [level - rg * bias for level, bias in zip(vo, biases)], [ma1 for _, ma1 in states],
+                [(laser - level) / LASER_OHM for level in vo], k)
 
-def static_state(table, cell, settings, rg, rds, sink, supply):
-    """A static data state with the servo holding VG at the replica gate and the replica drain at that
-    state's OUT, so Ma1 carries its design current."""
-    current = settings.ma1_current
-    laser = supply - LASER_FORWARD
-    vo = 1.3
-    for _ in range(20):
-        vg = table_vgs(table, current / cell.ma1_width, vo - current * rds) + current * rds
-        vo_next = (laser - LASER_OHM * (current + sink) + LASER_OHM * vg / rg) / (1 + LASER_OHM / rg)
-        if abs(vo_next - vo) < 1e-7:
-            return vo_next, vg
-        vo = vo_next
-    raise SizingError(f"no static state of the termination with {sink * 1e3:g} mA sunk at OUT and a laser supply "
-                      f"of {supply} V: OUT still moves by {abs(vo_next - vo) * 1e3:.2g} mV after 20 passes")
 
-# impedance
-
-def zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out=0.0, c_vg=0.0, stage=None):
-    """Ma1's small-signal figures at its operating point, and the cell's impedance at OUT. Ma2 enters
-    with its DC resistance for the operating point and its small-signal resistance, which is higher in
-    triode, for the impedance."""
-    vs = current * ma2["rds"]
-    width = cell.ma1_width
-    figures = {name: value * width for name, value in table(vg - vs, vo - vs).items()}
-    z = equations.zin(frequency, figures["gm"], figures["cgs"], rg, rds=ma2["rds_ac"], gds=figures["gds"],
-                      gmb=figures["gmb"], cgd=figures["cgd"], c_out=figures["cdb"] + c_out,
-                      c_vg=figures["cgb"] + c_vg, c_mid=ma2["c_mid"], **(stage or {}))
-    return z, figures
+# small signal
 
 def ma2_figures(kit, corner, settings, fingers, vb=None):
     """Ma2 at its gate voltage: from the constant-gm bias if given, else where the termination_cell
@@ -130,6 +121,40 @@ def ma2_figures(kit, corner, settings, fingers, vb=None):
     return {"vb": vb, "rds": rds, "rds_ac": 1 / (values["gds"] * width),
             "c_mid": (values["cgd"] + values["cdb"]) * width}
 
+
+def network(kit, corner, cell, table, ma2, vg, vo, current, rg, c_out=0.0, c_vc=0.0, c_vg=0.0, stage=None):
+    """The small-signal elements of the cell at one state, for the equations. Ma1's bulk capacitance
+    to its gate (cgb) counts at VG, as the source of Ma2 and the substrate are AC ground."""
+    vs = current * ma2["rds"]
+    figures = {name: value * cell.ma1_width for name, value in table(vg - vs, vo - vs).items()}
+    elements = dict(gm=figures["gm"], cgs=figures["cgs"], rg=rg, rds=ma2["rds_ac"], gds=figures["gds"],
+                    gmb=figures["gmb"], cgd=figures["cgd"], c_out=figures["cdb"] + c_out,
+                    c_vg=figures["cgb"] + c_vg, c_mid=ma2["c_mid"],
+                    cc=mim_farad(cell.cc_side, cell.cc_side, cell.cc_units, corner.res),
+                    rbias=kit.resistor(RBIAS).value(cell.rbias_l, corner.res, corner.temp), c_vc=c_vc)
+    elements.update(stage or {})
+    return elements, figures
+
+
+def swing_terms(elements, frequency=100e6):
+    """Ma1's current per ampere switched as a + b/k: its part with the bias driver off, and the bias
+    driver's part per unit of 1/k. The swing is linear in 1/k, so two solves give both."""
+    _, ma1_none = equations.ac_share(frequency, k=1e12, z0=Z0, **elements)
+    _, ma1_one = equations.ac_share(frequency, k=1.0, z0=Z0, **elements)
+    return ma1_none, ma1_one - ma1_none
+
+
+def null_k(elements_by_state):
+    """The k that nulls Ma1's mean current swing under data: the least |a + b/k| over the states' mean."""
+    terms = [swing_terms(elements) for elements in elements_by_state]
+    a = np.mean([term[0] for term in terms])
+    b = np.mean([term[1] for term in terms])
+    inverse = -(a * np.conj(b)).real / abs(b) ** 2
+    return 1 / inverse
+
+
+# what the bench measures
+
 @dataclass
 class Prediction:
     corner: str
@@ -140,60 +165,108 @@ class Prediction:
     rl_min_db: float
     rl_loaded_min_db: float
     share_pct: float
+    ma1_ac_pct: float
     gm_ms: list
-    vg_v: list
+    vgb_v: float
     vo_v: list
+    vc_v: list
     ma1_ma: list
     ma1_step_pct: float
-    hold_ma: float
     rg_ohm: float
     k: float
+    zout_1m_ohm: float
+    zout_30_hz: float
+    coupling_hz: float
 
-def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUPPLY, vb=None, c_out=0.0, c_vg=0.0,
-                 loaded=(0.5e-12, 0.1e-12), fixed_k=None, stage=None):
+
+def predict_cell(kit, corner, cell, settings, rg_l, imod=40e-3, supply=LASER_SUPPLY, vb=None, c_out=0.0, c_vc=0.0,
+                 c_vg=0.0, loaded=(0.0, 0.0), fixed_k=None, stage=None):
     """What the termination_cell bench measures at a corner: both held states, their impedance at the
-    package plane, the least return loss over the band and the delivered share. Ma1's bulk capacitance
-    to its gate (cgb) counts at VG, as the source of Ma2 and the substrate are AC ground."""
+    package plane, the least return loss over the band with and without the loaded variant's
+    capacitance at OUT and VC, the AC share at 100 MHz with k following Rg, and where the coupling of
+    VG through Cc fades at the bottom of the band."""
     table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
     ma2 = ma2_figures(kit, corner, settings, cell.fingers, vb)
-    rds = ma2["rds"]
-    rg = kit.resistor("res_high_po_5p73").value(rg_l, corner.res, corner.temp)
-    k = fixed_k if fixed_k else equations.k_for(rg, Z0)
-    held = held_states(table, corner, cell, settings, rg, rds, imod, supply, k)
+    rg = kit.resistor(RG).value(rg_l, corner.res, corner.temp)
+    k = fixed_k if fixed_k else cell.kfac * equations.k_for(rg, Z0)
+    held = held_states(table, corner, cell, settings, rg, ma2["rds"], imod, supply, k)
 
     frequency = band()
-    marks = np.array([100e6, 2.5e9])
-    zout, zin_mark, zin_top, gm, rl, rl_loaded = [], [], [], [], [], []
-    for vg, vo, current in zip(held.vg, held.vo, held.ma1):
-        z, figures = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out, c_vg, stage)
+    low = np.logspace(4, 8, 201)
+    zout, zin_mark, zin_top, gm, rl, rl_loaded, shares, swings, zout_1m, zout_30 = ([] for _ in range(10))
+    for vo, current in zip(held.vo, held.ma1):
+        elements, figures = network(kit, corner, cell, table, ma2, held.vgb, vo, current, rg, c_out, c_vc, c_vg,
+                                    stage)
+        z = equations.zin(frequency, **elements)
         rl.append(equations.return_loss_db(equations.package_plane(z, frequency), Z0).min())
-        z_loaded, _ = zin_at(table, cell, rg, ma2, vg, vo, current, frequency, c_out + loaded[0], c_vg + loaded[1],
-                             stage)
+        loaded_elements = dict(elements, c_out=elements["c_out"] + loaded[0], c_vc=elements["c_vc"] + loaded[1])
+        z_loaded = equations.zin(frequency, **loaded_elements)
         rl_loaded.append(equations.return_loss_db(equations.package_plane(z_loaded, frequency), Z0).min())
-        z_marks, _ = zin_at(table, cell, rg, ma2, vg, vo, current, marks, c_out, c_vg, stage)
-        zout.append(float(abs(equations.package_plane(z_marks, marks)[0])))
-        zin_mark.append(float(abs(z_marks[0])))
-        zin_top.append(float(abs(z_marks[1])))
+        z_marks = equations.zin(MARKS, **elements)
+        zout.append(float(abs(equations.package_plane(z_marks, MARKS)[1])))
+        zin_mark.append(float(abs(z_marks[1])))
+        zin_top.append(float(abs(z_marks[2])))
+        zout_1m.append(float(abs(z_marks[0])))
+        over = low[np.abs(equations.zin(low, **elements)) > 30]
+        zout_30.append(float(over.max()) if over.size else 0.0)
+        share, swing = equations.ac_share(100e6, k=k, z0=Z0, **elements)
+        shares.append(abs(share))
+        swings.append(abs(swing))
         gm.append(figures["gm"] * 1e3)
 
-    # Ma1's current in both states with VG held at its mean, as the bench's cost figure
-    vg_mean = float(np.mean(held.vg))
-    held_ma1 = [ma1_current(table, cell, vg_mean, vo, rds) for vo in held.vo]
+    # coupling corner: where VG's share of VC falls to 1/sqrt(2) of its mid-band value, in the off state
+    elements, _ = network(kit, corner, cell, table, ma2, held.vgb, held.vo[0], held.ma1[0], rg, c_out, c_vc, c_vg,
+                          stage)
+    corner_hz = coupling_corner(elements)
     return Prediction(corner.name, supply, zout, zin_mark, zin_top, float(min(rl)), float(min(rl_loaded)),
-                      100 * (held.laser[1] - held.laser[0]) / imod, gm, held.vg, held.vo,
-                      [1e3 * value for value in held_ma1], 100 * (held_ma1[0] - held_ma1[1]) / held_ma1[0],
-                      1e3 * held.hold, rg, k)
+                      100 * float(np.mean(shares)), 100 * float(np.mean(swings)), gm, held.vgb, held.vo, held.vc,
+                      [1e3 * value for value in held.ma1], 100 * (held.ma1[0] - held.ma1[1]) / held.ma1[0],
+                      rg, k, max(zout_1m), max(zout_30), corner_hz)
+
+
+def coupling_corner(elements):
+    """The frequency at which VG follows VC by 1/sqrt(2) of its mid-band share, with VC driven and OUT
+    held, which is near 1/(2 pi Rbias (Cc + Cgs))."""
+    frequency = np.logspace(3, 9, 601)
+    rbias, cc = elements["rbias"], elements["cc"]
+    s = 2j * np.pi * frequency
+    # VG: Cc from VC, Rbias and its own capacitance to ground, and Ma1's gate with its source following
+    gate = elements["cgs"] / (1 + elements["gm"] * elements["rds"]) + elements["cgd"] + elements["c_vg"]
+    ratio = np.abs(s * cc / (s * (cc + gate) + 1 / rbias))
+    top = ratio[-1]
+    return float(np.interp(top / np.sqrt(2), ratio, frequency))
+
 
 # termination sizing
 
-def ma1_finger_for(kit, limits, settings, l, rg_l, vb_of):
+def kfac_for(kit, limits, settings, cell, rg_l, imod=40e-3):
+    """k over 1 + Rg/Z0 at tt that nulls Ma1's mean current swing at 100 MHz, in two passes because k
+    moves the off state's OUT level through Rg."""
+    tt = nominal(limits)
+    table = point(kit.device("nfet_01v8"), tt, cell.ma1_l, cell.ma1_finger_w)
+    ma2 = ma2_figures(kit, tt, settings, cell.fingers)
+    rg = kit.resistor(RG).value(rg_l, tt.res, tt.temp)
+    k = cell.kfac * equations.k_for(rg, Z0)
+    for _ in range(2):
+        held = held_states(table, tt, cell, settings, rg, ma2["rds"], imod, LASER_SUPPLY, k)
+        elements = [network(kit, tt, cell, table, ma2, held.vgb, vo, current, rg)[0]
+                    for vo, current in zip(held.vo, held.ma1)]
+        k = null_k(elements)
+    kfac = k / equations.k_for(rg, Z0)
+    low, high = settings.kfac_range
+    if not low <= kfac <= high:
+        raise SizingError(f"termination: the k that nulls Ma1's swing is {kfac:.3f} times 1 + Rg/Z0, outside "
+                          f"{low} to {high}; best {kfac:.3f}")
+    return round(kfac, 4)
+
+
+def ma1_finger_for(kit, limits, settings, cell, vb_of):
     """Ma1's finger width that centres |Zout| at 100 MHz, over the corners, both states and every laser
     supply, in the window of row 1."""
-    fingers = settings.replica_ratio * settings.replica_fingers
     centre = (limits.zout_min + limits.zout_max) / 2
 
     def error(finger_w):
-        low, high = impedance_values(kit, limits, settings, Cell(l, finger_w, fingers), rg_l, vb_of)
+        low, high = impedance_values(kit, limits, settings, replace(cell, ma1_finger_w=finger_w), cell.rg_l, vb_of)
         return (low[0] + high[0]) / 2 - centre
     low, high = settings.ma1_finger_range
     if error(low) * error(high) > 0:
@@ -203,26 +276,27 @@ def ma1_finger_for(kit, limits, settings, l, rg_l, vb_of):
     finger_w = brentq(error, low, high, xtol=0.005)
     return round(finger_w / 0.05) * 0.05
 
-def vg_capacitance(kit, limits, settings, cell, rg_l):
-    """Everything at VG besides Ma1: the drains that hold it at DC, sized from the range that this Rg
-    gives, the bias driver's cascode, and the servo input with the wiring."""
-    cases = vg_range(kit, limits, settings, cell, rg_l)
-    drains, drain_cap, span = vg_drains(kit, limits, settings, cases)
-    total = drain_cap + bias_driver_cascode(kit, limits, settings, rg_l) + settings.vg_allowance
-    return total, drains, span, cases
+
+def plates(settings, cell, cap="nom"):
+    """Cc's bottom plate with the wiring at VC, and its top plate with the wiring at VG."""
+    cc = mim_farad(cell.cc_side, cell.cc_side, cell.cc_units, cap)
+    return cc * settings.plate_bottom + settings.vc_wiring, cc * settings.plate_top + settings.vg_wiring
+
 
 def choose_rg(kit, limits, settings, cell):
-    """The least Rg whose delivered share, with k following Rg, holds row 3 with the steering margin at
-    every corner and laser-supply limit. Its return loss must then hold row 2 with the stage's
-    capacitance at OUT and VG, where the VG drains follow Rg through the current range."""
-    resistor = kit.resistor("res_high_po_5p73")
+    """The least Rg whose AC share, with k trimmed at tt and following Rg, holds row 3 with the steering
+    margin at every corner and laser-supply limit. Its return loss must then hold row 2 with the
+    switch drain at OUT, Cc's plates and the wiring, and the rest of VC's budget at VC."""
+    resistor = kit.resistor(RG)
     tt = nominal(limits)
     share_floor = limits.share_min + settings.share_margin_pct
     limits_of_supply = (settings.laser_supplies[0], settings.laser_supplies[-1])
     share = None
     for rg_nominal in settings.rg_grid:
         rg_l = resistor.length_for(rg_nominal, tt.res, tt.temp)
-        share = min(predict_cell(kit, corner, cell, settings, rg_l, supply=supply).share_pct
+        trial = replace(cell, rg_l=rg_l, rg=rg_nominal)
+        trial = replace(trial, kfac=kfac_for(kit, limits, settings, trial, rg_l))
+        share = min(predict_cell(kit, corner, trial, settings, rg_l, supply=supply).share_pct
                     for corner in crossings(kit, limits) for supply in limits_of_supply)
         if share >= share_floor:
             break
@@ -230,15 +304,48 @@ def choose_rg(kit, limits, settings, cell):
         raise SizingError(f"row delivered_current: no Rg up to {rg_nominal:.0f} ohm delivers "
                           f"{share_floor:.1f}% at every corner; best {share:.1f}%")
 
-    c_vg = vg_capacitance(kit, limits, settings, cell, rg_l)[0]
-    stage_rl = min(predict_cell(kit, corner, cell, settings, rg_l, supply=supply, c_out=settings.out_cap,
-                                c_vg=c_vg).rl_min_db
+    c_vc, c_vg = plates(settings, trial)
+    stage_rl = min(predict_cell(kit, corner, trial, settings, rg_l, supply=supply, c_out=settings.out_cap,
+                                c_vc=settings.vc_budget, c_vg=c_vg).rl_min_db
                    for corner in crossings(kit, limits) for supply in settings.laser_supplies) - settings.extraction_rl_db
     if stage_rl < limits.return_loss_min:
         raise SizingError(f"row return_loss: Rg = {rg_nominal:.0f} ohm, the least that delivers {share_floor:.1f}%, "
                           f"leaves {stage_rl:.2f} dB with {settings.out_cap * 1e12:g} pF at OUT and "
-                          f"{c_vg * 1e15:.0f} fF at VG after the extraction allowance; best {stage_rl:.2f} dB")
-    return rg_nominal, rg_l, share, stage_rl
+                          f"{settings.vc_budget * 1e15:.0f} fF at VC after the extraction allowance; "
+                          f"best {stage_rl:.2f} dB")
+    return trial, share, stage_rl
+
+
+def out_capacitance(kit, limits, settings, cell, switch_drain, c_vc):
+    """The MIM capacitor at OUT, on a grid from nothing, that lifts the least return loss over the
+    corners and laser supplies to row 2 after the extraction allowance, with switch A's drain and VC's
+    load in place. Capacitance at OUT cancels part of the inductive rise of Zin and the bond wire."""
+    _, c_vg = plates(settings, cell)
+    mim = 0.0
+    while True:
+        rl = min(predict_cell(kit, corner, cell, settings, cell.rg_l, supply=supply, c_out=switch_drain + mim,
+                              c_vc=c_vc, c_vg=c_vg).rl_min_db
+                 for corner in crossings(kit, limits) for supply in settings.laser_supplies)
+        rl -= settings.extraction_rl_db
+        if rl >= limits.return_loss_min:
+            return mim, rl
+        if switch_drain + mim + settings.out_mim_step > settings.out_cap_max + 1e-15:
+            raise SizingError(f"row return_loss: {(switch_drain + mim) * 1e12:.2f} pF at OUT leaves {rl:.2f} dB "
+                              f"after the extraction allowance, and more would pass the "
+                              f"{settings.out_cap_max * 1e12:g} pF allowed; best {rl:.2f} dB")
+        mim += settings.out_mim_step
+
+
+def out_mim(settings, farad):
+    """The MIM capacitor at OUT as square units no larger than the kit allows, or None for none."""
+    if farad <= 0:
+        return None
+    units = 1
+    while mim_farad(settings.cc_unit_max, settings.cc_unit_max, units, "nom") < farad:
+        units += 1
+    side = mim_side(farad, units)
+    return {"model": MIM_MODEL, "w_um": side, "l_um": side, "multiplier": units}
+
 
 def impedance_values(kit, limits, settings, cell, rg_l, vb_of):
     """The least and greatest |Zout| at 100 MHz over the corners, both states and every laser supply,
@@ -249,6 +356,7 @@ def impedance_values(kit, limits, settings, cell, rg_l, vb_of):
             prediction = predict_cell(kit, corner, cell, settings, rg_l, supply=supply, vb=vb_of[corner.name])
             values += [(value + settings.extraction_zout_ohm, corner.name, supply) for value in prediction.zout_ohm]
     return min(values), max(values)
+
 
 def impedance_span(kit, limits, settings, cell, rg_l, vb_of):
     """Row 1 with room for mismatch."""
@@ -261,11 +369,49 @@ def impedance_span(kit, limits, settings, cell, rg_l, vb_of):
                           f"{window[1]:.1f} ohm to leave room for mismatch; best {worst[0]:.2f} ohm")
     return low[0], high[0]
 
+
+def out_low(kit, limits, settings, cell, supply, imod):
+    """The least OUT level with switch A on at imod and the laser supply given, over every corner and
+    resistor corner the sizing covers, with VGB holding Ma1's mean current as the servo does."""
+    resistor = kit.resistor(RG)
+    least = None
+    for corner in crossings(kit, limits):
+        table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
+        stage = at_corner(settings, corner)
+        ma2 = ma2_figures(kit, corner, stage, cell.fingers)
+        for res in ("low", "high"):
+            rg = resistor.value(cell.rg_l, res, corner.temp)
+            k = cell.kfac * equations.k_for(rg, Z0)
+            held = held_states(table, corner, cell, stage, rg, ma2["rds"], imod, supply, k)
+            if least is None or held.vo[1] < least[0]:
+                least = (held.vo[1], corner.name, res)
+    return least
+
+
+def vc_low(kit, limits, settings, cell, supply, imod, fixed_k=None):
+    """VC's least level with the bias driver pulling (switch A off), by corner name, over the resistor
+    corners, at imod and the laser supply given: OUT's high level less Rg times Imod/k, with k
+    following Rg or fixed."""
+    resistor = kit.resistor(RG)
+    levels = {}
+    for corner in crossings(kit, limits):
+        table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
+        stage = at_corner(settings, corner)
+        ma2 = ma2_figures(kit, corner, stage, cell.fingers)
+        for res in ("low", "high"):
+            rg = resistor.value(cell.rg_l, res, corner.temp)
+            k = fixed_k or cell.kfac * equations.k_for(rg, Z0)
+            held = held_states(table, corner, cell, stage, rg, ma2["rds"], imod, supply, k)
+            levels[corner.name] = min(levels.get(corner.name, held.vc[0]), held.vc[0])
+    return levels
+
+
 def ma2_gate(kit, corner, settings, fingers, rds):
     """VB that holds Ma2 at rds with Ma1's current through it."""
     table = point(kit.device("nfet_01v8"), corner, kit.lmin, settings.ma2_finger_w)
     width = settings.ma2_finger_w * fingers
     return table_vgs(table, settings.ma1_current / width, max(settings.ma1_current * rds, 0.02))
+
 
 def ma2_rds(kit, corner, settings, fingers, vb):
     table = point(kit.device("nfet_01v8"), corner, kit.lmin, settings.ma2_finger_w)
@@ -275,76 +421,3 @@ def ma2_rds(kit, corner, settings, fingers, vb):
         vds = settings.ma1_current * rds
         return vds / drain_current(table, width, vb, vds) - rds
     return brentq(error, 0.5, 50, xtol=1e-5)
-
-# DC current range at VG
-
-def vg_range(kit, limits, settings, cell, rg_l):
-    """Net current that must be fed into VG in each static state, over Imod, the laser-supply limits,
-    the resistor corners and Imod 10% high. In a static state the servo holds VG at the replica gate
-    and the replica drain follows OUT, so Ma1 carries its design current."""
-    device = kit.device("nfet_01v8")
-    resistor = kit.resistor("res_high_po_5p73")
-    imods = [value * 1e-3 for value in limits.imod_ma] + [max(limits.imod_ma) * 1e-3 * settings.imod_high]
-    cases = []
-    for corner in crossings(kit, limits):
-        table = point(device, corner, cell.ma1_l, cell.ma1_finger_w)
-        stage = at_corner(settings, corner)
-        for res in ("low", "high"):
-            rg = resistor.value(rg_l, res, corner.temp)
-            k = equations.k_for(rg, Z0)
-            for supply in (settings.laser_supplies[0], settings.laser_supplies[-1]):
-                for imod in imods:
-                    for sink, bias in ((0.0, imod / k), (imod, 0.0)):
-                        vo, vg = static_state(table, cell, stage, rg, settings.rds, sink, supply)
-                        cases.append(dict(corner=corner.name, res=res, supply=supply, imod_ma=imod * 1e3,
-                                          ma1_ma=stage.ma1_current * 1e3,
-                                          state="on" if sink else "off", vg_v=vg, out_v=vo, rg_ohm=rg, k=k,
-                                          feed_ma=(bias - (vo - vg) / rg) * 1e3))
-    return cases
-
-def vg_drains(kit, limits, settings, cases):
-    """Sizes of the drains at VG at ss, 0 C and the lowest VDD, and their capacitance at VG at tt.
-    The source into VG is one PMOS from VDD, because the headroom above VG does not hold a cascode. VG
-    needs feeding only at the larger Imod settings, so the source is a copy of Imod, as large a share
-    of it as the worst case needs. The sink is a cascoded NMOS, and only its cascode's drain is at VG."""
-    nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
-    slow = Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
-    tt = nominal(limits)
-    feed_max = max(case["feed_ma"] for case in cases) * 1e-3
-    feed_min = min(case["feed_ma"] for case in cases) * 1e-3
-    vg_max = max(case["vg_v"] for case in cases)
-    vg_min = min(case["vg_v"] for case in cases)
-
-    # the source's share of Imod, and the sink that trims against it
-    share = max(max(case["feed_ma"] / case["imod_ma"] for case in cases), 0.0) * settings.source_margin
-    imod_max = max(case["imod_ma"] for case in cases) * 1e-3
-    source = share * imod_max
-    sink = max(share * case["imod_ma"] * 1e-3 - case["feed_ma"] * 1e-3 for case in cases)
-    headroom = kit.vdd_min - vg_max - settings.headroom_margin
-    drains = {}
-    for name, device, current, vds in (("source", pfet, source, headroom), ("sink", nfet, sink, vg_min / 2)):
-        if current <= 0:
-            continue
-        if vds < settings.least_vds:
-            raise SizingError(f"VG sits at up to {vg_max:.2f} V, which leaves {vds:.2f} V for the {name} at VG "
-                              f"with VDD at {kit.vdd_min} V; it needs {settings.least_vds} V (DR21)")
-        width, vgs = size_drain(point(device, slow, settings.drain_l, 1.0), current, vds, settings.drain_gain)
-        values = point(device, tt, settings.drain_l, 1.0)(vgs, vds)
-        drains[name] = dict(width=width, current=current, vgs=vgs, vds=vds,
-                            cap=(values["cgd"] + values["cdb"]) * width)
-    if "source" in drains:
-        drains["source"]["share"] = share
-    return drains, sum(drain["cap"] for drain in drains.values()), (feed_min, feed_max)
-
-def bias_driver_cascode(kit, limits, settings, rg_l):
-    """Drain capacitance at VG of the bias driver's cascode, which carries Imod/k at Imod 10% high
-    with Rg at its low corner, sized at ss, 0 C with half of VG across it."""
-    nfet = kit.device("nfet_01v8")
-    resistor = kit.resistor("res_high_po_5p73")
-    tt = nominal(limits)
-    slow = Corner("ss_cold", "ss", 0.0, kit.vdd_min, "nom")
-    k_low = equations.k_for(resistor.value(rg_l, "low", 0.0), Z0)
-    current = max(limits.imod_ma) * 1e-3 * settings.imod_high / k_low
-    width, vgs = size_drain(point(nfet, slow, settings.drain_l, 1.0), current, 0.45, settings.drain_gain)
-    values = point(nfet, tt, settings.drain_l, 1.0)(vgs, 0.45)
-    return (values["cgd"] + values["cdb"]) * width

@@ -25,15 +25,14 @@ def printed(output, name):
 
 def test_figures_by_hand(tmp_path):
     # The stand-in sinks 1.05 Imod at OUTB with INN high: +5%. With Imod at OUTB, VDD feeds 5 mA at
-    # 1.8 V and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 21.6 mW. The servo pulls 30 of
-    # its 100 uA. The replica sees 1.2 - 0.05 V against Ma1's mean of OUT less 0.06 V, where OUT is
-    # 0.8 V and 1.8 V.
+    # 1.8 V and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 21.6 mW. The replica sees
+    # 1.2 - 0.05 V against Ma1's mean of OUT less 0.06 V, where OUT is 0.8 V and 1.8 V. VC and VGB
+    # sit on sources of 0.7 and 1.1 V.
     figures, output = run_dc(tmp_path, stage="dc_stage_stub.sp", output=True)
     assert figures["imod_error_pct"] == pytest.approx(5.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(30.6, abs=1e-3)
-    assert printed(output, "servo_pull_ua") == pytest.approx([30.0, 30.0], abs=1e-3)
-    assert printed(output, "servo_low_margin_pct") == pytest.approx([30.0, 30.0], abs=1e-3)
-    assert printed(output, "servo_high_margin_pct") == pytest.approx([70.0, 70.0], abs=1e-3)
+    assert printed(output, "vc_v") == pytest.approx([0.7, 0.7], abs=1e-6)
+    assert printed(output, "vgb_v") == pytest.approx([1.1, 1.1], abs=1e-6)
     assert printed(output, "reps_mv") == pytest.approx([50.0, 50.0], abs=1e-3)
     assert printed(output, "cal_mv") == pytest.approx([45.0, 45.0], abs=1e-3)
     assert figures["replica_vds_offset_v"] == pytest.approx(1.15 - (1.3 - 0.06), abs=1e-4)

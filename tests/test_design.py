@@ -43,7 +43,7 @@ def test_missing_file(tmp_path):
 
 
 TERMINATION = SIZES["termination"]
-K = TERMINATION["k"]
+K_RG = 1 + TERMINATION["rg_ohm"] / TERMINATION["z0_ohm"]
 
 BAD_VALUES = [
     ("missing value", "termination", "rg_ohm", None, "rg_ohm is missing"),
@@ -52,8 +52,12 @@ BAD_VALUES = [
     ("length just under kit minimum", "termination.ma2", "l_um", 0.149, "under the kit"),
     ("Ma2 fingers just narrower than Ma1's", "termination.ma2", "finger_w_um",
      TERMINATION["ma1"]["finger_w_um"] - 0.05, "cannot be narrower"),
-    ("k just over 1% above 1 + Rg/Z0", "termination", "k", round(K * 1.0105, 4), "is not 1 \\+ Rg/Z0"),
-    ("k just over 1% below 1 + Rg/Z0", "termination", "k", round(K * 0.9895, 4), "is not 1 \\+ Rg/Z0"),
+    ("k just over 20% above 1 + Rg/Z0", "termination", "k", round(K_RG * 1.201, 4), "more than 20% from 1 \\+ Rg/Z0"),
+    ("k just over 20% below 1 + Rg/Z0", "termination", "k", round(K_RG * 0.799, 4), "more than 20% from 1 \\+ Rg/Z0"),
+    ("MIM at OUT below nothing", "output_stage", "out_mim_pf", -0.1, "out_mim_pf = -0.1 is not a number of 0 or more"),
+    ("MIM at OUT without its capacitor", "output_stage", "out_mim_pf", 0.3, "no table \\[output_stage.cout\\]"),
+    ("Cc without units", "termination.cc", "multiplier", None, "multiplier is missing"),
+    ("Rbias without a length", "termination.rbias", "l_um", None, "l_um is missing"),
     ("Ma2 finger count under Ma1's", "termination.ma2", "fingers", TERMINATION["ma1"]["fingers"] - 2,
      "equal finger counts"),
     ("Ma1 finger count under Ma2's", "termination.ma1", "fingers", TERMINATION["ma1"]["fingers"] - 2,
@@ -101,8 +105,8 @@ def test_bad_design(tmp_path, old, new, message):
 GOOD_VALUES = [
     ("length at kit minimum", "termination.ma1", "l_um", 0.15),
     ("Ma2 fingers as wide as Ma1's", "termination.ma2", "finger_w_um", TERMINATION["ma1"]["finger_w_um"]),
-    ("k just under 1% above 1 + Rg/Z0", "termination", "k", round(K * 1.0095, 4)),
-    ("k just under 1% below 1 + Rg/Z0", "termination", "k", round(K * 0.9905, 4)),
+    ("k just under 20% above 1 + Rg/Z0", "termination", "k", round(K_RG * 1.199, 4)),
+    ("k just under 20% below 1 + Rg/Z0", "termination", "k", round(K_RG * 0.801, 4)),
     ("constant-gm ratio just over one", "constant_gm", "a", 1.01),
 ]
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 import skrf
@@ -101,6 +103,128 @@ def test_zin_rejects_bad_input():
         eq.zin(1e9, gm=0.04, cgs=0.3e-12, rg=150, c_shunt=40e-12)
     with pytest.raises(ValueError):
         eq.zin(-1e9, gm=0.04, cgs=0.3e-12, rg=150)
+
+
+# the AC-coupled gate
+
+COUPLED = dict(gm=0.0457, cgs=0.25e-12, rg=150, rds=7.5, gds=2e-3, cgd=0.06e-12, c_out=0.5e-12, c_vg=0.03e-12,
+               c_mid=0.3e-12, gmb=8e-3, cc=5e-12, rbias=20e3, c_vc=0.11e-12, g_vc=0.1e-3)
+
+
+def test_coupled_gate_at_dc_is_a_current_source():
+    # Cc is open, so VG sits at VGB and Ma1 over Ma2 is a current source; Rg ends on VC, which has
+    # only g_vc, so Rg and g_vc form a path of their own beside it
+    stack = 7.5 + (1 + (0.0457 + 8e-3) * 7.5) / 2e-3
+    side = 150 + 1 / 0.1e-3
+    assert eq.zin(0.0, **COUPLED) == pytest.approx(1 / (1 / stack + 1 / side), rel=1e-9)
+
+
+def test_coupled_gate_with_cc_short_is_the_plain_cell():
+    # with Cc far larger and Rbias far higher, VC and VG are one node in the band
+    plain = dict(COUPLED, c_vg=COUPLED["c_vg"] + COUPLED["c_vc"])
+    for key in ("cc", "rbias", "c_vc", "g_vc"):
+        plain.pop(key)
+    short = dict(COUPLED, cc=1e-6, rbias=1e12, g_vc=0.0)
+    assert eq.zin(FREQUENCIES[1:], **short) == pytest.approx(eq.zin(FREQUENCIES[1:], **plain), rel=1e-4)
+
+
+def test_coupled_gate_against_ngspice(tmp_path):
+    deck = f"""termination cell small-signal network with the gate AC-coupled
+iin 0 out dc 0 ac 1
+rg out vc {COUPLED['rg']}
+cc vc vg {COUPLED['cc']}
+rbias vg 0 {COUPLED['rbias']}
+cvc vc 0 {COUPLED['c_vc']}
+rvc vc 0 {1 / COUPLED['g_vc']}
+cgd vg out {COUPLED['cgd']}
+cvg vg 0 {COUPLED['c_vg']}
+cout out 0 {COUPLED['c_out']}
+gma1 out mid vg mid {COUPLED['gm']}
+gmb1 out mid 0 mid {COUPLED['gmb']}
+rgds out mid {1 / COUPLED['gds']}
+cgs vg mid {COUPLED['cgs']}
+rds mid 0 {COUPLED['rds']}
+cmid mid 0 {COUPLED['c_mid']}
+.control
+ac lin 3 1e6 1e9
+let zin_real = real(v(out))
+let zin_imag = imag(v(out))
+print zin_real[0] zin_imag[0] zin_real[2] zin_imag[2]
+.endc
+.end
+"""
+    output = run_spice(deck, tmp_path)[1]
+    values = [float(value) for value in re.findall(r"= (\S+)", output)[-4:]]
+    assert eq.zin(1e6, **COUPLED) == pytest.approx(values[0] + 1j * values[1], rel=5e-3)
+    assert eq.zin(1e9, **COUPLED) == pytest.approx(values[2] + 1j * values[3], rel=5e-3)
+
+
+def test_ac_share_by_hand():
+    # Ma1 ideal (gm, gds, no capacitance, rds and the package left out), Cc a short and Rbias open:
+    # VC = VG and Rg carries 1/k into OUT's node, so
+    # v_out (1/z0 + gm + gds) = -1 + 1/k - gm rg/k, the load takes -v_out/z0 and Ma1 gm v_vc + gds v_out
+    gm, gds, rg, k, z0 = 0.05, 2e-3, 150.0, 6.8, 25.0
+    load, ma1 = eq.ac_share(1e8, gm=gm, cgs=0.0, rg=rg, k=k, z0=z0, gds=gds, cc=1e-3, rbias=1e15, bond_h=0.0,
+                            pin_f=0.0)
+    out = (-1 + 1 / k - gm * rg / k) / (1 / z0 + gm + gds)
+    vc = out + rg / k
+    assert load == pytest.approx(-out / z0, rel=1e-6)
+    assert ma1 == pytest.approx(gm * vc + gds * out, rel=1e-6)
+
+    # with k = 1 + rg/z0 and no gds VC stays still and the share is rg/(rg + z0)
+    load, ma1 = eq.ac_share(1e8, gm=gm, cgs=0.0, rg=rg, k=1 + rg / z0, z0=z0, cc=1e-3, rbias=1e15, bond_h=0.0,
+                            pin_f=0.0)
+    assert load == pytest.approx(rg / (rg + z0), rel=1e-6)
+    assert abs(ma1) < 1e-9
+
+
+def test_ac_share_against_ngspice(tmp_path):
+    k = 6.5
+    deck = f"""termination cell driven by the switch and the bias driver in anti-phase into z0
+isw out 0 dc 0 ac 1
+idrv 0 vc dc 0 ac {1 / k}
+rg out vc {COUPLED['rg']}
+cc vc vg {COUPLED['cc']}
+rbias vg 0 {COUPLED['rbias']}
+cvc vc 0 {COUPLED['c_vc']}
+rvc vc 0 {1 / COUPLED['g_vc']}
+cgd vg out {COUPLED['cgd']}
+cvg vg 0 {COUPLED['c_vg']}
+cout out 0 {COUPLED['c_out']}
+vma1 out d1 0
+gma1 d1 mid vg mid {COUPLED['gm']}
+gmb1 d1 mid 0 mid {COUPLED['gmb']}
+rgds d1 mid {1 / COUPLED['gds']}
+cgs vg mid {COUPLED['cgs']}
+rds mid 0 {COUPLED['rds']}
+cmid mid 0 {COUPLED['c_mid']}
+cpin out 0 0.2p
+lbond out pkg 0.5n
+vload pkg load 0
+rload load 0 25
+.control
+ac lin 1 1e8 1e8
+let share = mag(i(vload))
+let swing = mag(i(vma1))
+print share swing
+.endc
+.end
+"""
+    figures = run_spice(deck, tmp_path)[0]
+    load, ma1 = eq.ac_share(1e8, k=k, z0=25.0, **COUPLED)
+    assert abs(load) == pytest.approx(figures["share"], rel=1e-3)
+    assert abs(ma1) == pytest.approx(figures["swing"], rel=1e-3)
+
+
+def test_coupled_gate_rejects_bad_input():
+    with pytest.raises(ValueError, match="cc and rbias go together"):
+        eq.zin(1e9, gm=0.04, cgs=0.3e-12, rg=150, cc=5e-12)
+    with pytest.raises(ValueError, match="c_vc and g_vc need the coupled gate"):
+        eq.zin(1e9, gm=0.04, cgs=0.3e-12, rg=150, c_vc=0.1e-12)
+    with pytest.raises(ValueError, match="rbias must be positive"):
+        eq.zin(1e9, gm=0.04, cgs=0.3e-12, rg=150, cc=5e-12, rbias=0.0)
+    with pytest.raises(ValueError, match="k must be positive"):
+        eq.ac_share(1e8, gm=0.04, cgs=0.3e-12, rg=150, k=-7.0, z0=25.0)
 
 
 # package plane and reflection

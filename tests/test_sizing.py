@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from bench import KIT, LIMITS, ROOT
-from reed_match import corners, sizing, termination
+from reed_match import corners, design, sizing, termination
 from reed_match.cli import main
 
 LIMITS_TEXT = LIMITS.read_text()
@@ -68,28 +68,43 @@ def test_target_that_no_size_meets(tmp_path, old, new, message):
 
 # picks of the least and greatest, fed unequal values in both orders
 
-def case(feed, vg=1.1, imod=40.0):
-    return {"feed_ma": feed, "vg_v": vg, "imod_ma": imod}
-
-
-@pytest.mark.parametrize("cases", [[case(-3.0, 1.0, 10.0), case(2.0, 1.15)], [case(2.0, 1.15), case(-3.0, 1.0, 10.0)]])
-def test_vg_drains_take_both_ends_of_the_range(cases):
-    # the source is a share of Imod: 2 mA at 40 mA with the margin, so 0.55 mA at 10 mA, where the
-    # sink takes that and the 3 mA that VG sheds
+@pytest.mark.parametrize("step_db, mim_pf", [(0.1001, 0.2), (0.0999, 0.3)])
+def test_least_mim_at_out_that_holds_the_return_loss(monkeypatch, step_db, mim_pf):
+    # 9.8 dB after the allowance with the switch drain alone, rising by step_db for each 0.1 pF more,
+    # so two steps hold 10 dB when a step is just over 0.1 dB, and three when it is just under
     limits = corners.read_limits(LIMITS)
-    drains, _, span = termination.vg_drains(KIT, limits, corners.Settings(), cases)
-    assert span == pytest.approx((-3e-3, 2e-3))
-    assert drains["source"]["share"] == pytest.approx(2 / 40 * 1.1)
-    assert drains["source"]["current"] == pytest.approx(2e-3 * 1.1)
-    assert drains["sink"]["current"] == pytest.approx(2e-3 * 1.1 / 4 + 3e-3)
-    assert drains["source"]["vds"] == pytest.approx(KIT.vdd_min - 1.15 - 0.05)
-    assert drains["sink"]["vds"] == pytest.approx(0.5)
+    settings = corners.Settings()
+    drain = 0.8e-12
+
+    def predict(kit, corner, cell, settings_, rg_l, supply, c_out, c_vc, c_vg):
+        return SimpleNamespace(rl_min_db=9.8 + settings.extraction_rl_db + (c_out - drain) / 0.1e-12 * step_db)
+    monkeypatch.setattr(termination, "predict_cell", predict)
+    monkeypatch.setattr(termination, "plates", lambda *args: (0.0, 0.0))
+    mim, rl = termination.out_capacitance(KIT, limits, settings, SimpleNamespace(rg_l=1.0), drain, 0.1e-12)
+    assert mim * 1e12 == pytest.approx(mim_pf, abs=1e-6)
+    assert rl >= 10
 
 
-def test_vg_without_headroom_for_its_source():
+def test_capacitance_at_out_that_would_pass_its_limit(monkeypatch):
     limits = corners.read_limits(LIMITS)
-    with pytest.raises(corners.SizingError, match="DR21"):
-        termination.vg_drains(KIT, limits, corners.Settings(), [case(2.0, 1.45), case(-1.0, 1.0)])
+    settings = corners.Settings()
+    monkeypatch.setattr(termination, "predict_cell", lambda *args, **kwargs: SimpleNamespace(rl_min_db=9.0))
+    monkeypatch.setattr(termination, "plates", lambda *args: (0.0, 0.0))
+    with pytest.raises(corners.SizingError, match=r"row return_loss: 1\.50 pF at OUT leaves 8\.60 dB"):
+        termination.out_capacitance(KIT, limits, settings, SimpleNamespace(rg_l=1.0), 0.8e-12, 0.1e-12)
+
+
+@pytest.mark.parametrize("kfac, stops", [(0.801, False), (0.799, True), (1.199, False), (1.201, True)])
+def test_k_that_nulls_the_swing_within_its_bounds(monkeypatch, kfac, stops):
+    limits = corners.read_limits(LIMITS)
+    cell = termination.cell_of(design.load(ROOT / "designs/sky130/design.toml"))
+    rg = KIT.resistor(termination.RG).value(cell.rg_l, "nom", 27.0)
+    monkeypatch.setattr(termination, "null_k", lambda elements: kfac * (1 + rg / 25.0))
+    if stops:
+        with pytest.raises(corners.SizingError, match="outside 0.8 to 1.2"):
+            termination.kfac_for(KIT, limits, corners.Settings(), cell, cell.rg_l)
+    else:
+        assert termination.kfac_for(KIT, limits, corners.Settings(), cell, cell.rg_l) == pytest.approx(kfac, abs=1e-4)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -121,12 +136,13 @@ def test_least_rg_that_holds_the_share(monkeypatch, shares):
     resistor = KIT.resistor("res_high_po_5p73")
     lengths = {round(resistor.length_for(float(rg), "nom", 27), 6): rg for rg in range(120, 255, 5)}
 
-    def predict(kit, corner, cell, settings, rg_l, supply, c_out=0.0, c_vg=0.0):
+    def predict(kit, corner, cell, settings, rg_l, supply, c_out=0.0, c_vc=0.0, c_vg=0.0):
         rg = lengths[round(rg_l, 6)]
         share = shares.get(rg, 90.0) + (0.5 if corner.name == "tt" else 0.0)
         return SimpleNamespace(share_pct=share, rl_min_db=12.0)
     monkeypatch.setattr(termination, "predict_cell", predict)
-    monkeypatch.setattr(termination, "vg_capacitance", lambda *args: (0.1e-12, {}, (0, 0), []))
-    rg, _, share, _ = termination.choose_rg(KIT, limits, corners.Settings(), None)
+    monkeypatch.setattr(termination, "kfac_for", lambda *args: 0.95)
+    cell = termination.Cell(0.18, 3.4, 50, 1.0, 150.0, 28.7, 3, 2.75)
+    chosen, share, _ = termination.choose_rg(KIT, limits, corners.Settings(), cell)
     least = min(rg for rg, value in shares.items() if value >= 81.0)
-    assert (rg, share) == (least, shares[least])
+    assert (chosen.rg, share, chosen.kfac) == (least, shares[least], 0.95)

@@ -1,9 +1,9 @@
-import re
+import math
 
 import pytest
 
 from bench import KIT, LIMITS, ROOT, run_deck
-from reed_match import constant_gm, corners, design, equations, termination
+from reed_match import constant_gm, corners, design, termination
 
 DESIGN = design.load(ROOT / "designs/sky130/design.toml")
 SETTINGS = corners.Settings()
@@ -51,7 +51,7 @@ def run_text(folder, text, corner, name="deck.sp"):
 def run_cell(folder, corner, sink_ma, replace=None):
     change = {".include ../build/sky130/termination.spice": f".include {SIM / 'termination.spice'}",
               ".param sink_ma=0": f".param sink_ma={sink_ma}",
-              "  print out_v vg_v vb_v repg_v\n": "  print out_v vg_v vb_v repg_v\n  let mid_v = v(xdut.mid)\n  print mid_v\n"}
+              "  print out_v vc_v vg_v vb_v\n": "  print out_v vc_v vg_v vb_v\n  let mid_v = v(xdut.mid)\n  print mid_v\n"}
     change.update(replace or {})
     return run_deck("termination_cell.sp", folder, change, corner=corner)
 
@@ -98,7 +98,7 @@ def test_impedance_inside_the_package(bench, predicted, corner, state):
     assert top == pytest.approx(figures["zin_2g5_ohm"], rel=0.15)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_least_return_loss(bench, predicted, corner):
     simulated = min(bench[corner, state]["rl_min_db"] for state in (0, 1))
     guess = compared("least return loss, rl_min_db", corner, "both", predicted[corner].rl_min_db, simulated)
@@ -124,78 +124,70 @@ def test_rds_of_ma2_from_the_constant_gm_bias(tmp_path, corner):
     assert compared("Rds of Ma2, ohm", corner, "-", rds, figures["rds_ohm"]) == pytest.approx(figures["rds_ohm"], rel=0.10)
 
 
-def test_zin_with_capacitance_at_vg(tmp_path, predicted):
-    # 0.1 pF more at VG, which the bare analysis then carries (review case DR2)
-    figures = run_cell(tmp_path, "tt", 0, {"cvg_added vg 0 0": "cvg_added vg 0 0.1p"})
-    loaded = termination.predict_cell(KIT, CORNERS["tt"], CELL, SETTINGS, CELL.rg_l, c_vg=0.1e-12)
-    guess = compared("|Zin| at 2.5 GHz, 0.1 pF at VG, ohm", "tt", "off", loaded.zin_2g5_ohm[0], figures["zin_2g5_ohm"])
+def test_zin_with_the_stage_load(tmp_path):
+    # the loaded variant's capacitance at OUT and VC, which the bare analysis then carries
+    load = (DESIGN["termination"]["loaded_out_pf"] * 1e-12, DESIGN["termination"]["loaded_vc_ff"] * 1e-15)
+    figures = run_cell(tmp_path, "tt", 0, {"cout_added out 0 0": f"cout_added out 0 {load[0]}",
+                                           "cvc_added vc 0 0": f"cvc_added vc 0 {load[1]}"})
+    loaded = termination.predict_cell(KIT, CORNERS["tt"], CELL, SETTINGS, CELL.rg_l, c_out=load[0], c_vc=load[1])
+    guess = compared("|Zin| at 2.5 GHz, stage load, ohm", "tt", "off", loaded.zin_2g5_ohm[0], figures["zin_2g5_ohm"])
     assert guess == pytest.approx(figures["zin_2g5_ohm"], rel=0.15)
-    assert loaded.zin_2g5_ohm[0] > predicted["tt"].zin_2g5_ohm[0]
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_ma1_current_change_between_states(bench, predicted, corner):
-    # review case DR6, with VG and VB held as the bench holds them
+    # review case DR6: with Cc open at DC, VG sits at VGB in both states
     guess = compared("Ma1 current change, ma1_step_pct", corner, "both", predicted[corner].ma1_step_pct,
                      bench[corner, 0]["ma1_step_pct"])
     assert guess == pytest.approx(bench[corner, 0]["ma1_step_pct"], rel=0.25)
 
 
-@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
-def test_delivered_share_at_the_resistor_corners(bench, predicted, corner):
-    # review case DR7: ss_hot has the resistors high and ff_cold low, with k following Rg
-    guess = compared("delivered share, share_pct", corner, "both", predicted[corner].share_pct, bench[corner, 0]["share_pct"])
-    assert guess == pytest.approx(bench[corner, 0]["share_pct"], abs=1.0)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_ac_share(bench, predicted, corner):
+    # review case DR7: ss_hot has the resistors high and ff_cold low, with k following Rg; the
+    # prediction is the mean over the two states
+    simulated = (bench[corner, 0]["share_ac_pct"] + bench[corner, 1]["share_ac_pct"]) / 2
+    guess = compared("AC share at 100 MHz, share_ac_pct", corner, "both", predicted[corner].share_pct, simulated)
+    assert guess == pytest.approx(simulated, abs=1.0)
 
 
-def test_compensation_current_at_40_ma(bench, predicted):
-    # review case DR15: equation 3-12 on the off state's levels is the current that must be fed into
-    # VG, the bench's hold, with its sign; and Rg carries current out of VG in the on state
-    off, on = bench["tt", 0], bench["tt", 1]
-    ic = equations.compensation_current(off["out_v"], off["vg_v"], off["k"], corners.Z0, IMOD)
-    assert ic < 0
-    compared("Ic of equation 3-12 against the hold, mA", "tt", "off", ic * 1e3, -off["hold_ma"])
-    assert ic == pytest.approx(-off["hold_ma"] * 1e-3, rel=0.02)
-
-    simulated = (on["out_v"] - on["vg_v"]) / on["rg_ohm"]
-    guess = predicted["tt"]
-    assert simulated < 0
-    rg_current = compared("Rg current out of VG at 40 mA, mA", "tt", "on",
-                          1e3 * (guess.vo_v[1] - guess.vg_v[1]) / guess.rg_ohm, 1e3 * simulated)
-    assert rg_current == pytest.approx(1e3 * simulated, rel=0.10)
+def test_k_nulls_the_swing_of_ma1(tmp_path, bench):
+    # The tool's k holds Ma1's current at 100 MHz near still at tt: with k 10% either side the bench
+    # reads a larger swing in each state.
+    for state, sink_ma in enumerate((0, 40)):
+        for factor in (0.9, 1.1):
+            (tmp_path / f"{state}_{factor}").mkdir()
+        swings = [run_cell(tmp_path / f"{state}_{factor}", "tt", sink_ma,
+                           {".include ../build/sky130/termination_params.spice":
+                            f".include {ROOT / 'build/sky130/termination_params.spice'}\n"
+                            f".param kfac={CELL.kfac * factor}"})["ma1_ac_pct"] for factor in (0.9, 1.1)]
+        assert min(swings) > bench["tt", state]["ma1_ac_pct"]
 
 
-@pytest.fixture(scope="module")
-def vg_cases():
-    cases = termination.vg_range(KIT, corners.read_limits(LIMITS), SETTINGS, CELL, CELL.rg_l)
-    return min(cases, key=lambda case: case["feed_ma"]), max(cases, key=lambda case: case["feed_ma"])
+def test_coupling_corner_by_hand(predicted):
+    # 1/(2 pi Rbias (Cc + Cgs)) with Rbias and Cc at their design values and Cgs as 2/3 Cox W L,
+    # Cox about 8.3 fF/um2 for the kit's 4.1 nm of oxide
+    ma1 = DESIGN["termination"]["ma1"]
+    cgs = 2 / 3 * 8.3e-15 * ma1["finger_w_um"] * ma1["fingers"] * ma1["l_um"]
+    by_hand = 1 / (2 * math.pi * SETTINGS.rbias * (SETTINGS.cc + cgs))
+    guess = compared("coupling corner, Hz", "tt", "off", predicted["tt"].coupling_hz, by_hand)
+    assert guess == pytest.approx(by_hand, rel=0.15)
 
 
-@pytest.mark.parametrize("end", [0, 1])
-def test_vg_range_ends(tmp_path, vg_cases, end):
-    # review case DR20: the two ends of the net DC current at VG against operating points
-    case = vg_cases[end]
-    corner = CORNERS.get(case["corner"]) or corners.Corner("ss_cold", "ss", 0.0, KIT.vdd_min)
-    params = DESIGN["termination"]
-    values = {"laser_supply": case["supply"], "vg_level": case["vg_v"],
-              "sink_ma": case["imod_ma"] if case["state"] == "on" else 0,
-              "bias_ma": case["imod_ma"] / case["k"] if case["state"] == "off" else 0,
-              "ma1_current": params["ma1_current_ma"] * 1e-3, "replica_ratio": params["replica_ratio"],
-              "rds": params["rds_ohm"], "ma2_l": params["ma2"]["l_um"],
-              "replica_w": params["ma2"]["finger_w_um"] * params["replica"]["fingers"],
-              "replica_nf": params["replica"]["fingers"]}
-    text = (ROOT / "tests/cases/vg_static_state.sp").read_text()
-    replace = {}
-    for name, value in values.items():
-        line = re.search(rf"(?m)^\.param {name}=\S+$", text)[0]
-        replace[line] = f".param {name}={value:.6g}"
-    figures = run_deck(ROOT / "tests/cases/vg_static_state.sp", tmp_path, replace,
-                       corner=(corner.process, case["res"], corner.temp))
-    # The table's device is two fingers wide, and at ss and ff a wide device's threshold sits a
-    # little apart from it, so VG at the predicted replica gate gives Ma1 within a few per cent.
-    assert figures["ma1_ma"] == pytest.approx(params["ma1_current_ma"], rel=0.06)
-    assert figures["out_v"] == pytest.approx(case["out_v"], abs=0.02)
-    label = f"{case['corner']}/{case['res']}"
-    compared(f"VG feed, {case['imod_ma']:.0f} mA, {case['supply']} V, mA", label, case["state"], case["feed_ma"],
-             figures["feed_ma"])
-    assert figures["feed_ma"] == pytest.approx(case["feed_ma"], rel=0.05)
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_where_zout_passes_30_ohm(bench, predicted, corner):
+    # where the coupling fades, the bench's sweep has 50 points a decade, so 5% is its own step
+    simulated = max(bench[corner, state]["zout_30_hz"] for state in (0, 1))
+    guess = compared("|Zout| over 30 ohm below, Hz", corner, "both", predicted[corner].zout_30_hz, simulated)
+    assert guess == pytest.approx(simulated, rel=0.15)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_out_and_vc_levels(bench, predicted, corner):
+    # OUT's low level with the gate AC-coupled, and VC under OUT's high level by Rg Imod/k (DR31)
+    for state in (0, 1):
+        figures = bench[corner, state]
+        out = compared("OUT, out_v", corner, STATES[state], predicted[corner].vo_v[state], figures["out_v"])
+        vc = compared("VC, vc_v", corner, STATES[state], predicted[corner].vc_v[state], figures["vc_v"])
+        assert out == pytest.approx(figures["out_v"], abs=0.02)
+        assert vc == pytest.approx(figures["vc_v"], abs=0.02)

@@ -10,6 +10,11 @@ proc paint_box {type x1 y1 x2 y2} {
     paint $type
 }
 
+proc erase_box {type x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    erase $type
+}
+
 # Box tool position in um. Puts the display units back afterwards, because
 # the device generators read the box in whatever units are set.
 proc box_in_um {} {
@@ -17,6 +22,24 @@ proc box_in_um {} {
     units microns
     set values [box values]
     units {*}$saved
+    return $values
+}
+
+# Instance of a generated cell, turned by orientation, with the lower left
+# corner of its bounding box at x1 y1. Returns that box in um.
+proc place_cell {cell id orientation x1 y1} {
+    box values 0 0 0 0
+    getcell $cell $orientation
+    identify $id
+    return [move_cell $id $x1 $y1]
+}
+
+proc move_cell {id x1 y1} {
+    select cell $id
+    move to [on_grid $x1]um [on_grid $y1]um
+    select cell $id
+    set values [box_in_um]
+    select clear
     return $values
 }
 
@@ -48,14 +71,19 @@ proc bus_vias {centers width x1 y1 x2 y2} {
     }
 }
 
-# Metal3 over a bus, open around a metal3 route that crosses it, with a
-# via2 block over each strap that feeds the bus. The opening keeps 0.4 um,
+# Metal3 over a bus, open around each metal3 route that crosses it, with a
+# via2 block over each strap that feeds the bus. The openings keep 0.4 um,
 # the spacing to metal3 wider than 3 um.
-proc bus_metal3 {bus centers block_w route} {
+proc bus_metal3 {bus centers block_w routes} {
     lassign $bus x1 y1 x2 y2
-    lassign $route route_x1 - route_x2 -
-    foreach {piece_x1 piece_x2} [list $x1 [expr {$route_x1 - 0.40}] \
-            [expr {$route_x2 + 0.40}] $x2] {
+    set edges [list $x1]
+    foreach route [lsort -real -index 0 $routes] {
+        lassign $route route_x1 - route_x2 -
+        lappend edges [expr {$route_x1 - 0.40}] [expr {$route_x2 + 0.40}]
+    }
+    lappend edges $x2
+    foreach {piece_x1 piece_x2} $edges {
+        if {$piece_x2 - $piece_x1 < 0.30} continue
         paint_box metal3 $piece_x1 $y1 $piece_x2 $y2
         foreach xc $centers {
             set via_x1 [expr {max($piece_x1 + 0.10, $xc - $block_w / 2.0)}]
@@ -67,8 +95,12 @@ proc bus_metal3 {bus centers block_w route} {
     }
 }
 
-proc port_label {name type x1 y1 x2 y2 index} {
+proc net_label {name type x1 y1 x2 y2} {
     box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name c $type
+}
+
+proc port_label {name type x1 y1 x2 y2 index} {
+    net_label $name $type $x1 $y1 $x2 $y2
     port make $index
 }

@@ -63,7 +63,8 @@ SKY130 = {
     "library": "libs.tech/combined/sky130.lib.spice",
     "devices": {"nfet_01v8": DeviceKind("sky130_fd_pr__nfet_01v8", "n"),
                 "pfet_01v8": DeviceKind("sky130_fd_pr__pfet_01v8", "p")},
-    "resistors": {"res_high_po_5p73": ResistorKind("sky130_fd_pr__res_high_po_5p73", 5.73)},
+    "resistors": {"res_high_po_5p73": ResistorKind("sky130_fd_pr__res_high_po_5p73", 5.73),
+                  "res_xhigh_po_0p35": ResistorKind("sky130_fd_pr__res_xhigh_po_0p35", 0.35)},
 }
 KITS = {"sky130": SKY130}
 

@@ -9,12 +9,11 @@ bout OUT VSS i = 12m + {imod_ma}*1m*(v(INP) > v(INN) ? 1 : 0)
 ivdd VDD VSS 5m
 xterm REPD REPS VSS term_stub
 xpair VSS pair_stub
-xsink VSS sink_stub
 vrepd REPD VSS 1.2
 * nets that the bench sets its first guesses on
-rvg VG VSS 1k
+vvc VC VSS 0.7
+vvgb VGB VSS 1.1
 rvb VB VSS 1k
-rservo SERVO VSS 1k
 rpb PB VSS 1k
 vreps REPS VSS 0.05
 vcal CAL VSS 0.045
@@ -39,10 +38,3 @@ xmsb DSB G VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
 vdt DT VSS 0.45
 xmt DT G VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
 .ends pair_stub
-
-.subckt sink_stub VSS
-iv1 VSS DV1 30u
-xmsv1 DV1 DV1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-ist VSS DST 100u
-xmst DST DST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-.ends sink_stub

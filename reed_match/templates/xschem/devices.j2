@@ -22,9 +22,10 @@ C {lab_pin.sym} {{ x + 20 }} {{ y }} 2 0 {name=l{{ name }}k sig_type=std_logic l
 {%- endmacro %}
 
 {% macro resistor(name, x, y, plus, minus, body, device) -%}
-C {sky130_fd_pr/res_high_po_5p73.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
+{%- set symbol = device.model | replace("sky130_fd_pr__", "") %}
+C {sky130_fd_pr/{{ symbol }}.sym} {{ x }} {{ y }} 0 0 {name={{ name }}
 L={{ device.l_um }}
-model=res_high_po_5p73
+model={{ symbol }}
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} {{ x }} {{ y - 30 }} 0 0 {name=l{{ name }}p sig_type=std_logic lab={{ plus }}}
