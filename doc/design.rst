@@ -4,9 +4,11 @@ Output stage design notes
 The termination cell
 --------------------
 
-The termination is the part of the output stage that gives OUT its 25 ohm source match. Ma1 sits on top of Ma2. Ma1's gate (VG) is tied back to OUT through Rg, and Ma2 runs in deep triode from a gate bias (VB) that the constant-gm bias will supply. For a wave coming back from the laser nothing drives VG, so VG follows OUT through Rg and Ma1 acts as a diode. The impedance at OUT is then about 1/gm of Ma1 plus the channel resistance of Ma2, and above the zero at 1/(Cgs Rg) it rises like an inductor (Active Back-Termination thesis, equation 3-9). For the data signal the bias driver holds VG still, so OUT sees only Rg in parallel with the line.
+The termination is the part of the output stage that gives OUT its 25 ohm source match. Ma1 sits on top of Ma2, which runs in deep triode from a gate bias (VB) that the constant-gm bias supplies. Rg runs from OUT to VC, where the bias driver pulls, and a MIM capacitor Cc couples VC to Ma1's gate, VG. VG takes its DC level from VGB through Rbias, a poly resistor of about 20 kohm, and no DC current flows in Rbias, so Ma1's gate sits exactly at VGB. For a wave coming back from the laser nothing drives the bias driver, so VC and VG follow OUT through Rg and Ma1 acts as a diode. The impedance at OUT is then about 1/gm of Ma1 plus the channel resistance of Ma2, and above the zero at 1/(Cgs Rg) it rises like an inductor (Active Back-Termination thesis, equation 3-9). For the data signal the bias driver holds VC still, so OUT sees only Rg in parallel with the line.
 
-A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD, REPS) lets the DC servo set Ma1's current. In the cell bench an ideal loop drives the replica's gate so that it carries 1/25 of the wanted Ma1 current. In the stage the replica's gate sits on VG and the servo holds the replica's current instead (The whole stage, below).
+The gate is AC-coupled because OUT's DC level moves with the laser supply, the laser's forward voltage and Imod, while Ma1's gate must sit near 1.1 V, and the drains that held the gate at DC in the first stage loaded it far more than the match allows (DR28). Below the coupling corner, 1/(2 pi Rbias (Cc + Cgs)), Ma1 is a current source and the cell no longer matches, so the return-loss band starts at 10 MHz. VC settles at OUT's low level in both data states, because Rg carries only the bias driver's current, which is zero with switch A on and makes the same drop as OUT's swing with switch A off.
+
+A replica of the Ma1/Ma2 stack at 1/25 of the width has its gate on VGB, and its drain (REPD) and middle node (REPS) are ports, so that the servo can hold the replica's current and with it Ma1's.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -15,18 +17,20 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width (REPG, REPD, REPS) lets the 
      - Function
    * - OUT
      - Output, towards the bond wire and the laser
-   * - VG
-     - Gate of Ma1 and the low end of Rg, where the bias driver and the Vg source and sink connect
+   * - VC
+     - The low end of Rg and the bottom plate of Cc, where the bias driver pulls
+   * - VGB
+     - The gate of the replica, and of Ma1 through Rbias, from the servo
    * - VB
      - Gate of Ma2 and of the replica's Ma2, from the constant-gm bias
-   * - REPG, REPD
-     - Gate and drain of the replica's Ma1
+   * - REPD
+     - Drain of the replica's Ma1
    * - REPS
      - The node between the replica's Ma1 and Ma2, whose voltage is the replica's current times the Rds of its Ma2
    * - VSS
      - Ground, also the guard ring
 
-The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130`` writes (``doc/sizing.rst``). Rg at the corners is the tool's figure in the same file. VB is what the termination_cell bench's Rds regulator sets on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 1428124).
+The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130 --record-unmet`` writes (``doc/sizing.rst``). Rg, Cc and Rbias at the corners are the tool's figures in the same file. VB and VGB are what the termination_cell bench sets on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 9faade6).
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -35,17 +39,84 @@ The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit s
      - Size
      - Note
    * - Ma1
-     - 50 fingers of 3.2 um, L = 0.18 um (nfet_01v8), 160 um in all
-     - 12 mA at tt
+     - 50 fingers of 3.4 um, L = 0.18 um (nfet_01v8), 170 um in all
+     - 12 mA at every corner on the cell bench, VGB from 1.04 V (ff_cold) to 1.12 V (ss_hot)
    * - Ma2
      - 50 fingers of 10 um, L = 0.15 um (nfet_01v8), 500 um in all
      - Deep triode, 5 ohm at 60 mV, VB from 0.90 V (ff_cold) to 1.04 V (ss_hot)
    * - Replica
      - one unit of the array, 2 fingers of each
-     - r = 25, 0.48 mA
+     - r = 25
    * - Rg
-     - res_high_po_5p73, L = 1.36 um
-     - 150 ohm at tt, 27 C, so k = 7.0. 128 ohm at ff_cold, 173 ohm at ss_hot
+     - res_high_po_5p73, L = 1.19 um
+     - 140 ohm at tt, 27 C. 120 ohm at ff_cold, 161 ohm at ss_hot
+   * - Cc
+     - cap_mim_m3_1, 3 units of 28.7 x 28.7 um, bottom plate on VC
+     - 5.00 pF at tt
+   * - Rbias
+     - res_xhigh_po_0p35, L = 2.75 um
+     - 20 kohm at tt, so the coupling corner sits at 1.5 MHz (1.2 MHz at ss_hot, 2.0 MHz at ff_cold)
+
+k, the ratio of Imod to the bias driver's current, is 6.29 at tt against 1 + Rg/Z0 = 6.60. The tool trims it so that Ma1's current holds still under data against its own output conductance (``doc/sizing.rst``), and on the cell bench k follows Rg from corner to corner at that ratio.
+
+Layout
+~~~~~~
+
+The array of Ma1, Ma2 and the replica is our own procedure in ``layout/sky130/stack_array.tcl``, as for the first cell (below). Rg is drawn by Magic's kit generator beside the array, with its far end on VC, so the gate bus carries no DC current. Rbias is drawn by the generator too, turned on its side under the VSS bus inside the guard ring, between the replica's gate, which joins VGB there, and the middle of the gate bus. Cc's three MIM units lie in a row 2 um below the guard ring, with a 0.4 um metal3 drop from Rg's end onto the nearest bottom plate for VC and a metal3 and metal4 drop from the gate bus onto the middle top plate for VG. The internal net VG keeps a plain label, so the benches can probe it after extraction. The layout script checks the guard ring from the drawn geometry and stops if it is missing or open. The cell is 5099 um² (``signoff run signoff/output_stage_sky130.toml`` at 9faade6).
+
+Magic extracts 50.9 fF from VC to everything but VG, 34.3 fF from VG to everything but VC, and 218 fF between the two, which lies beside Cc and adds about 4% to it (the termination_cell bench's vc_cap_ff, vg_cap_ff and vc_vg_cap_ff at 9faade6). Most of VC's share is Cc's bottom plate. The tool carries 59 fF at VC for the plate and wiring and 35 fF at VG, so it errs a little high at VC.
+
+The termination_cell bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/termination_cell.sp`` holds the cell with ideal stand-ins for the rest of the stage.
+
+* The Ma2 gate comes from an ideal Rds regulator: a bench copy of the replica's Ma2 carries the replica current, and an ideal amplifier moves VB until that copy shows r x Rds.
+* VGB is an ideal source. Each run first searches for the VGB at which Ma1's current, averaged over the two static data states, is its design value of 12 mA, with the replica's drain at the mean of the two OUT levels. Cc is open at DC, so VG sits at VGB in both states, as it does under data. The search takes secant steps on operating points and stops within 1 uA.
+* An ideal current sink at OUT stands in for switch A (``sink_ma`` = 40 in the on state, 0 in the off state), and an ideal current source draws Imod/k out of VC in the off state, standing in for the bias driver. A bench copy of Rg gives Rg at the corner, and k = kfac (1 + Rg/Z0) there, with kfac from the design.
+* The laser's DC reaches the package plane through an ideal bias tee, and a 50 ohm port there measures the reflection, which the deck renormalises to 25 ohm. The package and the laser are those of ``benches/lib``.
+
+The bench prints \|Zout\| at 100 MHz and the least return loss from 10 MHz to 2.5 GHz with the frequency where it is least, \|Zin\| inside the package at 100 MHz and 2.5 GHz, and the least return loss of the loaded variant (``rl_loaded_min_db``), which adds the stage's load as the tool sizes it: switch A's drain and any MIM capacitor at OUT, and the bias driver's output at VC. A static state does not carry VC's step to VG, so a static share no longer measures row 3. The bench prints an AC share at 100 MHz instead (``share_ac_pct``): the switch and bias-driver stand-ins driven in anti-phase into a 25 ohm port, and beside it Ma1's own current swing against the switched one (``ma1_ac_pct``). At the bottom of the band it prints \|Zout\| at 1 MHz and the highest frequency under 100 MHz at which \|Zout\| is still over 30 ohm (``zout_30_hz``). It also prints VGB, OUT, VC and VG in the run's own state, and Ma1's current in both states with VGB held. After each run, ``reed_match.measure.capacitance`` reads the run's netlist and prints the extracted capacitance on VC and VG. The tests in ``tests/test_termination_bench.py`` run the deck on stand-in cells whose figures are worked by hand.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 9faade6, on the netlist that Magic extracted with wire resistance, over both data states and laser supplies of 3.135, 3.3 and 3.465 V. Every row of the cell is met: ``cell_impedance``, ``cell_impedance_mismatch``, ``cell_return_loss`` and ``cell_return_loss_loaded``.
+
+.. list-table:: Extracted cell, 9faade6
+   :header-rows: 1
+
+   * - Corner
+     - \|Zout\| at 100 MHz
+     - Least return loss
+     - Same, loaded
+     - AC share
+     - \|Zout\| over 30 ohm below
+   * - tt
+     - 24.7 to 25.9 ohm
+     - 11.86 dB
+     - 14.02 dB
+     - 85.4 to 86.7%
+     - 2.4 MHz
+   * - ss_hot
+     - 26.4 to 27.9 ohm
+     - 10.69 dB
+     - 11.30 dB
+     - 86.7 to 88.2%
+     - 2.8 MHz
+   * - ff_cold
+     - 24.0 to 24.8 ohm
+     - 13.20 dB
+     - 18.09 dB
+     - 82.9 to 84.2%
+     - 2.8 MHz
+
+Over the 30 mismatch samples at tt the cell stays between 24.6 and 26.0 ohm. The return loss is least at 2.5 GHz everywhere. Ma1's current moves by 9.4 to 14.8% between the static states with VGB held, most at ff_cold with 3.135 V, and its swing under the AC drive is 1.1 to 2.7% of the switched current. VC sits at 0.51 V at its lowest (ff_cold, 3.135 V, off state), under OUT's low level of 0.66 V there, because the trimmed k draws a little more current through Rg than 1 + Rg/Z0 would.
+
+The cell with its gate held at DC
+---------------------------------
+
+Up to dd21d62 the termination tied Ma1's gate to OUT through Rg, and the stage held VG at DC. The subsections below record that cell and the runs that DR6, DR12 to DR17 and the choice of Ma1's length cite.
 
 The re-cut
 ~~~~~~~~~~
@@ -244,7 +315,7 @@ Over both laser-supply limits the hold into VG runs from 0.52 mA (ff_cold, 3.465
 The whole stage
 ---------------
 
-``output_stage`` joins the termination, the switch pair, the constant-gm bias, the bias driver, the drains that hold VG, the servo amplifier and the replica's drain feed. Every cell is sized by ``reed-match size --kit sky130 --record-unmet`` and emitted as an xschem schematic, and the top cell carries the architecture's ports. The sizes are in ``designs/sky130/design.toml``, and ``doc/sizing.rst`` describes how the tool reaches them.
+``output_stage`` joins the termination, the switch pair, the constant-gm bias, the bias driver, the servo amplifier and the replica's drain feed. Every cell is sized by ``reed-match size --kit sky130 --record-unmet`` and emitted as an xschem schematic, and the top cell carries the architecture's ports. The sizes are in ``designs/sky130/design.toml``, and ``doc/sizing.rst`` describes how the tool reaches them. With the gate AC-coupled the drains that held VG at DC are gone, and so are the servo's steering pair and the bias driver's cascode. The stage is still the first stage in its servo: the replica's drain feed from OUT and the sense at REPS stay until the 1/r feed from VDDH and the drain sense of the plan replace them.
 
 .. list-table:: Cells of output_stage
    :header-rows: 1
@@ -252,19 +323,88 @@ The whole stage
    * - Cell
      - Contents
    * - termination
-     - Ma1 on Ma2 with the replica at 1/25, and Rg. The replica's gate sits on VG.
+     - Ma1 on Ma2 with the replica at 1/25, Rg to VC, Cc and Rbias. The replica's gate sits on VGB.
    * - switch_pair
-     - Switches A and B (1530 um each), the tail of 200 x IMSET, the on-switch replica in the reference branch and the VIHREF branch
+     - Switches A and B (200 fingers of 8.95 um each, 1790 um), the tail of 200 x IMSET (1600 fingers of 3 um), the on-switch replica in the reference branch and the VIHREF branch
    * - constant_gm
      - The beta multiplier on RREF with its start-up. It puts out VB for Ma2 and PB, the gate of its PMOS diode, which every PMOS copy of the bias current takes. It also holds CAL, a copy of the replica's Ma2 on a PMOS copy of the bias current, and the PMOS copy that feeds the replica's drain.
    * - bias_driver
-     - The anti-phase pair on Rs parallel Cs, its tail of Imod/7.02 from IMSET, and the cascode into VG with its gate bias
-   * - vg_sink
-     - A PMOS source of 0.107 Imod into VG, and the cascoded sink out of VG. The sink mirrors a reference node that takes a constant part, less a copy of Imod, less what the servo's pair steers away.
+     - The anti-phase pair at switch A's current density (28 fingers of 8.95 um), its drain on VC, and its tail of Imod/7.11 from IMSET. It has no Rs and no Cs, because its tail keeps no room for them.
    * - servo_amp
-     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground and a 7.0 pF Miller capacitor
+     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground and a 7.0 pF Miller capacitor. Its output is VGB.
    * - RFEED, CHOLD
      - The replica's drain feed from OUT, 1 kohm of poly and 20 pF of MIM capacitor, at the top level
+
+The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current, and drives VGB, the replica's gate and, through Rbias, Ma1's. If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls and takes VGB down. The loop closes through the replica alone, so Cc and Rbias stay out of it. The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner: 0.64 to 1.0 of its value at ss_hot over the corners the tool sizes at (63.5 to 100%, as ``reed-match size --kit sky130 --record-unmet`` at 9faade6 reports it).
+
+The bias driver at VC
+~~~~~~~~~~~~~~~~~~~~~
+
+The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. Even so the pair falls up to 30 mV short of its edge where VC is lowest, 0.527 V at ss_hot with 3.135 V, because the trimmed k draws a little more than 1 + Rg/Z0.
+
+The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 154 fF on VC, so VC carries 213 fF against its budget of 150 fF. Worse, a short pair carrying 6 mA has an output conductance of several mS even in saturation (6.4 mS at tt and 14.5 mS at ss_hot with VC at its lowest, the design file's driver_output_conductance_us), and VC has only Rg, 140 ohm, to OUT, so the conductance divides the gate drive as a resistor from VG to ground did in the first stage. With the driver's conductance at VC's lowest level, the tool predicts the stage at up to 56.6 ohm and 7.69 dB at ss_hot, and an AC share of 75.0% at ff_cold with the fixed k, each with the extraction allowance where it applies (``reed-match size --kit sky130 --record-unmet`` at 9faade6). These are the design file's ``[unmet]`` entries, and DR36 in ``doc/design_review.rst`` records the case and the ways out. The driver needs both a k that follows Rg and an output that stays saturated and high-impedance at VC's lowest level.
+
+The dc bench
+~~~~~~~~~~~~
+
+``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, and each input at VIHREF or 0.6 V under it. The switch and tail margins are Vds over the device's BSIM vdsat. In a static state the servo re-centres VGB in each state, because the replica's drain follows that state's OUT, so VGB sits up to 44 mV apart between the two states where under data it would hold one level.
+
+.. list-table:: dc bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - imod_error_pct
+     - The current into OUTB with switch B on, less that with switch A on, against 200 x IMSET
+   * - power_mw
+     - With Imod steered to OUTB, VDD's power plus what the termination and Rg draw from OUT
+   * - switch_margin_v, tail_margin_v
+     - The on switch and the tail, each against its own saturation edge, in each state
+   * - vc_v, vgb_v
+     - VC and VGB in each state
+   * - reps_mv, cal_mv
+     - The servo's two inputs, REPS and CAL, in each state
+   * - replica_vds_offset_v
+     - The replica's Vds less Ma1's, each the mean over the two states
+   * - ma1_mean_ma, replica_scaled_ma
+     - Ma1's current and 25 times the replica's, each the mean over the two states
+
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 9faade6, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V.
+
+.. list-table:: output_stage on the dc bench, 9faade6
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - imod_error_pct, 10 to 40 mA (row 4)
+     - +0.74 to +6.98
+     - +0.72 to +5.63
+     - +0.62 to +7.82
+   * - power_mw at 40 mA, 3.3 V (stretch row)
+     - 28.0
+     - 31.2
+     - 27.6
+   * - Least switch margin
+     - 0.30 V
+     - 0.17 V
+     - 0.39 V
+   * - Least tail margin at 10 mA / at 25 and 40 mA
+     - 29 mV / 74 mV or more
+     - 16 mV / 74 mV or more
+     - 30 mV / 74 mV or more
+   * - Ma1's mean current
+     - 8.60 to 8.69 mA
+     - 11.00 to 11.17 mA
+     - 8.11 to 8.14 mA
+
+Row 4 holds at every corner, with the error largest at 10 mA, where the tail's reference sits low. The supply power is 28 to 31 mW against the 60 mW of the stretch row, less than the first stage's because the source into VG is gone. The switch keeps its margin at OUT low with the laser supply 5% low, and the tail keeps it at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). VC sits at 0.61 V at its lowest (ss_hot, 40 mA, 3.135 V). The servo holds Ma1's mean current as the first stage did, because its sense has not changed.
+
+The stage with the gate held at DC
+----------------------------------
+
+Up to dd21d62 the stage held VG at DC with a PMOS source, a cascoded sink whose reference the servo steered, and the bias driver's cascode, and its termination tied VG to OUT through Rg. The subsections below record that stage and the runs behind DR28 to DR30.
 
 The servo
 ~~~~~~~~~

@@ -16,12 +16,12 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - high
      - The servo could only add sink current, while the fixed sink already matched the Rg current at tt. At ss_hot with high resistors the servo would have had to source 0.59 mA, and Ma1 fell from 12 to 9.1 mA.
      - One cascoded sink at Vg with a summed reference (constant part, minus Imod/k, plus the servo's correction), the constant part below the least need over corners, Imod and a laser supply within 5%.
-     - Partly. vg_sink's reference sums a constant part, less a copy of Imod/k (net of the source's share of Imod), less what the servo's pair steers away, and the tool sizes the constant part and the pair so that the servo keeps 15% of its range from either end at every case it computes (``tests/test_stage_sizing.py`` checks the margin just either side of 10%). The dc bench prints the correction and its margins in each state, with project rows dc_servo_low_margin and dc_servo_high_margin at 10, 25 and 40 mA and 3.135, 3.3 and 3.465 V: the servo stays 17% or more inside its range at tt and ss_hot, and at ff_cold with 3.465 V it reaches its low end (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, DR29). The crossings are not run yet.
+     - Partly. vg_sink's reference sums a constant part, less a copy of Imod/k (net of the source's share of Imod), less what the servo's pair steers away, and the tool sizes the constant part and the pair so that the servo keeps 15% of its range from either end at every case it computes (``tests/test_stage_sizing.py`` checks the margin just either side of 10%). The dc bench prints the correction and its margins in each state, with project rows dc_servo_low_margin and dc_servo_high_margin at 10, 25 and 40 mA and 3.135, 3.3 and 3.465 V: the servo stays 17% or more inside its range at tt and ss_hot, and at ff_cold with 3.465 V it reaches its low end (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic, DR29). The crossings are not run yet. Since 9faade6 the gate is AC-coupled, and the drains at VG, their checks and the tests of them named here are gone with them (DR28, DR31).
    * - DR2
      - high
      - Extra devices at Vg (an Imod/k PMOS source, the fixed sink, the bias-driver drain, the servo device) added 0.2 to 0.25 pF and pulled the worst return loss to 8.1 dB at ss_hot.
      - Whole Vg capacitance in Zin(s) and in the Rg trade, one shared sink at Vg, and a budget of 0.1 pF beyond the gate of Ma1 on the extracted net.
-     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof. The sizing tool now carries the whole capacitance at VG in Zin(s) and in its choice of Rg, and ``tests/test_sizing_proof.py`` checks Zin at 2.5 GHz with 0.1 pF more at VG against the bench's .ac within 15% (2.0% at tt, ``doc/sizing.rst``).
+     - Partly. The termination_cell bench runs on the extracted cell, so the cell's own wiring at Vg is in its return loss, and it prints the capacitance at VG (211 to 226 fF after extraction, ``doc/design.rst``). Row cell_return_loss_loaded holds 10 dB with 0.1 pF added at VG and 0.5 pF at OUT (10.86 dB at ss_hot, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). The budget on the whole stage waits for vg_sink and bias_driver, and the Zin(s) test against .ac for the sizing proof. The sizing tool now carries the whole capacitance at VG in Zin(s) and in its choice of Rg, and ``tests/test_sizing_proof.py`` checks Zin at 2.5 GHz with 0.1 pF more at VG against the bench's .ac within 15% (2.0% at tt, ``doc/sizing.rst``). Since 9faade6 the gate is AC-coupled: the test of Zin with 0.1 pF more at VG became one with the stage's load at OUT and VC (2.3% at tt), and the bench's loaded variant carries that load (DR31).
    * - DR3
      - high
      - With the gate high level at VDD, at ff_cold and 40 mA the tail node sat at 0.72 V against OUT at 0.84 V, so switch A left saturation and \|Zout\| fell to 16 to 17 ohm.
@@ -100,7 +100,7 @@ These came out of the termination_cell runs. They are in the same form as the re
      - high
      - In the on state at 40 mA, OUT sits at 0.83 V while Vg sits at 1.07 to 1.13 V (``sink_ma`` = 40, every corner), so Rg carries 1.0 to 1.1 mA from Vg to OUT. The bias driver is off in that state, so the Vg sink alone would have to supply that current, and a sink cannot. The architecture's own numbers (OUT from 0.85 to 1.75 V, Vg about 1.1 V) give the same: a sink-only Vg node needs OUT's low level above Vg at every Imod.
      - For vg_sink to choose: a small cascoded source at Vg inside the 0.1 pF budget, a reference that may run both ways, or a lower Vg from a wider Ma1 (which costs return loss, DR12).
-     - vg_sink has a PMOS source into VG, a share of Imod, beside its sink. The dc bench holds VG in both states at every corner, Imod and laser supply (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic), except at ff_cold with 3.465 V, where the servo reaches its end (DR1, DR29). What the source costs at VG is DR28. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
+     - vg_sink has a PMOS source into VG, a share of Imod, beside its sink. The dc bench holds VG in both states at every corner, Imod and laser supply (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic), except at ff_cold with 3.465 V, where the servo reaches its end (DR1, DR29). What the source costs at VG is DR28. The re-cut's bench holds the servo at its balanced value, and the current it then feeds into VG at 40 mA is 0.5 to 2.6 mA over the corners and laser-supply limits (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). Since 9faade6 the gate is AC-coupled, and the drains at VG, their checks and the tests of them named here are gone with them (DR28, DR31).
    * - DR14
      - medium
      - Ma2 shares Ma1's fingers (250 um at L = 0.15 um), so its gate must sit at 1.04 V (ff_cold), 1.15 V (tt) and 1.27 V (ss_hot) for 6.5 ohm. At ss_hot, with VDD at 1.62 V, a diode-connected Ms1 at that voltage leaves 0.35 V for the PMOS mirror of the constant-gm bias.
@@ -125,7 +125,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - At 40 mA with switch A on, OUT sits below Vg and the bias driver is off, so Rg takes current out of Vg that something must feed. A sink-only Vg node cannot, and Vg then sags until Ma1 loses much of its current. The termination_cell bench shows it on the re-cut: with the servo held, 0.5 to 2.6 mA must go into VG at every corner and laser-supply limit (``signoff run signoff/output_stage_sky130.toml`` at 7aa904a). This is the project's DR13 again.
      - A fixed cascoded PMOS source from VDD into Vg, larger than the worst deficit, with the sink trimming against it. Both drains count at Vg.
-     - Partly. vg_sink's source is one PMOS, a copy of 0.107 Imod, because VG needs feeding only at the larger Imod settings and no cascode fits under VDD (DR25). The dc bench prints the servo's correction and its margins at 40 mA and both laser-supply limits at every corner, met except at ff_cold with 3.465 V (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). The source's output resistance at VG is DR28. The sizing tool computes the current into VG over every corner, Imod and laser-supply limit, and ``tests/test_sizing_proof.py`` checks equation 3-12 on the off state's levels against the bench's hold (both -1.72 mA at tt) and the Rg current of the on state against an operating point, sign included (``doc/sizing.rst``).
+     - Partly. vg_sink's source is one PMOS, a copy of 0.107 Imod, because VG needs feeding only at the larger Imod settings and no cascode fits under VDD (DR25). The dc bench prints the servo's correction and its margins at 40 mA and both laser-supply limits at every corner, met except at ff_cold with 3.465 V (``signoff run signoff/output_stage_sky130.toml`` at 85241a8, on the schematic). The source's output resistance at VG is DR28. The sizing tool computes the current into VG over every corner, Imod and laser-supply limit, and ``tests/test_sizing_proof.py`` checks equation 3-12 on the off state's levels against the bench's hold (both -1.72 mA at tt) and the Rg current of the on state against an operating point, sign included (``doc/sizing.rst``). Since 9faade6 the gate is AC-coupled, and the drains at VG, their checks and the tests of them named here are gone with them (DR28, DR31).
    * - DR16
      - high
      - A bench that takes an operating point in each data state lets the servo re-centre Vg in each, and lets the replica's drain follow that state's OUT. Under data the servo holds only the mean, so the bench hides Ma1's current change between the bits. We ran the first cut's termination_cell bench, which did exactly that, against the held bench on the re-cut schematic (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0`` at 7aa904a, once more with the bench deck of 39ba4fb in its place). At L = 0.18 um the error is small: \|Zout\| moves by 0.1 ohm at most at tt, ss_hot and ff_cold. At this current density Ma1's gm follows its current only weakly (11% more current gave 3% more gm in an operating-point sweep of Ma1 alone at tt, a scratch deck that was not kept), and with the servo held, VG rises by 18 mV in the OUT-low state (``signoff sim signoff/output_stage_sky130.toml termination_cell --schematic --samples 0 --corner tt`` at df08ba7, laser supply 3.3 V) and takes back part of the current that Ma1 loses there.
@@ -165,7 +165,7 @@ One more review read the plan after the return-loss study and raised five cases,
      - high
      - The net DC current at Vg changes sign over Imod, the laser-supply limits and the resistor corners, so both a source and a sink sit on Vg, and their drains with the bias driver's cascode add about 60 fF there on the schematic. That is over the 0.05 pF budget beyond Ma1's gate, where each 0.1 pF costs several dB of return loss. On the re-cut cell, 0.1 pF added at VG with 0.5 pF at OUT still leaves 10.86 dB at ss_hot (row cell_return_loss_loaded, ``signoff run signoff/output_stage_sky130.toml`` at 7aa904a).
      - The sizing tool computes the Vg range, sizes both drains from it at ss, 0 C and the lowest VDD, and carries their capacitance in Zin(s) and in the choice of Rg. The re-cut's Rg of 160 ohm was chosen before this review, from the cell alone.
-     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA, ``reed-match size --kit sky130`` at dd62a02, DR25), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains are now built, and the tool checks the stage's VG load against what it carried: 448 fF against 162 fF, which it records as unmet (DR28, ``reed-match size --kit sky130 --record-unmet`` at 1428124). The extracted VG net waits for the stage's layout.
+     - Partly. The sizing tool now computes the range (-4.54 to +4.07 mA, ``reed-match size --kit sky130`` at dd62a02, DR25), sizes the drains at ss, 0 C and 1.62 V and carries their capacitance into Zin(s) and the choice of Rg, which it sets at 150 ohm. ``tests/test_sizing_proof.py`` checks both ends of the range against operating points (within 0.6%). The drains come to 166 fF with the bias driver's cascode, the servo input and the wiring (DR25). The drains are now built, and the tool checks the stage's VG load against what it carried: 448 fF against 162 fF, which it records as unmet (DR28, ``reed-match size --kit sky130 --record-unmet`` at 1428124). The extracted VG net waits for the stage's layout. Since 9faade6 the gate is AC-coupled, and the drains at VG, their checks and the tests of them named here are gone with them (DR28, DR31).
    * - DR21
      - high
      - On SG13G2 a thin-oxide Ma1 leaves too little room at OUT low for the cascode, switch and tail, while a thick-oxide Ma1 puts Vg so near the 1.2 V VDD that a source into Vg has no headroom.
@@ -205,7 +205,7 @@ These came out of ``reed-match size --kit sky130``, ``tests/test_sizing_proof.py
      - high
      - The net DC current into VG runs from -4.54 to +4.07 mA over Imod from 10 to 44 mA, both laser-supply limits and the resistor corners at Rg = 150 ohm. The kit's pfet_01v8 has its threshold near 1 V (16 nA/um at \|Vgs\| = 0.8 V and 4.2 uA/um at 1.2 V, L = 0.5 um, tt, in the kit table), and VG reaches 1.16 V at ss_hot with 44 mA and 3.135 V, which leaves 0.41 V under VDD at 1.62 V after a 50 mV margin. A cascoded source does not fit there, and one PMOS needs 217 um for 4.5 mA, with 81 fF of drain capacitance. With the sink's cascode (30 fF), the bias driver's cascode (34 fF) and 20 fF for the servo input and wiring, VG carries 166 fF beyond Ma1, against the plan's 0.07 to 0.09 pF.
      - The tool carries the 166 fF into its choice of Rg and takes 150 ohm, where it predicts 10.22 dB at ss_hot with 0.5 pF more at OUT, after the extraction allowance. The source into VG is one PMOS and not a cascode. Margin can come back from a narrower range (a larger Rg, which costs return loss), a lower VG (a wider Ma1, which costs gate capacitance) or a PMOS with a lower threshold in the kit table, each a trade for the tool.
-     - vg_sink and the stage's rows, listed in ``signoff/pending``. The cell's own loaded row, with 0.1 pF at VG, holds 11.40 dB on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 4721c2c).
+     - vg_sink and the stage's rows, listed in ``signoff/pending``. The cell's own loaded row, with 0.1 pF at VG, holds 11.40 dB on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 4721c2c). Since 9faade6 the gate is AC-coupled, and the drains at VG, their checks and the tests of them named here are gone with them (DR28, DR31).
    * - DR26
      - medium
      - Ma2's Rds on the emitted constant-gm bias is 5.24 ohm at tt, 4.82 ohm at ss_hot and 4.28 ohm at ff_cold (ngspice, RREF ideal), 18% low at ff_cold against the 5% that row 1's budget gives the bias. At L = 0.15 um Ms1 and Ma2 follow the square law only roughly. Scratch runs of the tool's bias sizing with Ms1 and Ms2 at L from 0.18 to 1.0 um, which were not kept, gave 4.0 to 4.3 ohm at ff_cold as well.
@@ -235,14 +235,60 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - high
      - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
      - Not fixed. The ways out change the plan: a laser supply high enough that OUT low stays above VG, so that VG is only sunk (as DR21 does on SG13G2, though on SKY130 OUT high would then pass the 1.98 V limit at 40 mA), a lower VG from a low-threshold or wider Ma1, a source into VG that is a current source at the data rate (which needs more headroom than VDD leaves), or a larger Rg that shrinks the current range at VG at the cost of return loss. Whichever is chosen, the tool must carry the drains' conductance in Zin(s) as well as their capacitance, as it now does for the stage's own prediction.
-     - The design file's ``[unmet]`` table (vg_capacitance, termination_impedance, return_loss) and the output_stage and vg_sink rows of ``signoff/pending``. Rows 1 and 2 on the stage wait for its termination bench.
+     - Answered by the AC-coupled gate at 9faade6 (DR31 to DR36 below): the drains at VG are gone, and Ma1's gate sees Cc's top plate, Rbias and the wiring, 34.3 fF on the extracted cell. Rows 1 and 2 on the stage wait for its termination bench.
    * - DR29
      - high
      - The dc bench found the tool's stage wrong in three places, each of which it now checks. The replica's drain follows OUT in a static state, and with 1 kohm and 0.5 mA it fell to 0.2 V with OUT low at ss_hot, where the servo drove VG to 1.31 V and Ma1 to 18.5 mA. The sink's mirror at L = 0.15 um lost 40% of its current with 0.26 V across it at ff_cold, where the tool had called it saturated by gm/gds. Those two were seen on stages that were never committed, and their runs were not kept. And in the stage the constant-gm current runs 8 to 10% under the tool's tables (115, 148 and 107 uA against 125, 162 and 118 uA at tt, ss_hot and ff_cold), which takes the sink cascode's gate 45 to 67 mV under the tables' figure (45 mV at tt, 67 mV at ss_hot, 47 mV at ff_cold, at 40 mA and 3.3 V). Both come from scratch runs of the dc bench at 1428124 with prints of MP2's current and of the gate added, which were not kept. With all three the servo reached its end at ff_cold at every laser supply.
      - A PMOS copy of the bias current feeds 80% of the replica's current into its drain, and the tool checks the replica's saturation with OUT low. The sink is at L = 0.5 um and is checked for its current against the reference's, not only for gm/gds. The cascode is checked with its gate 60 mV under the tables' figure and 30% more current than each case needs, and grows until it passes. At ss_hot its gate sits 7 mV further down than that in the stage, and the dc bench still keeps the servo 17% or more inside its range there.
-     - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.13 mA at the lower supplies.
+     - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.13 mA at the lower supplies. Since 9faade6 the sink and its cascode are gone with the AC-coupled gate (DR31), and the servo drives VGB; the replica's feed and its saturation check stay.
    * - DR30
      - high
      - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, 42.0 mV at tt, 50.5 mV at ss_hot and 31.9 mV at ff_cold with 40 mA and 3.3 V) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 2.4% of Ma1's current at tt (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 0`` at 1428124, figure reps_mv). The servo's input pair was 2 um² a device, chosen for a small Miller capacitor.
      - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench found Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970), with the amplifier's input pair and mirror at 2 um² a device. At tt REPS sits at 42 mV, so a few mV of offset moves Ma1 by 5 to 10%. 1568fb7 made the pair and the mirror 50 um² a device. That took the pair from moderate inversion towards weak inversion, so at tt its gm nearly doubled, from 23.6 to 44.3 uS, and the Miller capacitor that sets 1 MHz grew with it, from 3.72 to 7.00 pF (7.83 pF at ss_hot). The tool's limit on that capacitor stood at 5.0 pF, and the same commit raised it to 8.0 pF so that the design passes (``doc/sizing.rst``). These figures are the tool's servo_amp model with each pair's settings, in a scratch call at 1428124 that was not kept. With the larger pair, the same bench over 30 samples at tt gives 6.4 to 10.3 mA, a sigma of 0.98 mA (11%), and in one sample of the 30 (sample 30) the servo sits at the low end of its range (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 1428124). We have not separated what is left among the amplifier, the copies of Ma2 and the constant-gm's small Ms1 and Ms2. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or less offset.
-     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``.
+     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``. Since 9faade6 the servo drives VGB, and with it the replica's gate and Ma1's, straight from its output, with the same sense at REPS. Over 30 samples at tt Ma1's mean current now spreads from 5.2 to 11.6 mA, a sigma of 1.72 mA (20%), because no sample reaches an end of the servo's range and clips the spread as sample 30 did (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9faade6). The 1/r feed from VDDH and the drain sense of the plan replace this sense.
+
+The AC-coupled gate
+-------------------
+
+The plan AC-coupled Ma1's gate after DR28, and one more review of the changed plan raised DR31 to DR35. The gate was coupled at 9faade6 (``doc/design.rst``), and building it raised DR36. This table records how each stands in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR31
+     - high
+     - With the gate AC-coupled, Rg carries no DC current with switch A on, so the laser alone feeds Imod and Ma1, and OUT's low level falls by 25 ohm times Ma1's on-state current against the DC-held gate. Switches sized at the old OUT low leave saturation at 3.135 V, and VC, which sits at that level, leaves the bias driver no room for a cascode.
+     - The tool computes OUT's low level with the gate coupled and sizes the switch pair at the largest Imod that the 40 mA setting delivers, 41.5 mA (row 4's error plus three sigma of mismatch), with the laser supply 5% low. The bias driver pulls VC with no cascode.
+     - ``tests/test_sizing_proof.py`` holds OUT and VC in both states to 20 mV of the cell bench at tt, ss_hot and ff_cold (4 mV at most at 9faade6). OUT low is 0.618 V at ss_hot (``reed-match size --kit sky130 --record-unmet`` at 9faade6), the switches grew to 1790 um and the tail to 4800 um, and the dc bench keeps the on switch 0.17 V or more over its edge at 3.135 V (``signoff run signoff/output_stage_sky130.toml`` at 9faade6, on the schematic). The dip of the edge waits for the prbs bench.
+   * - DR32
+     - medium
+     - A step of Imod moves VC at once, and Cc carries it to VG, where Rbias lets it decay. With 50 kohm and a 2 us IMSET ramp VG lags VGB by about 90 mV, Ma1 drops to 7 or 8 mA and OUT's off level nears the 1.98 V limit.
+     - Rbias about 20 kohm (corner near 1.5 MHz) and a 5 us IMSET ramp, about 15 mV of lag.
+     - Rbias is 20.0 kohm and Cc 5.00 pF at tt, a coupling corner of 1.53 MHz, which ``tests/test_sizing_proof.py`` holds to 15% of a hand calculation. The IMSET ramp and the loop bench that steps IMSET are not built, and stand in ``signoff/pending``.
+   * - DR33
+     - medium
+     - OUT's mean runs from about 1.0 to 1.8 V over Imod and the laser supply. A replica at a fixed drain level errs by up to 11% against Ma1, and a feed from VDD cannot follow OUT's mean that high.
+     - The replica's 1/r feed from a thick-oxide PMOS mirror on VDDH, the servo holding the replica's drain at OUT's filtered mean, each through a matched divider near 0.9 V.
+     - Not built. The stage still feeds the replica's drain from OUT through 1 kohm and senses REPS (DR30); the 1/r feed, the dividers and their dc bench rows stand in ``signoff/pending``.
+   * - DR34
+     - medium
+     - With Rg open, VC has no DC path but the bias driver and VG stays at VGB, so Ma1 is a current source of 0.7 to 0.9 kohm. About 96% of Imod reaches the laser, so row 3 passes, while rows 1 and 2 fail.
+     - The row-3 fault entry stays and, if a healthy design passes it, stands as a listed miss with this calculation; entries for rows 1 and 2 come with it.
+     - The planted faults of release 2, in ``signoff/pending``.
+   * - DR35
+     - high (release 3)
+     - On SG13G2 at 3.135 V and 44 mA, OUT's low level must hold the hv cascode, the lv switch and the lv tail, and VC must hold a bias driver that needs an hv cascode of its own.
+     - The SG13G2 bench's laser supply is chosen for the hv cascode's window, its rows run 5% either side, and where no supply closes the window the rows at the low limit stand as unmet with the analysis.
+     - The SG13G2 row of ``signoff/pending``.
+   * - DR36
+     - high
+     - The bias driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners, and with switch A off VC sits Rg Imod/k under OUT's high level. Where Rg is high VC falls under OUT's low level, to 0.39 V against 0.62 V at ss with Rg high, 41.5 mA and 3.135 V for a tail sized at tt (a scratch call of the tool's VC level while the driver was sized, not kept), and the pair, with its gate at VIHREF, leaves saturation. A tail sized for Rg at its highest keeps the pair within 30 mV of its edge (VC at 0.527 V) but weakens the driver where Rg is low: the stage's AC share falls to 75.0% at ff_cold. And a pair at the switch's density carrying 6 mA has several mS of output conductance even in saturation (6.4 mS at tt, 14.5 mS at ss_hot with VC at its lowest), against Rg's 7 mS from VC to OUT, so it divides the gate drive: the tool predicts the stage at up to 56.6 ohm and 7.69 dB at ss_hot (``reed-match size --kit sky130 --record-unmet`` at 9faade6). Its drain also puts 154 fF on VC, over the plan's 90 fF. The plan's runs had an ideal bias driver.
+     - Not fixed. The ways out: a tail that follows Rg (DR7), so that VC stays at OUT's low level at every corner; a pair with a far higher output resistance at VC's low level, a long channel or degeneration, which needs headroom that VC does not have at 3.135 V; or a DC current into VC through Rg that lifts VC above OUT's low level and gives the driver room for a cascode, at the cost of a source at VC.
+     - The design file's ``[unmet]`` table (bias_driver_headroom, vc_capacitance, termination_impedance, return_loss, delivered_current) and the bias_driver and output_stage rows of ``signoff/pending``.
+

@@ -1,6 +1,6 @@
 # reed-match
 
-reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes every cell of the stage at the corners from its kit tables (the termination with its replica and Rg, the constant-gm bias with its mirrors, the switch pair, the bias driver, the drains that hold VG, the servo amplifier and the replica's drain feed) and writes their schematics and the top cell, output_stage. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows. The whole stage runs on the dc bench at schematic level.
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes every cell of the stage at the corners from its kit tables (the termination with its replica, Rg and the AC coupling of Ma1's gate, the constant-gm bias with its mirrors, the switch pair, the bias driver, the servo amplifier and the replica's drain feed) and writes their schematics and the top cell, output_stage. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows. The whole stage runs on the dc bench at schematic level.
 
 ## Set-up and use
 
@@ -37,7 +37,7 @@ A test checks that the committed design file is what `reed-match size` writes. W
 | Path | Contents |
 |---|---|
 | `designs/sky130/design.toml` | Sizes of the stage and the tool's predictions, written by `reed-match size` |
-| `reed_match/` | The Python package: kit tables, thesis equations, sizing, design checks and emitted views |
+| `reed_match/` | The Python package: kit tables, thesis equations, one module for each cell's sizing, the stage's checks, the top that writes the design, design checks, emitted views and the measurements that run after a bench |
 | `xschem/sky130/` | Schematics and symbols, written by `reed-match emit` |
 | `layout/sky130/` | Magic scripts of the layout |
 | `benches/` | Bench decks, and in `benches/lib/` the load subcircuits they share |
