@@ -370,30 +370,10 @@ def impedance_span(kit, limits, settings, cell, rg_l, vb_of):
     return low[0], high[0]
 
 
-def out_low(kit, limits, settings, cell, supply, imod):
-    """The least OUT level with switch A on at imod and the laser supply given, over every corner and
-    resistor corner the sizing covers, with VGB holding Ma1's mean current as the servo does."""
+def held_everywhere(kit, limits, settings, cell, supply, imod, fixed_k=None):
+    """Both static states at every corner the sizing covers and both resistor corners, with Ma1 at the
+    stage's current and k following Rg or fixed, as (corner name, resistor corner, held states)."""
     resistor = kit.resistor(RG)
-    least = None
-    for corner in crossings(kit, limits):
-        table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
-        stage = at_corner(settings, corner)
-        ma2 = ma2_figures(kit, corner, stage, cell.fingers)
-        for res in ("low", "high"):
-            rg = resistor.value(cell.rg_l, res, corner.temp)
-            k = cell.kfac * equations.k_for(rg, Z0)
-            held = held_states(table, corner, cell, stage, rg, ma2["rds"], imod, supply, k)
-            if least is None or held.vo[1] < least[0]:
-                least = (held.vo[1], corner.name, res)
-    return least
-
-
-def vc_low(kit, limits, settings, cell, supply, imod, fixed_k=None):
-    """VC's least level with the bias driver pulling (switch A off), by corner name, over the resistor
-    corners, at imod and the laser supply given: OUT's high level less Rg times Imod/k, with k
-    following Rg or fixed."""
-    resistor = kit.resistor(RG)
-    levels = {}
     for corner in crossings(kit, limits):
         table = point(kit.device("nfet_01v8"), corner, cell.ma1_l, cell.ma1_finger_w)
         stage = at_corner(settings, corner)
@@ -401,8 +381,22 @@ def vc_low(kit, limits, settings, cell, supply, imod, fixed_k=None):
         for res in ("low", "high"):
             rg = resistor.value(cell.rg_l, res, corner.temp)
             k = fixed_k or cell.kfac * equations.k_for(rg, Z0)
-            held = held_states(table, corner, cell, stage, rg, ma2["rds"], imod, supply, k)
-            levels[corner.name] = min(levels.get(corner.name, held.vc[0]), held.vc[0])
+            yield corner.name, res, held_states(table, corner, cell, stage, rg, ma2["rds"], imod, supply, k)
+
+
+def out_low(kit, limits, settings, cell, supply, imod):
+    """The least OUT level with switch A on at imod and the laser supply given, with VGB holding Ma1's
+    mean current as the servo does, and where it falls."""
+    return min(((held.vo[1], name, res) for name, res, held in held_everywhere(kit, limits, settings, cell, supply,
+                                                                                imod)), key=lambda level: level[0])
+
+
+def vc_low(kit, limits, settings, cell, supply, imod, fixed_k=None):
+    """VC's least level with the bias driver pulling (switch A off), by corner name, over the resistor
+    corners, at imod and the laser supply given: OUT's high level less Rg times Imod/k."""
+    levels = {}
+    for name, _, held in held_everywhere(kit, limits, settings, cell, supply, imod, fixed_k):
+        levels[name] = min(levels.get(name, held.vc[0]), held.vc[0])
     return levels
 
 
