@@ -62,22 +62,38 @@ def test_zin_keeps_the_shape_of_frequency():
     assert eq.zin(grid, gm=0.04, cgs=0.3e-12, rg=150).shape == (2, 2)
 
 
+def ma1_lines(parts, drain="out"):
+    """Ma1 over Ma2 and the capacitance at OUT and VG, as deck lines; drain is where Ma1's own current
+    enters, so that a meter can sit between it and OUT."""
+    return f"""cgd vg out {parts['cgd']}
+cvg vg 0 {parts['c_vg']}
+cout out 0 {parts['c_out']}
+gma1 {drain} mid vg mid {parts['gm']}
+gmb1 {drain} mid 0 mid {parts['gmb']}
+rgds {drain} mid {1 / parts['gds']}
+cgs vg mid {parts['cgs']}
+rds mid 0 {parts['rds']}
+cmid mid 0 {parts['c_mid']}
+"""
+
+
+def coupling_lines(parts):
+    """Rg to VC, Cc, Rbias and the load at VC, as deck lines."""
+    return f"""rg out vc {parts['rg']}
+cc vc vg {parts['cc']}
+rbias vg 0 {parts['rbias']}
+cvc vc 0 {parts['c_vc']}
+rvc vc 0 {1 / parts['g_vc']}
+"""
+
+
 def test_zin_against_ngspice(tmp_path):
     parts = dict(gm=0.0457, cgs=0.25e-12, rg=160, rds=7.5, gds=1 / 500, cgd=0.06e-12, c_out=0.5e-12,
                  c_vg=0.08e-12, c_mid=0.3e-12, r_shunt=1e3, c_shunt=40e-12, gmb=8e-3)
     deck = f"""termination cell small-signal network
 iin 0 out dc 0 ac 1
 rg out vg {parts['rg']}
-cgd vg out {parts['cgd']}
-cvg vg 0 {parts['c_vg']}
-cout out 0 {parts['c_out']}
-gma1 out mid vg mid {parts['gm']}
-gmb1 out mid 0 mid {parts['gmb']}
-rgds out mid {1 / parts['gds']}
-cgs vg mid {parts['cgs']}
-rds mid 0 {parts['rds']}
-cmid mid 0 {parts['c_mid']}
-rshunt out feed {parts['r_shunt']}
+{ma1_lines(parts)}rshunt out feed {parts['r_shunt']}
 cshunt feed 0 {parts['c_shunt']}
 .control
 ac lin 1 1e9 1e9
@@ -131,21 +147,7 @@ def test_coupled_gate_with_cc_short_is_the_plain_cell():
 def test_coupled_gate_against_ngspice(tmp_path):
     deck = f"""termination cell small-signal network with the gate AC-coupled
 iin 0 out dc 0 ac 1
-rg out vc {COUPLED['rg']}
-cc vc vg {COUPLED['cc']}
-rbias vg 0 {COUPLED['rbias']}
-cvc vc 0 {COUPLED['c_vc']}
-rvc vc 0 {1 / COUPLED['g_vc']}
-cgd vg out {COUPLED['cgd']}
-cvg vg 0 {COUPLED['c_vg']}
-cout out 0 {COUPLED['c_out']}
-gma1 out mid vg mid {COUPLED['gm']}
-gmb1 out mid 0 mid {COUPLED['gmb']}
-rgds out mid {1 / COUPLED['gds']}
-cgs vg mid {COUPLED['cgs']}
-rds mid 0 {COUPLED['rds']}
-cmid mid 0 {COUPLED['c_mid']}
-.control
+{coupling_lines(COUPLED)}{ma1_lines(COUPLED)}.control
 ac lin 3 1e6 1e9
 let zin_real = real(v(out))
 let zin_imag = imag(v(out))
@@ -183,22 +185,8 @@ def test_ac_share_against_ngspice(tmp_path):
     deck = f"""termination cell driven by the switch and the bias driver in anti-phase into z0
 isw out 0 dc 0 ac 1
 idrv 0 vc dc 0 ac {1 / k}
-rg out vc {COUPLED['rg']}
-cc vc vg {COUPLED['cc']}
-rbias vg 0 {COUPLED['rbias']}
-cvc vc 0 {COUPLED['c_vc']}
-rvc vc 0 {1 / COUPLED['g_vc']}
-cgd vg out {COUPLED['cgd']}
-cvg vg 0 {COUPLED['c_vg']}
-cout out 0 {COUPLED['c_out']}
-vma1 out d1 0
-gma1 d1 mid vg mid {COUPLED['gm']}
-gmb1 d1 mid 0 mid {COUPLED['gmb']}
-rgds d1 mid {1 / COUPLED['gds']}
-cgs vg mid {COUPLED['cgs']}
-rds mid 0 {COUPLED['rds']}
-cmid mid 0 {COUPLED['c_mid']}
-cpin out 0 0.2p
+{coupling_lines(COUPLED)}vma1 out d1 0
+{ma1_lines(COUPLED, drain="d1")}cpin out 0 0.2p
 lbond out pkg 0.5n
 vload pkg load 0
 rload load 0 25
