@@ -347,7 +347,7 @@ The pair's own drain loads VC far more than the plan allowed for. At the switch'
 The dc bench
 ~~~~~~~~~~~~
 
-``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, and each input at VIHREF or 0.6 V under it. The switch and tail margins are Vds over the device's BSIM vdsat. In a static state the servo re-centres VGB in each state, because the replica's drain follows that state's OUT, so VGB sits up to 44 mV apart between the two states where under data it would hold one level.
+``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, and each input at VIHREF or 0.6 V under it. The switch and tail margins are Vds over the device's BSIM vdsat. In a static state the servo re-centres VGB in each state, because the replica's drain follows that state's OUT, so VGB sits up to 44 mV apart between the two states where under data it would hold one level (vgb_v in the run below).
 
 .. list-table:: dc bench figures
    :header-rows: 1
