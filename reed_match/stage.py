@@ -3,7 +3,7 @@ servo amplifier on VGB and the replica's reference, the capacitance at OUT and V
 only the whole stage has."""
 
 from . import bias_driver, equations, replica, servo_amp, termination
-from .corners import LASER_SUPPLY, Z0, at_corner, crossings, nominal, point
+from .corners import LASER_SUPPLY, Z0, SizingError, at_corner, crossings, nominal, point
 
 
 def switch_drain(kit, limits, pair, vihref, tail, out_levels):
@@ -58,7 +58,7 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         message = (f"the bias driver's pair leaves saturation with VC at {least[1]:.3f} V ({least[0]}, fixed k = "
                    f"{k_fixed:.3f}); best margin {driver['predicted']['pair_margin_min_v'] * 1e3:.0f} mV")
         if not keep_going:
-            raise termination.SizingError(f"stage: {message}")
+            raise SizingError(f"stage: {message}")
         unmet["bias_driver_headroom"] = message
 
     # OUT in both static states at the corner of the largest bias, for the replica's drain
@@ -82,7 +82,7 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         message = (f"the stage puts {c_vc * 1e15:.0f} fF at VC, over the budget of {settings.vc_budget * 1e15:.0f} fF; "
                    f"the bias driver's output is {driver_vc * 1e15:.0f} fF of it; best {c_vc * 1e15:.0f} fF")
         if not keep_going:
-            raise termination.SizingError(f"stage: {message}")
+            raise SizingError(f"stage: {message}")
         unmet["vc_capacitance"] = message
 
     # the MIM capacitor at OUT, beside switch A's drain where the return loss wants more
@@ -93,7 +93,7 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     drains = switch_drain(kit, limits, pair, vihref[tt.name], result["switch_checks"][tt.name]["tail_v"], tt_held.vo)
     try:
         mim, out_rl = termination.out_capacitance(kit, limits, settings, cell, min(drains), c_vc)
-    except termination.SizingError as error:
+    except SizingError as error:
         if not keep_going:
             raise
         unmet["return_loss"] = str(error).removeprefix("row return_loss: ")
@@ -120,14 +120,14 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
         message = (f"|Zout| of the stage reaches {worst[0]:.1f} ohm at {worst[1]}, the extraction allowance "
                    f"included; best {worst[0]:.1f} ohm")
         if not keep_going:
-            raise termination.SizingError(f"row termination_impedance: {message}")
+            raise SizingError(f"row termination_impedance: {message}")
         unmet["termination_impedance"] = message
     rl = min((prediction.rl_min_db - settings.extraction_rl_db, name) for name, prediction in stage_predictions.items())
     if rl[0] < limits.return_loss_min:
         message = (f"the stage's least return loss is {rl[0]:.2f} dB at {rl[1]} with {c_vc * 1e15:.0f} fF at VC, "
                    f"the extraction allowance included; best {rl[0]:.2f} dB")
         if not keep_going:
-            raise termination.SizingError(f"row return_loss: {message}")
+            raise SizingError(f"row return_loss: {message}")
         unmet["return_loss"] = message
     share = min((prediction.share_pct, name) for name, prediction in stage_predictions.items())
     if share[0] < limits.share_min + settings.share_margin_pct:
@@ -135,7 +135,7 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
                    f"at k = {k_fixed:.3f}, where Rg has moved; it needs {limits.share_min + settings.share_margin_pct:g}% "
                    f"with the steering allowance; best {share[0]:.1f}%")
         if not keep_going:
-            raise termination.SizingError(f"row delivered_current: {message}")
+            raise SizingError(f"row delivered_current: {message}")
         unmet["delivered_current"] = message
     return {"servo_amp": servo, "bias_driver": driver, "replica": feed, "out_cap": capacitor,
             "load": {"switch_drain": drains, "out_mim": mim, "c_vc": c_vc, "driver_vc": driver_vc},
