@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from .corners import SizingError, crossings, drain_current, mim_farad, mim_side, point, table_vgs
+from .corners import SizingError, crossings, drain_current, mim_units, point, table_vgs
 
 
 @dataclass
@@ -96,10 +96,7 @@ def device(model, l, finger_w, fingers):
 
 def mim(capacitance, settings):
     """Square MIM units of at most the largest side that make up a capacitance."""
-    units = 1
-    while mim_farad(settings.mim_side_max, settings.mim_side_max, units, "nom") < capacitance:
-        units += 1
-    side = mim_side(capacitance, units)
+    side, units = mim_units(capacitance, settings.mim_side_max)
     return {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": side, "l_um": side, "units": units}
 
 

@@ -87,7 +87,7 @@ class Settings:
 
 def stage_settings(settings, bias_points):
     """The settings with Ma1's current following the bias current, at ma1_current where the bias current
-    is largest, because OUT low and the headroom at VG are worst there."""
+    is largest, because OUT low is lowest there."""
     largest = max(values["current_ua"] for values in bias_points.values())
     return replace(settings, ma1_ratio={name: values["current_ua"] / largest for name, values in bias_points.items()})
 
@@ -161,6 +161,14 @@ def mim_farad(w, l, units, cap):
     area, perimeter, widen = MIM[cap]
     w, l = w + widen, l + widen
     return units * (area * w * l + perimeter * 2 * (w + l))
+
+
+def mim_units(farad, side_max, cap="nom"):
+    """The fewest square units no larger than side_max that make up `farad`, and their side."""
+    units = 1
+    while mim_farad(side_max, side_max, units, cap) < farad:
+        units += 1
+    return mim_side(farad, units, cap), units
 
 
 def mim_side(farad, units, cap="nom"):

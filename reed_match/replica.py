@@ -1,6 +1,6 @@
 """Sizing of the replica's current reference and its drain feed.
 
-The replica's gate sits on VG and its drain is fed from OUT through a poly resistor, with a MIM capacitor
+The replica's gate sits on VGB, with Ma1's, and its drain is fed from OUT through a poly resistor, with a MIM capacitor
 at the drain, so it sees the mean of OUT less the resistor's drop. The servo holds the voltage across the
 replica's Ma2 copy (REPS) on CAL, a second copy of it on a PMOS copy of the constant-gm current, so the
 replica carries CAL's current and Ma1 r times that, less what the drop takes.

@@ -21,7 +21,7 @@ class Settings:
     tail_finger_w: float = 3.0
     tail_max_width: float = 4800.0
     margin: float = 0.05
-    # a device counts as saturated while its gm/gds is 5 or more, as for the drains at VG
+    # a device counts as saturated while its gm/gds is 5 or more, as in the other cells
     gain: float = 5.0
     data_swing: float = 0.6
     # the off switch may carry this share of Imod

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from . import equations
 from .corners import (LASER_FORWARD, LASER_OHM, LASER_SUPPLY, Z0, SizingError, at_corner, band, crossings,
-                      drain_current, mim_farad, mim_side, nominal, point, table_vgs)
+                      drain_current, mim_farad, mim_units, nominal, point, table_vgs)
 
 RG = "res_high_po_5p73"
 RBIAS = "res_xhigh_po_0p35"
@@ -45,11 +45,7 @@ def cell_of(design):
 def coupling(kit, limits, settings):
     """Cc as square MIM units no larger than the kit allows, and Rbias's length, for their values at tt."""
     tt = nominal(limits)
-    side = settings.cc_unit_max
-    units = 1
-    while mim_farad(side, side, units, tt.res) < settings.cc:
-        units += 1
-    side = mim_side(settings.cc, units, tt.res)
+    side, units = mim_units(settings.cc, settings.cc_unit_max, tt.res)
     rbias_l = round(kit.resistor(RBIAS).length_for(settings.rbias, tt.res, tt.temp), 2)
     return side, units, rbias_l
 
@@ -340,10 +336,7 @@ def out_mim(settings, farad):
     """The MIM capacitor at OUT as square units no larger than the kit allows, or None for none."""
     if farad <= 0:
         return None
-    units = 1
-    while mim_farad(settings.cc_unit_max, settings.cc_unit_max, units, "nom") < farad:
-        units += 1
-    side = mim_side(farad, units)
+    side, units = mim_units(farad, settings.cc_unit_max)
     return {"model": MIM_MODEL, "w_um": side, "l_um": side, "multiplier": units}
 
 
