@@ -13,9 +13,14 @@
 .csparam imod={imod_ma*1m}
 .csparam vdd_v={vdd}
 .csparam replica_ratio={replica_ratio}
+.csparam outf_ratio={outf_ratio}
+.csparam ma1_per_bias={ma1_per_bias}
+.csparam laser_v={laser_supply}
 
-xstage out outb inp inn imset rref vihref vdd 0 output_stage
+xstage out outb inp inn imset rref vihref vdd vddh 0 output_stage
 vdd vdd 0 {vdd}
+* the replica's feed runs from VDDH, tied to the laser supply
+vddh vddh 0 {laser_supply}
 
 * laser on OUT, the dummy load on OUTB from a supply of its own so that VDD carries only the
 * stage's current, and IMSET from another
@@ -33,25 +38,61 @@ binp inp 0 v = v(vihref) - data_swing*(1 - v(sel))
 binn inn 0 v = v(vihref) - data_swing*v(sel)
 .param data_swing=0.6
 
-.nodeset v(xstage.vgb)=1.1 v(xstage.vb)=1.0 v(xstage.pb)=0.7
+* Under data the filter holds OUTF at the divided mean of OUT's two levels. A static state would
+* leave it at one level, so the bench holds it there by name and finds the mean by iteration.
+vhold xstage.outf 0 0.25
+
+* first guesses, and a teraohm from every node to ground: REPD is a high-impedance node inside the
+* servo loop, and without them Newton's steps can overflow the dividers' voltage coefficient or end
+* on a solution with VGB under 0 V
+.option rshunt=1e12
+.nodeset v(xstage.vgb)=1.1 v(xstage.vb)=1.0 v(xstage.pb)=0.7 v(xstage.repd)=1.4 v(xstage.repdiv)=0.25
++ v(xstage.outf)=0.25 v(xstage.xbias.fh)=1.6 v(xstage.xbias.nb)=0.7 v(xstage.xbias.fc)=0.8 v(out)=1.3
++ v(xstage.xservo.tail)=1.25 v(xstage.xservo.first)=0.6 v(xstage.xservo.diode)=0.6 v(xstage.reps)=0.06
++ v(xstage.vc)=1.0 v(xstage.imf)=0.8
 
 .control
 setplot const
-let states = vector(2)
+let out_v = vector(2)
+let hold = outf_ratio*(laser_v - 2)
+let moved = 1
+let pass = 0
+while pass < 8
+  let state = 0
+  while state < 2
+    alter vsel dc = 1 - state
+    alter vhold dc = hold
+    op
+    let const.out_v[state] = v(out)
+    setplot const
+    let state = state + 1
+  end
+  let next = outf_ratio*mean(out_v)
+  let moved = abs(next - hold)
+  let hold = next
+  let pass = pass + 1
+  if moved < 1e-4
+    break
+  end
+end
+
 let outb_ma = vector(2)
-let replica_vds = vector(2)
-let ma1_vds = vector(2)
 let ma1_ma = vector(2)
 let replica_ma = vector(2)
+let vc_v = vector(2)
+let device_v = vector(2)
+let bias_ua = 0
 let state = 0
 while state < 2
   alter vsel dc = 1 - state
+  alter vhold dc = hold
   op
+  let const.out_v[state] = v(out)
   let const.outb_ma[state] = -1000*i(vdummy)
-  let const.replica_vds[state] = v(xstage.repd) - v(xstage.reps)
-  let const.ma1_vds[state] = v(out) - v(xstage.xterm.mid)
   let const.ma1_ma[state] = 1000*@m.xstage.xterm.xma1.msky130_fd_pr__nfet_01v8[id]
   let const.replica_ma[state] = 1000*@m.xstage.xterm.xmr1.msky130_fd_pr__nfet_01v8[id]
+  let const.vc_v[state] = v(xstage.vc)
+  let const.bias_ua = 1e6*abs(@m.xstage.xbias.xmp2.msky130_fd_pr__pfet_01v8[id])
 
   * the on switch and the tail, each against its own saturation edge
   if state = 0
@@ -62,33 +103,63 @@ while state < 2
   let tail_margin_v = @m.xstage.xpair.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.xpair.xmt.msky130_fd_pr__nfet_01v8[vdsat]
   print switch_margin_v tail_margin_v
 
-  * power with Imod steered to OUTB: VDD's, and what the termination and Rg draw from OUT
+  * the bias driver's side on VC conducts with switch A off
   if state = 1
-    let power_mw = 1000*(-vdd_v*i(vdd) + v(out)*i(v.xlaser.vcurrent))
+    let driver_margin_v = @m.xstage.xdriver.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xstage.xdriver.xma.msky130_fd_pr__nfet_01v8[vdsat]
+    print driver_margin_v
+  end
+
+  * the thick mirror's output into REPD
+  let feed_margin_v = abs(@m.xstage.xbias.xmph2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xstage.xbias.xmph2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+  print feed_margin_v
+
+  * power with Imod steered to OUTB: VDD's, the feed's from VDDH, and what the termination and Rg
+  * draw from OUT
+  if state = 1
+    let power_mw = 1000*(-vdd_v*i(vdd) - laser_v*i(vddh) + v(out)*i(v.xlaser.vcurrent))
     print power_mw
   end
 
-  * VC, where the bias driver pulls, and VGB, where the servo holds Ma1's gate
-  let vc_v = v(xstage.vc)
-  let vgb_v = v(xstage.vgb)
-  print vc_v vgb_v
+  * the largest voltage across a 1.8 V device that sits on OUT, VC, REPD or the sink
+  let across = vector(7)
+  let across[0] = v(out) - v(xstage.xterm.mid)
+  let across[1] = v(out) - v(xstage.xterm.vg)
+  let across[2] = v(xstage.repd) - v(xstage.reps)
+  let across[3] = v(xstage.repd) - v(xstage.vgb)
+  let across[4] = v(xstage.xbias.fc)
+  let across[5] = v(out) - v(xstage.xpair.tail)
+  let across[6] = v(xstage.vc) - v(xstage.xdriver.tail)
+  let const.device_v[state] = vecmax(abs(across))
 
-  * the servo's two inputs
-  let reps_mv = 1000*v(xstage.reps)
-  let cal_mv = 1000*v(xstage.cal)
-  print reps_mv cal_mv
+  let vc_level_v = v(xstage.vc)
+  let vgb_v = v(xstage.vgb)
+  let repd_v = v(xstage.repd)
+  print vc_level_v vgb_v repd_v
   setplot const
   let state = state + 1
+end
+
+* OUTF against the divided mean of OUT's two levels, as held
+let outf_v = hold
+let outf_residual_mv = 1000*(hold - outf_ratio*mean(out_v))
+print pass outf_v outf_residual_mv
+if abs(outf_residual_mv) > 1
+  echo error: OUTF did not settle within 1 mV of the divided mean of OUT
+  let unsettled = outf_not_settled
 end
 
 * Imod from the dummy side, against 200 x IMSET
 let imod_error_pct = 100*((outb_ma[1] - outb_ma[0]) - imod*1000)/(imod*1000)
 print imod_error_pct
 
-* the replica against Ma1, over the two states
-let replica_vds_offset_v = mean(replica_vds) - mean(ma1_vds)
+* Ma1's mean over the two states, against r times the replica's feed as drawn from the bias current
 let ma1_mean_ma = mean(ma1_ma)
+let ma1_design_ma = ma1_per_bias*bias_ua/1000
+let ma1_error_pct = 100*(ma1_mean_ma/ma1_design_ma - 1)
 let replica_scaled_ma = replica_ratio*mean(replica_ma)
-print replica_vds_offset_v ma1_mean_ma replica_scaled_ma
+print ma1_mean_ma ma1_design_ma ma1_error_pct replica_scaled_ma bias_ua
+
+let device_vmax_v = vecmax(device_v)
+print device_vmax_v
 .endc
 .end

@@ -59,6 +59,31 @@ def checked_inputs(kit, limits, k, vihref, imset_ratio):
                               f"({corner.vdd} V), not {value!r}")
 
 
+def number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and not math.isnan(value)
+
+
+def checked_levels(kit, limits, vc_levels, imod_high):
+    """VC's least level must be given at every corner the sizing covers, for the least and largest Imod
+    of the limits and for imod_high."""
+    if not hasattr(vc_levels, "items"):
+        raise SizingError(f"bias_driver: VC levels must be given by Imod and corner, not {vc_levels!r}")
+    for imod in (min(limits.imod_ma) * 1e-3, max(limits.imod_ma) * 1e-3, imod_high):
+        if imod not in vc_levels:
+            raise SizingError(f"bias_driver: no VC levels for {imod * 1e3:g} mA")
+        by_corner = vc_levels[imod]
+        if not hasattr(by_corner, "items"):
+            raise SizingError(f"bias_driver: VC levels for {imod * 1e3:g} mA must be given by corner, "
+                              f"not {by_corner!r}")
+        for corner in crossings(kit, limits):
+            if corner.name not in by_corner:
+                raise SizingError(f"bias_driver: no VC level at {corner.name} for {imod * 1e3:g} mA")
+            value = by_corner[corner.name]
+            if not number(value) or not 0.0 < value < math.inf:
+                raise SizingError(f"bias_driver: VC at {corner.name} for {imod * 1e3:g} mA must be a level above "
+                                  f"0 V, not {value!r}")
+
+
 # device figures
 
 def current(table, width, vgs, vds, vsb=0.0):
@@ -166,6 +191,7 @@ def size(kit, limits, k, vihref_by_process, vc_levels, switch, imod_high, imset_
     of the limits and at imod_high, the largest Imod the driver must carry."""
     settings = settings or Settings()
     checked_inputs(kit, limits, k, vihref_by_process, imset_ratio)
+    checked_levels(kit, limits, vc_levels, imod_high)
     corners = crossings(kit, limits)
     nfet = kit.device("nfet_01v8")
     resistor = kit.resistor("res_high_po_5p73")
@@ -220,18 +246,41 @@ def size(kit, limits, k, vihref_by_process, vc_levels, switch, imod_high, imset_
 
 def hold(checks, settings):
     """The figures that the cell must hold at every corner. The pair's own margin at VC's lowest is
-    the stage's to judge, because VC's level sets it, not the pair's size."""
+    the stage's to judge, because VC's level sets it, not the pair's size. A figure that is missing or
+    not a number stops the sizing, as no comparison can pass it."""
     for name, figures in checks.items():
-        share, leak = min(figures["share_pct"]), max(figures["off_share_pct"])
-        if share < settings.share_min_pct:
+        doubt = unjudged(figures, "share_pct", by_imod=True)
+        share = math.nan if doubt else min(figures["share_pct"])
+        if doubt or share < settings.share_min_pct:
             raise SizingError(f"bias_driver at {name}: the switched share is {share:.2f}%, under "
-                              f"{settings.share_min_pct:g}%; best {share:.2f}%")
-        if leak > settings.off_share_max_pct:
+                              f"{settings.share_min_pct:g}%; " + (doubt or f"best {share:.2f}%"))
+
+        doubt = unjudged(figures, "off_share_pct", by_imod=True)
+        leak = math.nan if doubt else max(figures["off_share_pct"])
+        if doubt or leak > settings.off_share_max_pct:
             raise SizingError(f"bias_driver at {name}: {leak:.2f}% of the tail reaches VC with INP high, over "
-                              f"{settings.off_share_max_pct:g}%; best {leak:.2f}%")
-        if figures["tail_margin_v"] < 0:
-            raise SizingError(f"bias_driver at {name}: the tail is not saturated with VC at its lowest, "
-                              f"{figures['vc_low_v']:.3f} V; best margin {figures['tail_margin_v']:.3f} V")
+                              f"{settings.off_share_max_pct:g}%; " + (doubt or f"best {leak:.2f}%"))
+
+        doubt = unjudged(figures, "tail_margin_v")
+        if doubt or figures["tail_margin_v"] < 0:
+            vc = figures.get("vc_low_v")
+            vc = f"{vc:.3f} V" if number(vc) else repr(vc)
+            raise SizingError(f"bias_driver at {name}: the tail is not saturated with VC at its lowest, {vc}; "
+                              + (doubt or f"best margin {figures['tail_margin_v']:.3f} V"))
+
+
+def unjudged(figures, key, by_imod=False):
+    """Why a figure of hold cannot be judged, or None where it is a number, or by_imod a list of them."""
+    if key not in figures:
+        return f"{key} is not given"
+    values = figures[key]
+    if by_imod:
+        if isinstance(values, (list, tuple)) and values and all(number(value) for value in values):
+            return None
+        return f"{key} is {values!r}, where it must be a list of numbers"
+    if number(values):
+        return None
+    return f"{key} is {values!r}, not a number"
 
 
 def check(kit, limits, sizes, vihref_by_process, vc_levels, imod_high, settings=None, corners=None):

@@ -25,8 +25,10 @@ class Settings:
 
     ma1_current: float = 12e-3
     rds: float = 5.0
-    replica_ratio: int = 25
-    replica_fingers: int = 2
+    # The replica's own threshold mismatch sets most of Ma1's spread over the dc bench's samples: 2.5%
+    # of sigma with 2 fingers of 50, against 2% for the whole stage, so it has 6 of 48.
+    replica_ratio: int = 8
+    replica_fingers: int = 6
     ma1_lengths: tuple = (0.15, 0.18, 0.25)
     # the metal2 tracks over Ma1's fingers need 2.5 um (layout/sky130/termination.tcl)
     ma1_finger_range: tuple = (2.5, 10.0)
@@ -72,7 +74,8 @@ class Settings:
     bias_l: float = 0.15
     bias_finger_w: float = 1.0
     bias_fingers: int = 2
-    mirror_l: float = 0.5
+    # a long mirror, because the replica's feed copies MP2
+    mirror_l: float = 1.0
     mirror_finger_w: float = 3.0
     # the kit's pfet_01v8 has a threshold near 1 V, so the mirror runs at 1.1 V
     mirror_vsg: float = 1.1

@@ -21,7 +21,7 @@ PAIR_DEVICES = ("switch", "tail", "reference_switch", "reference_tail", "vihref_
                 "vihref_mirror")
 BIAS_DEVICES = ("ms1", "ms2", "mp1", "mp2", "msu1", "msu2", "msu3")
 STAGE_PARTS = {
-    "replica": ("feed", "hold", "cal_mirror", "help_mirror"),
+    "replica": ("bias_copy", "sink_diode", "sink", "cascode", "thick_diode", "thick_out", "divider", "filter"),
     "servo_amp": ("tail", "load", "input", "mirror", "driver", "miller"),
     "bias_driver": ("tail", "pair"),
 }
@@ -89,7 +89,8 @@ def check(design, path="design"):
     _fields(pair, SWITCH_PAIR, f"{path} [switch_pair]")
     for name in PAIR_DEVICES:
         _fields(_table(pair, name, path, "switch_pair."), DEVICE, f"{path} [switch_pair.{name}]")
-    _fields(_table(pair, "level", path, "switch_pair."), RESISTOR, f"{path} [switch_pair.level]")
+    for name in ("level", "ramp"):
+        _fields(_table(pair, name, path, "switch_pair."), RESISTOR, f"{path} [switch_pair.{name}]")
 
     # each reference is whole fingers of the device it mirrors, at its ratio
     for main, copy, ratio in (("switch", "reference_switch", "imset_ratio"), ("tail", "reference_tail", "imset_ratio"),
@@ -125,14 +126,21 @@ def check_stage(design, path):
                     if count in part:
                         _fields(part, {count: int}, where)
 
-    # mirrors of the constant-gm's diode and of the IMSET reference are the same device as what they copy
+    # mirrors of the constant-gm's diode are the same device as what they copy
     mirror = design["constant_gm"]["mp2"]
-    for cell, name in (("servo_amp", "tail"), ("servo_amp", "load"), ("replica", "cal_mirror"),
-                       ("replica", "help_mirror")):
+    for cell, name in (("servo_amp", "tail"), ("servo_amp", "load"), ("replica", "bias_copy")):
         copy = design[cell][name]
         if (copy["model"], copy["l_um"], copy["finger_w_um"]) != (mirror["model"], mirror["l_um"], mirror["finger_w_um"]):
             raise DesignError(f"{path}: [{cell}.{name}] copies the constant-gm's PMOS diode, so it needs its "
                               f"model, length and finger width")
+
+    # the feed's own mirrors, each output the same device as its diode
+    feed = design["replica"]
+    for diode, out in (("sink_diode", "sink"), ("thick_diode", "thick_out")):
+        if any(feed[diode][key] != feed[out][key] for key in ("model", "l_um", "finger_w_um")):
+            raise DesignError(f"{path}: [replica.{out}] mirrors [replica.{diode}], so it needs its model, length "
+                              f"and finger width")
+    _fields(feed, {"divider_top": int, "divider_bottom": int, "ma1_per_bias": float}, f"{path} [replica]")
 
 
 def _table(parent, name, path, prefix=""):

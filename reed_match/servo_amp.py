@@ -21,10 +21,10 @@ MIRROR_FIELDS = ("model", "l_um", "finger_w_um", "fingers", "current_ua")
 class Settings:
     tail_fingers: int = 1
     load_fingers: int = 2
-    # The servo holds REPS, 32 to 51 mV on the dc bench, on CAL, so a mV of offset is 2 to 3% of Ma1's
-    # current. The input pair and its mirror are 50 um² a device for that. The larger pair sits nearer
-    # weak inversion, so its gm and the Miller capacitor both nearly doubled against the 2 um² pair's,
-    # and capacitor_max_pf went from 5 to 8 pF with them.
+    # The pair and its mirror are 50 um² a device, sized when the servo read the 42 mV across the
+    # replica's Ma2. It now reads REPD through the dividers, where a mV of offset moves Ma1 by well under
+    # 0.1%. The larger pair sits nearer weak inversion, so its gm and the Miller capacitor both nearly
+    # doubled against the 2 um² pair's, and capacitor_max_pf went from 5 to 8 pF with them.
     input_l: float = 1.0
     input_finger_w: float = 5.0
     input_fingers: int = 10
@@ -32,6 +32,7 @@ class Settings:
     mirror_finger_w: float = 5.0
     mirror_fingers: int = 10
     load_pf: float = 0.1
+    # the inputs' range; the stage passes the divided range of OUT's mean
     common_modes: tuple = (0.03, 0.15)
     swing: float = 0.2
     # saturated means a gm/gds of 5 or more, as in the other cells

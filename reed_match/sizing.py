@@ -53,10 +53,10 @@ def size(kit_name, limits_path, settings=None, report=print, keep_going=False):
 
     # the switch pair, against OUT low of the chosen cell
     pair, pair_checks = switch_pair.size(kit, limits, settings, cell, report=report)
-    out_low = termination.out_low(kit, limits, settings, cell, settings.laser_supplies[0],
+    out_low = termination.out_low(kit, limits, settings, cell, min(settings.laser_supplies),
                                   max(limits.imod_ma) * 1e-3 * settings.imod_high)
     report(f"OUT low with the gate AC-coupled: {out_low[0]:.3f} V at {out_low[1]}, resistors {out_low[2]}, "
-           f"{max(limits.imod_ma) * settings.imod_high:.1f} mA and {settings.laser_supplies[0]} V")
+           f"{max(limits.imod_ma) * settings.imod_high:.1f} mA and {min(settings.laser_supplies)} V")
 
     rg_tt = resistor.value(cell.rg_l, tt.res, tt.temp)
     k = cell.kfac * equations.k_for(rg_tt, Z0)
@@ -157,13 +157,17 @@ def design_toml(result, command):
               f"imset_ratio = {pair['imset_ratio']}",
               f"vihref_ratio = {pair['vihref_ratio']}",
               f"tail_target_v = {pair['tail_target_v']:g}",
+              f"ramp_ohm = {pair['ramp_ohm']:.1f}",
+              f"ramp_pf = {pair['ramp_pf']:.3f}",
+              f"ramp_us = {pair['ramp_us']:.3f}",
               ""]
     for name in ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
                  "vihref_mirror"):
         lines += [f"[switch_pair.{name}]", _device(pair[name])]
-    level = pair["level"]
-    lines += ["[switch_pair.level]", f'model = "{level["model"]}"', f"w_um = {level['w_um']:g}",
-              f"l_um = {level['l_um']:g}", ""]
+    for name in ("level", "ramp"):
+        part = pair[name]
+        lines += [f"[switch_pair.{name}]", f'model = "{part["model"]}"', f"w_um = {part['w_um']:g}",
+                  f"l_um = {part['l_um']:g}", ""]
 
     # the stage's other cells, and the MIM capacitor at OUT
     for name in ("replica", "servo_amp", "bias_driver"):

@@ -2,7 +2,7 @@
 servo amplifier on VGB and the replica's reference, the capacitance at OUT and VC, and the checks that
 only the whole stage has."""
 
-from . import bias_driver, equations, replica, servo_amp, termination
+from . import bias_driver, equations, replica, servo_amp, switch_pair, termination
 from .corners import LASER_SUPPLY, Z0, SizingError, at_corner, crossings, nominal, point
 
 
@@ -31,8 +31,6 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     k = result["k"]
     unmet = result.setdefault("unmet", {})
 
-    mirror = dict(bias["mp2"], current_ua=bias["current_ua"])
-    servo = servo_amp.size(kit, limits, mirror)
     vihref = {name: values["vihref_v"] for name, values in result["switch_checks"].items()}
     # The bias driver's tail is a fixed copy of Imod, so k stays put while Rg moves, and VC in the off
     # state sits Rg Imod/k under OUT's high level. A tail sized for Rg at its highest keeps VC from
@@ -44,7 +42,7 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
                   for corner in crossings(kit, limits) for res in ("low", "high"))
     k_driver = cell.kfac * equations.k_for(rg_most, Z0)
     k_fixed = pair["tail"]["fingers"] / round(pair["imset_ratio"] * driver_settings.reference_fingers / k_driver)
-    vc_levels = {imod: termination.vc_low(kit, limits, settings, cell, settings.laser_supplies[0], imod, k_fixed)
+    vc_levels = {imod: termination.vc_low(kit, limits, settings, cell, min(settings.laser_supplies), imod, k_fixed)
                  for imod in (min(limits.imod_ma) * 1e-3, max(limits.imod_ma) * 1e-3, imod_high)}
     vc_low = vc_levels[imod_high]
     driver = bias_driver.size(kit, limits, k_driver, vihref, vc_levels, pair["switch"], imod_high,
@@ -61,15 +59,28 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
             raise SizingError(f"stage: {message}")
         unmet["bias_driver_headroom"] = message
 
-    # OUT in both static states at the corner of the largest bias, for the replica's drain
-    top = corners[top_name]
-    stage_top = at_corner(settings, top)
-    table = point(kit.device("nfet_01v8"), top, cell.ma1_l, cell.ma1_finger_w)
-    ma2 = termination.ma2_figures(kit, top, stage_top, cell.fingers, bias_points[top_name]["vb_v"])
-    rg = kit.resistor(termination.RG).value(cell.rg_l, top.res, top.temp)
-    held = termination.held_states(table, top, cell, stage_top, rg, ma2["rds"], max(limits.imod_ma) * 1e-3,
-                                   LASER_SUPPLY, k)
-    feed = replica.size(kit, limits, settings, cell, bias, bias_points, held.vo, report=report)
+    # the IMSET ramp, with the bias driver's tail on the filtered gate beside the pair's
+    filtered = switch_pair.ramp(kit, limits, pair, [driver["tail"]])
+    pair.update(filtered)
+    report(f"switch_pair: IMSET ramp through {filtered['ramp_ohm'] * 1e-3:.0f} kohm into {filtered['ramp_pf']:.1f} pF "
+           f"of gate, {filtered['ramp_us']:.1f} us from 10 to 90%")
+
+    # OUT's mean over both data states, lowest at the low laser supply and the most Imod, highest at
+    # the high supply and the least Imod: the range that REPD and the servo's inputs must follow
+    means = []
+    for supply, imod in ((min(settings.laser_supplies), imod_high), (max(settings.laser_supplies), min(limits.imod_ma) * 1e-3)):
+        means += [sum(held.vo) / 2 for _, _, held in termination.held_everywhere(kit, limits, settings, cell, supply,
+                                                                                  imod, k_fixed)]
+    feed = replica.size(kit, limits, settings, cell, bias, bias_points, (min(means), max(means)), report=report)
+
+    # the servo on PB, over the inputs' range
+    mirror = dict(bias["mp2"], current_ua=bias["current_ua"])
+    servo = servo_amp.size(kit, limits, mirror, servo_amp.Settings(common_modes=tuple(feed["common_mode_v"])))
+    gain = replica.path_gain(kit, tt, cell, settings, feed)
+    report(f"servo: {servo['predicted'][tt.name]['ugf_mhz']:.2f} MHz alone at tt; the replica and the divider add a "
+           f"gain of {gain:.1f} in the loop, so the loop crosses unity near "
+           f"{servo['predicted'][tt.name]['ugf_mhz'] * gain:.1f} MHz")
+    servo["loop_gain_replica"] = round(gain, 2)
 
     # what the stage puts at VC beside Rg and Cc, at tt: the bias driver's output, Cc's bottom plate
     # and the wiring, against VC's budget
@@ -103,10 +114,12 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     capacitor = termination.out_mim(settings, mim)
 
     # The stage's own prediction at the locked corners, with its Ma1 current, the load at OUT and VC,
-    # the bias driver's output conductance at VC's lowest and the replica's drain feed.
+    # the bias driver's output conductance at VC's lowest and OUT's divider.
     stage_predictions = {}
     for corner in limits.corners:
-        shunt = {"r_shunt": feed["feed_ohm"], "c_shunt": feed["hold_pf"] * 1e-12,
+        # OUT's divider: its top units in series with the filter, to ground
+        top_ohm = feed["divider_kohm"] * 1e3 * feed["divider_top"] / (feed["divider_top"] + feed["divider_bottom"])
+        shunt = {"r_shunt": top_ohm, "c_shunt": feed["filter_pf"] * 1e-12,
                  "g_vc": driver["predicted"][corner.name]["output_conductance_us"] * 1e-6}
         prediction = termination.predict_cell(kit, corner, cell, at_corner(settings, corner), cell.rg_l,
                                               vb=bias_points[corner.name]["vb_v"], c_out=min(drains) + mim,

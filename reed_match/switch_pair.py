@@ -1,5 +1,6 @@
 """Sizing of the switch pair: switches A and B, the Imod tail mirrored from IMSET, and VIHREF."""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -7,6 +8,9 @@ from scipy.optimize import brentq
 
 from . import termination
 from .corners import SizingError, crossings, drain_current, nominal, point, saturated_vgs, table_vgs
+from .kits import KitError
+
+RAMP = "res_xhigh_po_0p35"
 
 
 @dataclass
@@ -30,6 +34,9 @@ class Settings:
     vihref_headroom: float = 0.25
     mirror_l: float = 1.0
     mirror_finger_w: float = 3.0
+    # 10-90% time of the IMSET ramp at IMF, with its gates taken where the tail carries ramp_imod
+    ramp_time: float = 5e-6
+    ramp_imod: float = 25e-3
 
 
 def saturated_density(table, vds, gain):
@@ -40,7 +47,10 @@ def saturated_density(table, vds, gain):
 def out_low(kit, limits, stage, cell, supply):
     """The least OUT level with switch A on at the largest Imod that the 40 mA setting delivers and the
     laser supply given, over every corner the sizing covers, with the servo holding Ma1's mean current."""
-    return termination.out_low(kit, limits, stage, cell, supply, max(limits.imod_ma) * 1e-3 * stage.imod_high)
+    try:
+        return termination.out_low(kit, limits, stage, cell, supply, max(limits.imod_ma) * 1e-3 * stage.imod_high)
+    except SizingError as error:
+        raise SizingError(f"switch_pair: {error}") from None
 
 
 def level_spread(kit, corners):
@@ -56,7 +66,7 @@ def widths_for(kit, corners, settings, imod, vt, vo_low, spread):
     nfet = kit.device("nfet_01v8")
     switch_vds = vo_low - vt * max(spread.values()) - settings.margin
     tail_vds = vt * min(spread.values()) - settings.margin
-    if switch_vds <= 0.02 or tail_vds <= 0.02:
+    if not (switch_vds > 0.02 and tail_vds > 0.02):
         return None
     try:
         switch = max(imod / saturated_density(point(nfet, corner, settings.switch_l, settings.switch_finger_w),
@@ -158,18 +168,22 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
         for name, table, current, vds in (("switch", switch_table, imod / switch_width, vo_low - tail_v),
                                           ("tail", tail_table, imod / (tail_fingers * settings.tail_finger_w),
                                            tail_v)):
-            if vds - settings.margin <= 0.02 or current > saturated_density(table, vds - settings.margin,
-                                                                            settings.gain):
-                stop = NarrowSwitch if name == "switch" else SizingError
+            if not (vds - settings.margin > 0.02 and current <= saturated_density(table, vds - settings.margin,
+                                                                                  settings.gain)):
+                # no wider switch mends a tail node that is not a number
+                stop = NarrowSwitch if name == "switch" and not math.isnan(tail_v) else SizingError
                 raise stop(f"switch_pair at {corner.name}: the {name} is not saturated "
                                   f"{settings.margin * 1e3:.0f} mV above its edge at OUT low, with the tail node "
                                   f"at {tail_v:.3f} V")
         headroom = corner.vdd - gate
+        if math.isnan(headroom):
+            raise SizingError(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, which leaves its "
+                              f"mirror no headroom that can be judged")
         if headroom < settings.vihref_headroom:
             raise NarrowSwitch(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, {headroom:.3f} V under "
                                 f"VDD, where its mirror needs {settings.vihref_headroom} V; best {headroom:.3f} V")
         off = drain_current(switch_table, switch_width, gate - settings.data_swing - tail_v, 1.0, vsb=tail_v)
-        if off > settings.off_share * imod:
+        if not off <= settings.off_share * imod:
             raise SizingError(f"switch_pair at {corner.name}: the off switch still carries {off * 1e3:.2f} mA with "
                               f"its gate {settings.data_swing} V under VIHREF; at most "
                               f"{settings.off_share * imod * 1e3:.2f} mA")
@@ -182,7 +196,7 @@ def size(kit, limits, stage, cell, settings=None, report=print):
     settings = settings or Settings()
     corners = crossings(kit, limits)
     imod = max(limits.imod_ma) * 1e-3 * stage.imod_high
-    low_supply = stage.laser_supplies[0]
+    low_supply = min(stage.laser_supplies)
     vo_low, where, res = out_low(kit, limits, stage, cell, low_supply)
 
     # Tail node: the split of OUT low that gives the narrowest switches, whose gates the pre-driver
@@ -256,3 +270,84 @@ def size(kit, limits, stage, cell, settings=None, report=print):
         "level": {"model": resistor.model, "w_um": resistor.width, "l_um": sizes["level_l"]},
     }
     return pair, checks
+
+
+
+def imf_device(kit, name, device):
+    """The kit's name for a device table on IMF, which must be a whole NMOS entry."""
+    if not isinstance(device, dict):
+        raise SizingError(f"switch_pair ramp: {name} is not a device table but {device!r}")
+    for key in ("model", "l_um", "finger_w_um", "fingers"):
+        if key not in device:
+            raise SizingError(f"switch_pair ramp: {name} has no {key}")
+    for key in ("l_um", "finger_w_um", "fingers"):
+        if not isinstance(device[key], (int, float)) or isinstance(device[key], bool):
+            raise SizingError(f"switch_pair ramp: {name} {key} must be a number, not {device[key]!r}")
+    for kind in kit.device_kinds():
+        if kit.device_kind(kind).model == device["model"] and kit.device_kind(kind).polarity == "n":
+            return kind
+    raise SizingError(f"switch_pair ramp: {name} is a {device['model']}, not an NMOS of kit {kit.name}")
+
+
+def ramp(kit, limits, pair, extra_gates=(), settings=None):
+    """The resistor from IMSET to IMF that, with the gates on IMF as its capacitor, turns a step of
+    IMSET into a ramp of settings.ramp_time from 10 to 90% at tt. extra_gates are further device
+    tables on IMF, such as the bias driver's tail. The gates are taken where the tail carries
+    settings.ramp_imod, with every drain at the tail node's target."""
+    settings = settings or Settings()
+    tt = nominal(limits)
+    resistor = kit.resistor(RAMP)
+
+    # gates on IMF
+    if not isinstance(pair, dict):
+        raise SizingError(f"switch_pair ramp: the switch pair is not a table but {pair!r}")
+    for key in ("tail", "vihref_tail", "tail_target_v"):
+        if key not in pair:
+            raise SizingError(f"switch_pair ramp: the switch pair has no {key}")
+    drain_v = pair["tail_target_v"]
+    if not isinstance(drain_v, (int, float)) or isinstance(drain_v, bool) or drain_v <= 0:
+        raise SizingError(f"switch_pair ramp: tail_target_v must be a level above 0 V, not {drain_v!r}")
+    gates = [("tail", pair["tail"]), ("vihref_tail", pair["vihref_tail"])]
+    gates += [(f"extra gate {index + 1}", device) for index, device in enumerate(extra_gates)]
+    kinds = [imf_device(kit, name, device) for name, device in gates]
+
+    def figures(name, device, kind, gate_v=None):
+        try:
+            table = point(kit.device(kind), tt, device["l_um"], device["finger_w_um"])
+            return table if gate_v is None else table(gate_v, drain_v)
+        except KitError as error:
+            raise SizingError(f"switch_pair ramp: {name}: {error}") from None
+
+    # gate level at ramp_imod
+    tail = pair["tail"]
+    tail_table = figures("tail", tail, kinds[0])
+    width = tail["finger_w_um"] * tail["fingers"]
+    if width <= 0 or figures("tail", tail, kinds[0], 1.8)["id"] * width < settings.ramp_imod:
+        raise SizingError(f"switch_pair ramp: the tail cannot carry {settings.ramp_imod * 1e3:g} mA at tt with "
+                          f"its drain at {drain_v} V and its gate under 1.8 V")
+    gate_v = table_vgs(tail_table, settings.ramp_imod / width, drain_v)
+
+    # capacitance on IMF
+    capacitance = 0.0
+    for (name, device), kind in zip(gates, kinds):
+        values = figures(name, device, kind, gate_v)
+        gate = (values["cgs"] + values["cgd"] + values["cgb"]) * device["finger_w_um"] * device["fingers"]
+        if gate <= 0:
+            raise SizingError(f"switch_pair ramp: {name} puts {gate * 1e12:.4g} pF on IMF; every gate there "
+                              f"must add capacitance")
+        capacitance += gate
+
+    # resistor for the ramp
+    ohm = settings.ramp_time / (np.log(9) * capacitance)
+    least = resistor.value(resistor.lengths[0], tt.res, tt.temp)
+    most = resistor.value(resistor.lengths[-1], tt.res, tt.temp)
+    if not least <= ohm <= most:
+        raise SizingError(f"switch_pair ramp: a {settings.ramp_time * 1e6:g} us IMSET ramp on "
+                          f"{capacitance * 1e12:.2f} pF at IMF needs {ohm / 1e3:.1f} kohm of {RAMP}, whose "
+                          f"{resistor.lengths[0]:g} to {resistor.lengths[-1]:g} um give {least / 1e3:.2f} to "
+                          f"{most / 1e3:.1f} kohm at tt")
+    length = round(resistor.length_for(ohm, tt.res, tt.temp), 2)
+    ohm = resistor.value(length, tt.res, tt.temp)
+    return {"ramp": {"model": resistor.model, "w_um": resistor.width, "l_um": length},
+            "ramp_ohm": round(ohm, 1), "ramp_pf": round(capacitance * 1e12, 3),
+            "ramp_us": round(float(np.log(9) * ohm * capacitance * 1e6), 3), "ramp_gate_v": round(gate_v, 4)}

@@ -1,5 +1,7 @@
 """Sizing of the termination cell: Ma1, Ma2, Rg, Cc and Rbias at the corners, and what its bench measures."""
 
+import math
+import numbers
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -286,7 +288,7 @@ def choose_rg(kit, limits, settings, cell):
     resistor = kit.resistor(RG)
     tt = nominal(limits)
     share_floor = limits.share_min + settings.share_margin_pct
-    limits_of_supply = (settings.laser_supplies[0], settings.laser_supplies[-1])
+    limits_of_supply = (min(settings.laser_supplies), max(settings.laser_supplies))
     share = None
     for rg_nominal in settings.rg_grid:
         rg_l = resistor.length_for(rg_nominal, tt.res, tt.temp)
@@ -380,8 +382,19 @@ def held_everywhere(kit, limits, settings, cell, supply, imod, fixed_k=None):
 def out_low(kit, limits, settings, cell, supply, imod):
     """The least OUT level with switch A on at imod and the laser supply given, with VGB holding Ma1's
     mean current as the servo does, and where it falls."""
-    return min(((held.vo[1], name, res) for name, res, held in held_everywhere(kit, limits, settings, cell, supply,
-                                                                                imod)), key=lambda level: level[0])
+    levels = [(held.vo[1], name, res) for name, res, held in held_everywhere(kit, limits, settings, cell, supply, imod)]
+
+    # every level is judged before the least is taken, because min() passes over a NaN that is not first
+    for level, name, res in levels:
+        if isinstance(level, bool) or not isinstance(level, numbers.Real):
+            shown = repr(level)
+        elif not math.isfinite(level):
+            shown = f"{level:.3f}"
+        else:
+            continue
+        raise SizingError(f"OUT low of {shown} V ({name}, resistors {res}, laser supply {supply} V) is no level to "
+                          f"size the switches on")
+    return min(levels, key=lambda level: level[0])
 
 
 def vc_low(kit, limits, settings, cell, supply, imod, fixed_k=None):

@@ -25,19 +25,49 @@ def printed(output, name):
 
 def test_figures_by_hand(tmp_path):
     # The stand-in sinks 1.05 Imod at OUTB with INN high: +5%. With Imod at OUTB, VDD feeds 5 mA at
-    # 1.8 V and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 21.6 mW. The replica sees
-    # 1.2 - 0.05 V against Ma1's mean of OUT less 0.06 V, where OUT is 0.8 V and 1.8 V. VC and VGB
-    # sit on sources of 0.7 and 1.1 V.
+    # 1.8 V, VDDH 1 mA at 3.3 V, and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 3.3 + 21.6 mW.
+    # OUT sits at 0.8 and 1.8 V, so the bench holds OUTF at the divided mean. Ma1 carries 10 mA against
+    # ma1_per_bias times MP2's 100 uA.
     figures, output = run_dc(tmp_path, stage="dc_stage_stub.sp", output=True)
+    ratio = DESIGN["replica"]["divider_ratio"]
+    per_bias = DESIGN["replica"]["ma1_per_bias"]
     assert figures["imod_error_pct"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["power_mw"] == pytest.approx(30.6, abs=1e-3)
-    assert printed(output, "vc_v") == pytest.approx([0.7, 0.7], abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(33.9, abs=1e-3)
+    assert printed(output, "vc_level_v") == pytest.approx([0.7, 0.7], abs=1e-6)
     assert printed(output, "vgb_v") == pytest.approx([1.1, 1.1], abs=1e-6)
-    assert printed(output, "reps_mv") == pytest.approx([50.0, 50.0], abs=1e-3)
-    assert printed(output, "cal_mv") == pytest.approx([45.0, 45.0], abs=1e-3)
-    assert figures["replica_vds_offset_v"] == pytest.approx(1.15 - (1.3 - 0.06), abs=1e-4)
+    assert printed(output, "repd_v") == pytest.approx([2.0, 1.2], abs=1e-6)
+    assert figures["outf_residual_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["ma1_mean_ma"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["ma1_design_ma"] == pytest.approx(per_bias * 0.1, rel=1e-4)
+    assert figures["ma1_error_pct"] == pytest.approx(100 * (10.0 / (per_bias * 0.1) - 1), abs=1e-2)
     assert figures["replica_scaled_ma"] == pytest.approx(DESIGN["termination"]["replica_ratio"] * 0.4, abs=1e-3)
+    assert figures["outf_v"] == pytest.approx(ratio * 1.3, abs=1e-5)
+
+
+@pytest.mark.parametrize("repd, largest", [
+    # REPD at 2.0 V with OUT low: REPD less REPS (0.05 V) is the largest, in the first state
+    ("brepd REPD VSS v = 1.2 + 0.8*(v(INP) > v(INN) ? 1 : 0)", 1.95),
+    # REPD flat at 1.2 V: OUT's high level less MID (0.06 V) is, in the second state
+    ("vrepd REPD VSS 1.2", 1.74),
+])
+def test_device_voltage_picks_the_largest_in_either_state(tmp_path, repd, largest):
+    stub = (CASES / "dc_stage_stub.sp").read_text()
+    stand_in = "brepd REPD VSS v = 1.2 + 0.8*(v(INP) > v(INN) ? 1 : 0)"
+    assert stand_in in stub
+    case = tmp_path / "stage.sp"
+    case.write_text(stub.replace(stand_in, repd))
+    assert run_dc(tmp_path, stage=case)["device_vmax_v"] == pytest.approx(largest, abs=1e-4)
+
+
+def test_unsettled_outf_fails(tmp_path):
+    # OUT made to fall 12.5 V for every volt on OUTF, so the hold overshoots 2.5 times each pass
+    stub = (CASES / "dc_stage_stub.sp").read_text()
+    good = "bout OUT VSS i = 12m + {imod_ma}*1m*(v(INP) > v(INN) ? 1 : 0)"
+    assert good in stub
+    case = tmp_path / "stage.sp"
+    case.write_text(stub.replace(good, good + " + 0.5*v(OUTF)"))
+    with pytest.raises(DeckError, match="OUTF did not settle"):
+        run_dc(tmp_path, stage=case)
 
 
 def test_margins_by_hand(tmp_path):
@@ -56,6 +86,14 @@ def test_margins_by_hand(tmp_path):
     # vdsat itself sits a little under the overdrive, 0.9 V on a threshold near 0.59 V at L = 1 um
     vdsat = 0.60 - switch[0]
     assert 0.2 < vdsat < 0.31
+
+    # the bias driver's side on VC is the same device with its drain at 0.5 V, read with switch A off
+    assert printed(output, "driver_margin_v") == pytest.approx([switch[0] - 0.10], abs=1e-3)
+
+    # the thick mirror's output, 1.5 V from source to drain and gate
+    feed = printed(output, "feed_margin_v")
+    assert len(feed) == 2 and feed[0] == pytest.approx(feed[1], abs=1e-9)
+    assert 0 < feed[0] < 1.5
 
 
 def test_garbled_stage_fails(tmp_path):

@@ -34,7 +34,8 @@ def with_value(tmp_path, table, key, value):
 
 def test_committed_design_loads():
     loaded = design.load(DESIGN)
-    assert loaded["termination"]["ma1"]["fingers"] == 50
+    assert loaded["termination"]["ma1"]["fingers"] == 48
+    assert loaded["termination"]["replica"]["fingers"] == 6
 
 
 def test_missing_file(tmp_path):

@@ -114,7 +114,7 @@ def test_rds_of_ma2_from_the_constant_gm_bias(tmp_path, corner):
 
     # Ma2 on the bias's VB, with Ma1's current forced into its drain; RREF off-chip at 1%
     deck = (f"* Ma2 on the constant-gm bias\n.include {SIM / 'constant_gm.spice'}\n"
-            f"xbias vdd vb pb cal repd rref 0 constant_gm\nvrepd repd 0 1.2\n"
+            f"xbias vdd vddh vb pb repd rref 0 constant_gm\nvrepd repd 0 1.2\nvddh vddh 0 3.3\n"
             f"rref rref 0 {bias['rref_ohm']}\nvdd vdd 0 {CORNERS[corner].vdd}\n"
             f"{device_line('termination', 'XMA2', ['d', 'vb', '0', '0'])}\n"
             f"ima2 0 d {SETTINGS.ma1_current}\n"

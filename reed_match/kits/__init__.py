@@ -63,6 +63,9 @@ SKY130 = {
     "library": "libs.tech/combined/sky130.lib.spice",
     "devices": {"nfet_01v8": DeviceKind("sky130_fd_pr__nfet_01v8", "n"),
                 "pfet_01v8": DeviceKind("sky130_fd_pr__pfet_01v8", "p")},
+    # thick-oxide devices, drawn by the tool without a table
+    "thick": {"nfet_g5v0d10v5": DeviceKind("sky130_fd_pr__nfet_g5v0d10v5", "n"),
+              "pfet_g5v0d10v5": DeviceKind("sky130_fd_pr__pfet_g5v0d10v5", "p")},
     "resistors": {"res_high_po_5p73": ResistorKind("sky130_fd_pr__res_high_po_5p73", 5.73),
                   "res_xhigh_po_0p35": ResistorKind("sky130_fd_pr__res_xhigh_po_0p35", 0.35)},
 }
@@ -139,6 +142,12 @@ class Kit:
         kinds = KITS[self.name]["devices"]
         if name not in kinds:
             raise KitError(f"kit {self.name} has no device {name!r}; it has {', '.join(kinds)}")
+        return kinds[name]
+
+    def thick_device(self, name):
+        kinds = KITS[self.name].get("thick", {})
+        if name not in kinds:
+            raise KitError(f"kit {self.name} has no thick-oxide device {name!r}; it has {', '.join(kinds) or 'none'}")
         return kinds[name]
 
     def device(self, name, path=None):
