@@ -8,7 +8,7 @@ The termination is the part of the output stage that gives OUT its 25 ohm source
 
 The gate is AC-coupled because OUT's DC level moves with the laser supply, the laser's forward voltage and Imod, while Ma1's gate must sit near 1.1 V, and the drains that held the gate at DC in the first stage loaded it far more than the match allows (DR28). Below the coupling corner, 1/(2 pi Rbias (Cc + Cgs)), Ma1 is a current source and the cell no longer matches, so the return-loss band starts at 10 MHz. VC settles at OUT's low level in both data states, because Rg carries only the bias driver's current, which is zero with switch A on and makes the same drop as OUT's swing with switch A off.
 
-A replica of the Ma1/Ma2 stack at 1/25 of the width has its gate on VGB, and its drain (REPD) and middle node (REPS) are ports, so that the servo can hold the replica's current and with it Ma1's.
+A replica of the Ma1/Ma2 stack at 1/8 of the width has its gate on VGB, and its drain (REPD) and middle node (REPS) are ports. In the stage the servo holds REPD at OUT's mean while a fixed current feeds it, which sets Ma1's current (The whole stage, below). REPS is no longer used there, and stays a port so that benches can probe it.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -30,7 +30,7 @@ A replica of the Ma1/Ma2 stack at 1/25 of the width has its gate on VGB, and its
    * - VSS
      - Ground, also the guard ring
 
-The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130 --record-unmet`` writes (``doc/sizing.rst``). Rg, Cc and Rbias at the corners are the tool's figures in the same file. VB and VGB are what the termination_cell bench sets on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 9faade6).
+The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit sky130 --record-unmet`` writes (``doc/sizing.rst``). Rg, Cc and Rbias at the corners are the tool's figures in the same file. VB and VGB are what the termination_cell bench sets on the extracted cell (``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d).
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -39,14 +39,14 @@ The sizes are in ``designs/sky130/design.toml``, which ``reed-match size --kit s
      - Size
      - Note
    * - Ma1
-     - 50 fingers of 3.4 um, L = 0.18 um (nfet_01v8), 170 um in all
-     - 12 mA at every corner on the cell bench, VGB from 1.04 V (ff_cold) to 1.12 V (ss_hot)
+     - 48 fingers of 3.5 um, L = 0.18 um (nfet_01v8), 168 um in all
+     - 12 mA at every corner on the cell bench, VGB from 1.04 V (ff_cold) to 1.13 V (ss_hot)
    * - Ma2
-     - 50 fingers of 10 um, L = 0.15 um (nfet_01v8), 500 um in all
-     - Deep triode, 5 ohm at 60 mV, VB from 0.90 V (ff_cold) to 1.04 V (ss_hot)
+     - 48 fingers of 10 um, L = 0.15 um (nfet_01v8), 480 um in all
+     - Deep triode, 5 ohm at 60 mV, VB from 0.91 V (ff_cold) to 1.06 V (ss_hot)
    * - Replica
-     - one unit of the array, 2 fingers of each
-     - r = 25
+     - three units of the array, 6 fingers of each
+     - r = 8, chosen against the replica's mismatch on the dc bench (DR30)
    * - Rg
      - res_high_po_5p73, L = 1.19 um
      - 140 ohm at tt, 27 C. 120 ohm at ff_cold, 161 ohm at ss_hot
@@ -62,9 +62,9 @@ k, the ratio of Imod to the bias driver's current, is 6.29 at tt against 1 + Rg/
 Layout
 ~~~~~~
 
-The array of Ma1, Ma2 and the replica is our own procedure in ``layout/sky130/stack_array.tcl``, as for the first cell (below). Rg is drawn by Magic's kit generator beside the array, with its far end on VC, so the gate bus carries no DC current. Rbias is drawn by the generator too, turned on its side under the VSS bus inside the guard ring, between the replica's gate, which joins VGB there, and the middle of the gate bus. Cc's three MIM units lie in a row 2 um below the guard ring, with a 0.4 um metal3 drop from Rg's end onto the nearest bottom plate for VC and a metal3 and metal4 drop from the gate bus onto the middle top plate for VG. The internal net VG keeps a plain label, so the benches can probe it after extraction. The layout script checks the guard ring from the drawn geometry and stops if it is missing or open. The cell is 5099 um² (``signoff run signoff/output_stage_sky130.toml`` at 9faade6).
+The array of Ma1, Ma2 and the replica is our own procedure in ``layout/sky130/stack_array.tcl``, as for the first cell (below). Rg is drawn by Magic's kit generator beside the array, with its far end on VC, so the gate bus carries no DC current. Rbias is drawn by the generator too, turned on its side under the VSS bus inside the guard ring, between the replica's gate, which joins VGB there, and the middle of the gate bus. Cc's three MIM units lie in a row 2 um below the guard ring, with a 0.4 um metal3 drop from Rg's end onto the nearest bottom plate for VC and a metal3 and metal4 drop from the gate bus onto the middle top plate for VG. The internal net VG keeps a plain label, so the benches can probe it after extraction. The layout script checks the guard ring from the drawn geometry and stops if it is missing or open. The cell is 5099 um² (``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d).
 
-Magic extracts 50.9 fF from VC to everything but VG, 34.3 fF from VG to everything but VC, and 218 fF between the two, which lies beside Cc and adds about 4% to it (the termination_cell bench's vc_cap_ff, vg_cap_ff and vc_vg_cap_ff at 9faade6). Most of VC's share is Cc's bottom plate. The tool carries 59 fF at VC for the plate and wiring and 35 fF at VG, so it errs a little high at VC.
+Magic extracts 50.9 fF from VC to everything but VG, 34.8 fF from VG to everything but VC, and 218 fF between the two, which lies beside Cc and adds about 4% to it (the termination_cell bench's vc_cap_ff, vg_cap_ff and vc_vg_cap_ff at 0d2ad7d). Most of VC's share is Cc's bottom plate. The tool carries 59 fF at VC for the plate and wiring and 35 fF at VG, so it errs a little high at VC.
 
 The termination_cell bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -81,9 +81,9 @@ The bench prints \|Zout\| at 100 MHz and the least return loss from 10 MHz to 2.
 Results
 ~~~~~~~
 
-The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 9faade6, on the netlist that Magic extracted with wire resistance, over both data states and laser supplies of 3.135, 3.3 and 3.465 V. Every row of the cell is met: ``cell_impedance``, ``cell_impedance_mismatch``, ``cell_return_loss`` and ``cell_return_loss_loaded``.
+The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the netlist that Magic extracted with wire resistance, over both data states and laser supplies of 3.135, 3.3 and 3.465 V. Every row of the cell is met: ``cell_impedance``, ``cell_impedance_mismatch``, ``cell_return_loss`` and ``cell_return_loss_loaded``.
 
-.. list-table:: Extracted cell, 9faade6
+.. list-table:: Extracted cell, 0d2ad7d
    :header-rows: 1
 
    * - Corner
@@ -93,25 +93,25 @@ The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 
      - AC share
      - \|Zout\| over 30 ohm below
    * - tt
-     - 24.7 to 25.9 ohm
-     - 11.86 dB
-     - 14.02 dB
+     - 24.8 to 26.0 ohm
+     - 11.78 dB
+     - 13.89 dB
      - 85.4 to 86.7%
      - 2.4 MHz
    * - ss_hot
-     - 26.4 to 27.9 ohm
-     - 10.69 dB
-     - 11.30 dB
-     - 86.7 to 88.2%
-     - 2.8 MHz
+     - 26.5 to 28.1 ohm
+     - 10.62 dB
+     - 11.23 dB
+     - 86.6 to 88.2%
+     - 2.9 MHz
    * - ff_cold
-     - 24.0 to 24.8 ohm
-     - 13.20 dB
-     - 18.09 dB
-     - 82.9 to 84.2%
+     - 24.1 to 24.9 ohm
+     - 13.08 dB
+     - 17.76 dB
+     - 83.1 to 84.3%
      - 2.8 MHz
 
-Over the 30 mismatch samples at tt the cell stays between 24.6 and 26.0 ohm. The return loss is least at 2.5 GHz everywhere. Ma1's current moves by 9.4 to 14.8% between the static states with VGB held, most at ff_cold with 3.135 V, and its swing under the AC drive is 1.1 to 2.7% of the switched current. VC sits at 0.51 V at its lowest (ff_cold, 3.135 V, off state), under OUT's low level of 0.66 V there, because the trimmed k draws a little more current through Rg than 1 + Rg/Z0 would.
+Over the 30 mismatch samples at tt the cell stays between 24.7 and 26.1 ohm. The return loss is least at 2.5 GHz everywhere. Ma1's current moves by 9.4 to 13.9% between the static states with VGB held, most at ff_cold, and its swing under the AC drive is 1.1 to 2.7% of the switched current. Against the cell with 50 fingers and a replica of 2 (at 9faade6), \|Zout\| is up to 0.2 ohm higher, the bare return loss 0.07 to 0.12 dB lower and the loaded one up to 0.33 dB lower. VC sits at 0.51 V at its lowest (ff_cold, 3.135 V, off state), under OUT's low level of 0.66 V there, because the trimmed k draws a little more current through Rg than 1 + Rg/Z0 would.
 
 The cell with its gate held at DC
 ---------------------------------
@@ -315,7 +315,25 @@ Over both laser-supply limits the hold into VG runs from 0.52 mA (ff_cold, 3.465
 The whole stage
 ---------------
 
-``output_stage`` joins the termination, the switch pair, the constant-gm bias, the bias driver, the servo amplifier and the replica's drain feed. Every cell is sized by ``reed-match size --kit sky130 --record-unmet`` and emitted as an xschem schematic, and the top cell carries the architecture's ports. The sizes are in ``designs/sky130/design.toml``, and ``doc/sizing.rst`` describes how the tool reaches them. With the gate AC-coupled the drains that held VG at DC are gone, and so are the servo's steering pair and the bias driver's cascode. The stage is still the first stage in its servo: the replica's drain feed from OUT and the sense at REPS stay until the 1/r feed from VDDH and the drain sense of the plan replace them.
+``output_stage`` joins the termination, the switch pair, the constant-gm bias, the bias driver, the servo amplifier, and at its top level the servo's two dividers and the filter on OUT's copy. Every cell is sized by ``reed-match size --kit sky130 --record-unmet`` and emitted as an xschem schematic. The sizes are in ``designs/sky130/design.toml``, and ``doc/sizing.rst`` describes how the tool reaches them.
+
+.. list-table:: Ports of output_stage
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - OUT, OUTB
+     - The active-terminated output to the laser, and the dummy output to its 12.5 ohm load
+   * - INP, INN
+     - Data from the pre-driver, each between VIHREF and 0.6 V under it
+   * - IMSET
+     - The Imod reference current, Imod = 200 x IMSET
+   * - RREF
+     - The constant-gm bias's reference resistor, off chip, to VSS
+   * - VIHREF
+     - The inputs' high level, for the pre-driver
+   * - VDD, VDDH, VSS
+     - 1.8 V, the 3.3 V supply of the replica's feed (tied to the laser supply on the benches), and ground
 
 .. list-table:: Cells of output_stage
    :header-rows: 1
@@ -323,31 +341,39 @@ The whole stage
    * - Cell
      - Contents
    * - termination
-     - Ma1 on Ma2 with the replica at 1/25, Rg to VC, Cc and Rbias. The replica's gate sits on VGB.
+     - Ma1 (48 fingers) on Ma2 with the replica at 1/8 (6 fingers of the same array), Rg to VC, Cc and Rbias. The replica's gate sits on VGB.
    * - switch_pair
-     - Switches A and B (200 fingers of 8.95 um each, 1790 um), the tail of 200 x IMSET (1600 fingers of 3 um), the on-switch replica in the reference branch and the VIHREF branch
+     - Switches A and B (200 fingers of 8.95 um each, 1790 um), the tail of 200 x IMSET (1600 fingers of 3 um), the on-switch replica in the reference branch, the VIHREF branch, and RRAMP, 128 kohm from the IMSET diode to IMF, which carries the gates of the tail, the VIHREF tail and the bias driver's tail
    * - constant_gm
-     - The beta multiplier on RREF with its start-up. It puts out VB for Ma2 and PB, the gate of its PMOS diode, which every PMOS copy of the bias current takes. It also holds CAL, a copy of the replica's Ma2 on a PMOS copy of the bias current, and the PMOS copy that feeds the replica's drain.
+     - The beta multiplier on RREF with its start-up, which puts out VB for Ma2 and PB for every PMOS copy of the bias current. MP2's copy feeds an NMOS mirror at L = 1 um, which pulls its current out of a pfet_g5v0d10v5 diode on VDDH through an nfet_g5v0d10v5 cascode with its gate on VDD. The thick mirror (6 to 50 fingers at L = 4 um) feeds the replica's drain, REPD.
    * - bias_driver
-     - The anti-phase pair at switch A's current density (28 fingers of 8.95 um), its drain on VC, and its tail of Imod/7.11 from IMSET. It has no Rs and no Cs, because its tail keeps no room for them.
+     - The anti-phase pair at switch A's current density (28 fingers of 8.95 um), its drain on VC, and its tail of Imod/7.11 on IMF. It has no Rs and no Cs, because its tail keeps no room for them.
    * - servo_amp
-     - The class-A two-stage Miller OTA, with a PMOS input pair for inputs near ground and a 7.0 pF Miller capacitor. Its output is VGB.
-   * - RFEED, CHOLD
-     - The replica's drain feed from OUT, 1 kohm of poly and 20 pF of MIM capacitor, at the top level
+     - The class-A two-stage Miller OTA with a PMOS input pair and a 2.4 pF Miller capacitor. Its inputs are REPD's divided copy (INP) and OUTF (INN), and its output is VGB.
+   * - RDR, RDO, CF
+     - At the top level, two dividers of 4 over 1 equal units of res_xhigh_po (99 kohm each at tt), one from REPD and one from OUT, and 4.0 pF of MIM from OUTF to VSS, a pole at 0.5 MHz
 
-The servo compares REPS with CAL, where a copy of the replica's Ma2 on the same VB carries the wanted replica current, and drives VGB, the replica's gate and, through Rbias, Ma1's. If Ma1 carries too much, REPS rises above CAL, the amplifier's output falls and takes VGB down. The loop closes through the replica alone, so Cc and Rbias stay out of it. The wanted current on CAL is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner: 0.64 to 1.0 of its value at ss_hot over the corners the tool sizes at (63.5 to 100%, as ``reed-match size --kit sky130 --record-unmet`` at 9faade6 reports it).
+The replica carries a fixed current, 1/8 of Ma1's design current, that the thick mirror feeds into its drain, and the servo moves VGB until the replica's drain sits at OUT's mean. If the replica sinks less than its feed, REPD rises above OUT's mean, the servo's output rises and takes VGB, and the replica's gate with it, up. The replica then carries its feed at Ma1's own mean drain voltage, and Ma1, whose gate sits at the same VGB through Rbias, copies it eight times. The loop closes through the replica alone, so Cc, Rbias and Ma1 stay out of it. REPD is a high-impedance node, so 1 mV of servo offset moves the replica's drain by 5 mV and its current by far less than 0.1%. What is left is the mismatch of the replica against Ma1 and of the feed's mirrors.
+
+The feed is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, 0.63 to 1.0 of its value at ss_hot over the corners the tool sizes at. The tool puts Ma1 at 12 mA where the bias current is largest, because OUT's low level is lowest there, so Ma1's design value is 9.07 mA at tt and 8.48 mA at ff_cold on the tool's tables (``stage_ma1_ma`` in the design file). On the dc bench Ma1's design value is r times the replica's feed as drawn, 66.67 times MP2's current as the bench reads it (``ma1_per_bias`` in the design file), so the row judges the feed and the replica, and the constant-gm current's own error stays out of it (DR29, DR37).
+
+Each divider is 4 units over 1, a ratio of 0.2, so the servo's inputs sit at 0.21 to 0.39 V over OUT's mean of 1.05 to 1.93 V by the tool's figures, where the amplifier's PMOS pair works. The plan put them near 0.9 V, but a first cut with an NMOS pair there found a second operating point with VGB at 0 V, and a PMOS pair only turns off when REPD rises towards VDDH (DR33). The dividers draw at most 0.49% of the replica's least current. The thick mirror's diode sits 1.9 to 2.3 V under VDDH (a scratch run of the dc bench at 0d2ad7d with that node printed, not kept), so the NMOS sink under it is cascoded by a thick-oxide device with its gate on VDD. The tool has no table for the thick-oxide devices, so it draws them by rule, and the dc bench's feed margin row judges them (``signoff/pending``, mission:release1:feed_tables).
+
+A step of IMSET reaches the tail, the VIHREF tail and the bias driver's tail through RRAMP, and their 17.7 pF of gate make it a ramp of 5.0 us from 10 to 90% at tt by the tool's figures. An ngspice transient of the switch pair alone gives 4.6 us (``tests/test_imset_ramp.py``). The ramp keeps VG's lag behind VGB small while VC follows OUT's low level down (DR32). The diode's own gate stays on IMSET, so the DC mirror is unchanged.
+
+The servo amplifier on its own crosses unity at 1.0 MHz at tt. The replica and the divider add a gain of about 5.4 in the loop (the design file's ``loop_gain_replica``, which leaves out the thick mirror's output conductance and so reads high), so the loop would cross unity near 5.4 MHz, over the loop bench's 1 MHz. The loop bench is not built yet (``signoff/pending``).
 
 The bias driver at VC
 ~~~~~~~~~~~~~~~~~~~~~
 
-The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. Even so the pair falls up to 30 mV short of its edge where VC is lowest, 0.527 V at ss_hot with 3.135 V, because the trimmed k draws a little more than 1 + Rg/Z0.
+The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. By the tool's model the pair still falls up to 19 mV short of its edge where VC is lowest, 0.527 V at ss with the resistors high and 3.135 V. On the dc bench, which runs the three locked corners, the pair keeps 0.110 V or more over its edge (ss_hot, 40 mA, 3.135 V).
 
-The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 154 fF on VC, so VC carries 213 fF against its budget of 150 fF. Worse, a short pair carrying 6 mA has an output conductance of several mS even in saturation (6.4 mS at tt and 14.5 mS at ss_hot with VC at its lowest, the design file's driver_output_conductance_us), and VC has only Rg, 140 ohm, to OUT, so the conductance divides the gate drive as a resistor from VG to ground did in the first stage. With the driver's conductance at VC's lowest level, the tool predicts the stage at up to 56.6 ohm and 7.69 dB at ss_hot, and an AC share of 75.0% at ff_cold with the fixed k, each with the extraction allowance where it applies (``reed-match size --kit sky130 --record-unmet`` at 9faade6). These are the design file's ``[unmet]`` entries, and DR36 in ``doc/design_review.rst`` records the case and the ways out. The driver needs both a k that follows Rg and an output that stays saturated and high-impedance at VC's lowest level.
+The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 153 fF on VC, so VC carries 212 fF against its budget of 150 fF. Worse, a short pair carrying 6 mA has an output conductance of several mS even in saturation (the design file's driver_output_conductance_us), and VC has only Rg, 140 ohm, to OUT, so the conductance divides the gate drive as a resistor from VG to ground did in the first stage. With the driver's conductance at VC's lowest level, the tool predicts the stage at up to 59.8 ohm and 7.39 dB at ss_hot, and an AC share of 76.2% at ff_cold with the fixed k, each with the extraction allowance where it applies (``reed-match size --kit sky130 --record-unmet`` at 0d2ad7d). These are the design file's ``[unmet]`` entries, and DR36 in ``doc/design_review.rst`` records the case and the ways out. The driver needs both a k that follows Rg and an output that stays saturated and high-impedance at VC's lowest level.
 
 The dc bench
 ~~~~~~~~~~~~
 
-``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, and each input at VIHREF or 0.6 V under it. The switch and tail margins are Vds over the device's BSIM vdsat. In a static state the servo re-centres VGB in each state, because the replica's drain follows that state's OUT, so VGB sits up to 44 mV apart between the two states where under data it would hold one level (vgb_v in the run below).
+``benches/dc.sp`` takes an operating point of the whole stage in each static data state, with the laser and its package on OUT, the dummy load on OUTB from a supply of its own, IMSET from another, RREF on the board, VDDH on the laser supply, and each input at VIHREF or 0.6 V under it. Under data the filter holds OUTF at the divided mean of OUT's two levels, while in a static state OUTF would follow that state's OUT. The bench therefore holds OUTF by its flattened name, ``xstage.outf``, runs both states, sets OUTF to the divided mean of the two OUT levels and runs them again until OUTF moves by less than 0.1 mV, two to four passes. It then prints OUTF's residual against the divided mean and stops with an error if that is over 1 mV. REPD sits inside the servo loop with a high impedance, and without guesses on it, the feed and the servo's nodes (``.nodeset``) and a teraohm from every node to ground, some operating points ended on a solution with VGB under ground or overflowed the dividers' voltage coefficient.
 
 .. list-table:: dc bench figures
    :header-rows: 1
@@ -357,49 +383,67 @@ The dc bench
    * - imod_error_pct
      - The current into OUTB with switch B on, less that with switch A on, against 200 x IMSET
    * - power_mw
-     - With Imod steered to OUTB, VDD's power plus what the termination and Rg draw from OUT
+     - With Imod steered to OUTB, the power from VDD and VDDH plus what the termination and Rg draw from OUT
    * - switch_margin_v, tail_margin_v
      - The on switch and the tail, each against its own saturation edge, in each state
-   * - vc_v, vgb_v
-     - VC and VGB in each state
-   * - reps_mv, cal_mv
-     - The servo's two inputs, REPS and CAL, in each state
-   * - replica_vds_offset_v
-     - The replica's Vds less Ma1's, each the mean over the two states
-   * - ma1_mean_ma, replica_scaled_ma
-     - Ma1's current and 25 times the replica's, each the mean over the two states
+   * - driver_margin_v
+     - The bias driver's side on VC against its saturation edge, with switch A off, where it conducts
+   * - feed_margin_v
+     - The thick mirror's output into REPD against its saturation edge, in each state
+   * - ma1_mean_ma, ma1_design_ma, ma1_error_pct
+     - Ma1's current, the mean over the two states, against ma1_per_bias times MP2's current (bias_ua)
+   * - replica_scaled_ma
+     - r times the replica's current, the mean over the two states
+   * - device_vmax_v
+     - The largest voltage across Ma1 (drain to source and to gate), the replica, the feed's sink, the on switch and the bias driver's pair, over both states
+   * - vc_level_v, vgb_v, repd_v, outf_v, outf_residual_mv
+     - VC, VGB and REPD in each state, OUTF as held, and its residual
 
-The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 9faade6, on the schematic, at Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V.
+The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc_device_voltage at the three corners, Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V, beside the switch and tail margins. Over 30 mismatch samples at tt, 40 mA and 3.3 V, dc_ma1_current_mismatch holds every sample within 5%, dc_ma1_current_sigma holds the sigma of ma1_error_pct to 2%, and dc_ma1_current_spread holds the sigma of Ma1's current in mA, over its mean, to 2%. The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the schematic.
 
-.. list-table:: output_stage on the dc bench, 9faade6
+.. list-table:: output_stage on the dc bench, 0d2ad7d
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
      - ff_cold
+   * - ma1_error_pct, every Imod and laser supply
+     - -1.07 to -0.48
+     - -3.61 to -2.92
+     - +1.24 to +1.78
    * - imod_error_pct, 10 to 40 mA (row 4)
-     - +0.74 to +6.98
+     - +0.74 to +6.97
      - +0.72 to +5.63
      - +0.62 to +7.82
    * - power_mw at 40 mA, 3.3 V (stretch row)
-     - 28.0
-     - 31.2
-     - 27.6
+     - 31.7
+     - 36.6
+     - 31.0
    * - Least switch margin
-     - 0.30 V
-     - 0.17 V
-     - 0.39 V
+     - 0.32 V
+     - 0.19 V
+     - 0.42 V
    * - Least tail margin at 10 mA / at 25 and 40 mA
-     - 29 mV / 74 mV or more
-     - 16 mV / 74 mV or more
-     - 30 mV / 74 mV or more
-   * - Ma1's mean current
-     - 8.60 to 8.69 mA
-     - 11.00 to 11.17 mA
-     - 8.11 to 8.14 mA
+     - 29 mV / 83 mV or more
+     - 16 mV / 80 mV or more
+     - 31 mV / 75 mV or more
+   * - Least bias-driver margin
+     - 0.36 V
+     - 0.110 V
+     - 0.55 V
+   * - Least feed margin
+     - 0.70 V
+     - 0.50 V
+     - 0.78 V
+   * - Largest device voltage
+     - 1.97 V
+     - 1.89 V
+     - 2.00 V
 
-Row 4 holds at every corner, with the error largest at 10 mA, where the tail's reference sits low. The supply power is 28 to 31 mW against the 60 mW of the stretch row, less than the first stage's because the source into VG is gone. The switch keeps its margin at OUT low with the laser supply 5% low, and the tail keeps it at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). VC sits at 0.61 V at its lowest (ss_hot, 40 mA, 3.135 V). The servo holds Ma1's mean current as the first stage did, because its sense has not changed.
+Over the 30 mismatch samples at tt, with 40 mA and 3.3 V, ma1_error_pct runs from -4.35 to +2.48% with a sigma of 1.96%, so dc_ma1_current_mismatch and dc_ma1_current_sigma hold. Ma1's current itself runs from 5.6 to 10.9 mA, a sigma of 16.5% of its mean, because MP2's current, which the feed copies, runs from 84 to 163 uA (a sigma of 16.9%), so dc_ma1_current_spread misses (DR37).
+
+Ma1's mean current stays within 5% of its design value at every corner, Imod and laser supply, lowest at ss_hot, where the feed's NMOS sink and MP2's copy sit at lower drain voltages than the devices they copy. Row 4 holds, with the error largest at 10 mA, where the tail's reference sits low. The tail keeps its margin at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). At ff_cold with 10 mA and the laser supply at 3.465 V Ma1 has 2.00 V across it with switch A off, because it follows the bias current down to 8.2 mA and OUT's high level rises to 2.05 V (DR37).
 
 The stage with the gate held at DC
 ----------------------------------

@@ -235,22 +235,22 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - high
      - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
      - Not fixed. The ways out change the plan: a laser supply high enough that OUT low stays above VG, so that VG is only sunk (as DR21 does on SG13G2, though on SKY130 OUT high would then pass the 1.98 V limit at 40 mA), a lower VG from a low-threshold or wider Ma1, a source into VG that is a current source at the data rate (which needs more headroom than VDD leaves), or a larger Rg that shrinks the current range at VG at the cost of return loss. Whichever is chosen, the tool must carry the drains' conductance in Zin(s) as well as their capacitance, as it now does for the stage's own prediction.
-     - Answered by the AC-coupled gate at 9faade6 (DR31 to DR36 below): the drains at VG are gone, and Ma1's gate sees Cc's top plate, Rbias and the wiring, 34.3 fF on the extracted cell. Rows 1 and 2 on the stage wait for its termination bench.
+     - Answered by the AC-coupled gate at 9faade6 (DR31 to DR36 below): the drains at VG are gone, and Ma1's gate sees Cc's top plate, Rbias and the wiring, 34.3 fF on the extracted cell at 9faade6 and 34.8 fF on the cell of 48 fingers at 0d2ad7d (vg_cap_ff). The tool's stage prediction still misses rows 1 and 2, now through the bias driver at VC (DR36), and the stage's termination bench is not built.
    * - DR29
      - high
      - The dc bench found the tool's stage wrong in three places, each of which it now checks. The replica's drain follows OUT in a static state, and with 1 kohm and 0.5 mA it fell to 0.2 V with OUT low at ss_hot, where the servo drove VG to 1.31 V and Ma1 to 18.5 mA. The sink's mirror at L = 0.15 um lost 40% of its current with 0.26 V across it at ff_cold, where the tool had called it saturated by gm/gds. Those two were seen on stages that were never committed, and their runs were not kept. And in the stage the constant-gm current runs 8 to 10% under the tool's tables (115, 148 and 107 uA against 125, 162 and 118 uA at tt, ss_hot and ff_cold), which takes the sink cascode's gate 45 to 67 mV under the tables' figure (45 mV at tt, 67 mV at ss_hot, 47 mV at ff_cold, at 40 mA and 3.3 V). Both come from scratch runs of the dc bench at 1428124 with prints of MP2's current and of the gate added, which were not kept. With all three the servo reached its end at ff_cold at every laser supply.
      - A PMOS copy of the bias current feeds 80% of the replica's current into its drain, and the tool checks the replica's saturation with OUT low. The sink is at L = 0.5 um and is checked for its current against the reference's, not only for gm/gds. The cascode is checked with its gate 60 mV under the tables' figure and 30% more current than each case needs, and grows until it passes. At ss_hot its gate sits 7 mV further down than that in the stage, and the dc bench still keeps the servo 17% or more inside its range there.
-     - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.13 mA at the lower supplies. Since 9faade6 the sink and its cascode are gone with the AC-coupled gate (DR31), and the servo drives VGB; the replica's feed and its saturation check stay.
+     - The dc bench at every corner, Imod and laser supply. The servo still reaches its low end at ff_cold with 3.465 V (dc_servo_low_margin in ``signoff/pending``), where Ma1 then runs at 8.6 to 8.8 mA against 8.13 mA at the lower supplies. Since 9faade6 the sink and its cascode are gone with the AC-coupled gate (DR31), and the servo drives VGB; the replica's feed and its saturation check stay. Since 0d2ad7d the replica's feed from OUT and its PMOS copy are gone: a thick-oxide mirror on VDDH feeds the replica's drain a fixed copy of MP2's current, and the tool checks the replica's saturation at OUT's lowest mean. The constant-gm current in the stage still runs under the tool's tables, 128.8, 174.3 and 115.4 uA against 136.6, 180.7 and 127.7 uA at tt, ss_hot and ff_cold (bias_ua on the dc bench at 40 mA and 3.3 V, ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the schematic).
    * - DR30
      - high
      - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, 42.0 mV at tt, 50.5 mV at ss_hot and 31.9 mV at ff_cold with 40 mA and 3.3 V) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 2.4% of Ma1's current at tt (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 0`` at 1428124, figure reps_mv). The servo's input pair was 2 um² a device, chosen for a small Miller capacitor.
      - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench found Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970), with the amplifier's input pair and mirror at 2 um² a device. At tt REPS sits at 42 mV, so a few mV of offset moves Ma1 by 5 to 10%. 1568fb7 made the pair and the mirror 50 um² a device. That took the pair from moderate inversion towards weak inversion, so at tt its gm nearly doubled, from 23.6 to 44.3 uS, and the Miller capacitor that sets 1 MHz grew with it, from 3.72 to 7.00 pF (7.83 pF at ss_hot). The tool's limit on that capacitor stood at 5.0 pF, and the same commit raised it to 8.0 pF so that the design passes (``doc/sizing.rst``). These figures are the tool's servo_amp model with each pair's settings, in a scratch call at 1428124 that was not kept. With the larger pair, the same bench over 30 samples at tt gives 6.4 to 10.3 mA, a sigma of 0.98 mA (11%), and in one sample of the 30 (sample 30) the servo sits at the low end of its range (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 1428124). We have not separated what is left among the amplifier, the copies of Ma2 and the constant-gm's small Ms1 and Ms2. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or less offset.
-     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``. Since 9faade6 the servo drives VGB, and with it the replica's gate and Ma1's, straight from its output, with the same sense at REPS. Over 30 samples at tt Ma1's mean current now spreads from 5.2 to 11.6 mA, a sigma of 1.72 mA (20%), because no sample reaches an end of the servo's range and clips the spread as sample 30 did (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9faade6). The 1/r feed from VDDH and the drain sense of the plan replace this sense.
+     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``. Since 9faade6 the servo drives VGB, and with it the replica's gate and Ma1's, straight from its output, with the same sense at REPS. Over 30 samples at tt Ma1's mean current now spreads from 5.2 to 11.6 mA, a sigma of 1.72 mA (20%), because no sample reaches an end of the servo's range and clips the spread as sample 30 did (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9faade6). The 1/r feed from VDDH and the drain sense of the plan replace this sense. Since 0d2ad7d the servo reads REPD, the replica's high-impedance drain, through a divider against OUT's filtered copy, so a mV of offset moves Ma1 by far less than 0.1% (DR33). Over 30 samples at tt Ma1's mean current now stays within -4.35 to +2.48% of r times the replica's feed, a sigma of 1.96% (dc_ma1_current_mismatch and dc_ma1_current_sigma at 0d2ad7d). With the first cut of the feed, the replica at 2 fingers of 50 and the constant-gm's PMOS mirror at L = 0.5 um, the sigma was 3.30%: the replica against Ma1 alone gave 2.53% of it and MP2's copy 1.41% (a scratch run of the same 30 samples with each mirror's current printed, not kept). The replica now has 6 fingers of 48 (r = 8) and the mirror L = 1 um. What is left of Ma1's spread in mA is the constant-gm current's own (DR37).
 
 The AC-coupled gate
 -------------------
 
-The plan AC-coupled Ma1's gate after DR28, and one more review of the changed plan raised DR31 to DR35. The gate was coupled at 9faade6 (``doc/design.rst``), and building it raised DR36. This table records how each stands in the project.
+The plan AC-coupled Ma1's gate after DR28, and one more review of the changed plan raised DR31 to DR35. The gate was coupled at 9faade6 (``doc/design.rst``), and building it raised DR36, and the stage's 1/r feed raised DR37. This table records how each stands in the project.
 
 .. list-table::
    :header-rows: 1
@@ -270,12 +270,12 @@ The plan AC-coupled Ma1's gate after DR28, and one more review of the changed pl
      - medium
      - A step of Imod moves VC at once, and Cc carries it to VG, where Rbias lets it decay. With 50 kohm and a 2 us IMSET ramp VG lags VGB by about 90 mV, Ma1 drops to 7 or 8 mA and OUT's off level nears the 1.98 V limit.
      - Rbias about 20 kohm (corner near 1.5 MHz) and a 5 us IMSET ramp, about 15 mV of lag.
-     - Rbias is 20.0 kohm and Cc 5.00 pF at tt, a coupling corner of 1.53 MHz, which ``tests/test_sizing_proof.py`` holds to 15% of a hand calculation. The IMSET ramp and the loop bench that steps IMSET are not built, and stand in ``signoff/pending``.
+     - Rbias is 20.0 kohm and Cc 5.00 pF at tt, a coupling corner of 1.53 MHz, which ``tests/test_sizing_proof.py`` holds to 15% of a hand calculation. The IMSET ramp and the loop bench that steps IMSET are not built, and stand in ``signoff/pending``. The IMSET ramp is built at 0d2ad7d: 128 kohm of res_xhigh_po from the IMSET diode into the gates of the Imod tail, the VIHREF tail and the bias driver's tail, 17.7 pF of gate at tt, which the tool sizes for 5.0 us from 10 to 90% and an ngspice transient of the switch pair gives as 4.6 us (``tests/test_imset_ramp.py``). The loop bench that steps IMSET is not built.
    * - DR33
      - medium
      - OUT's mean runs from about 1.0 to 1.8 V over Imod and the laser supply. A replica at a fixed drain level errs by up to 11% against Ma1, and a feed from VDD cannot follow OUT's mean that high.
      - The replica's 1/r feed from a thick-oxide PMOS mirror on VDDH, the servo holding the replica's drain at OUT's filtered mean, each through a matched divider near 0.9 V.
-     - Not built. The stage still feeds the replica's drain from OUT through 1 kohm and senses REPS (DR30); the 1/r feed, the dividers and their dc bench rows stand in ``signoff/pending``.
+     - Not built. The stage still feeds the replica's drain from OUT through 1 kohm and senses REPS (DR30); the 1/r feed, the dividers and their dc bench rows stand in ``signoff/pending``. Built at 0d2ad7d, with two departures from the plan, each forced by a run. The dividers bring both inputs to 0.21 to 0.39 V rather than near 0.9 V, and the servo keeps its PMOS input pair: a first cut with an NMOS pair and inputs near 0.9 V found a second operating point on the dc bench with VGB at 0 V (ff_cold, 40 mA, 3.465 V), because with the replica off REPD rises towards VDDH, its divided copy passes the top of the NMOS pair's input range and the amplifier's output turns round, while a PMOS pair only turns off (a scratch netlist, not kept). And the NMOS sink that pulls the thick mirror's diode current sits under a thick-oxide cascode with its gate on VDD, because that diode sits 1.9 to 2.3 V under VDDH (a scratch run of the dc bench at 0d2ad7d with that node printed, not kept), more than a 1.8 V drain may see. On the dc bench Ma1's mean current is -3.61 to +1.78% from r times the replica's feed at every corner, laser supply and Imod, and the thick mirror keeps 0.50 V or more over its edge (dc_ma1_current and dc_feed_margin at 0d2ad7d, on the schematic).
    * - DR34
      - medium
      - With Rg open, VC has no DC path but the bias driver and VG stays at VGB, so Ma1 is a current source of 0.7 to 0.9 kohm. About 96% of Imod reaches the laser, so row 3 passes, while rows 1 and 2 fail.
@@ -290,5 +290,10 @@ The plan AC-coupled Ma1's gate after DR28, and one more review of the changed pl
      - high
      - The bias driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners, and with switch A off VC sits Rg Imod/k under OUT's high level. Where Rg is high VC falls under OUT's low level, to 0.39 V against 0.62 V at ss with Rg high, 41.5 mA and 3.135 V for a tail sized at tt (a scratch call of the tool's VC level while the driver was sized, not kept), and the pair, with its gate at VIHREF, leaves saturation. A tail sized for Rg at its highest keeps the pair within 30 mV of its edge (VC at 0.527 V) but weakens the driver where Rg is low: the stage's AC share falls to 75.0% at ff_cold. And a pair at the switch's density carrying 6 mA has several mS of output conductance even in saturation (6.4 mS at tt, 14.5 mS at ss_hot with VC at its lowest), against Rg's 7 mS from VC to OUT, so it divides the gate drive: the tool predicts the stage at up to 56.6 ohm and 7.69 dB at ss_hot (``reed-match size --kit sky130 --record-unmet`` at 9faade6). Its drain also puts 154 fF on VC, over the plan's 90 fF. The plan's runs had an ideal bias driver.
      - Not fixed. The ways out: a tail that follows Rg (DR7), so that VC stays at OUT's low level at every corner; a pair with a far higher output resistance at VC's low level, a long channel or degeneration, which needs headroom that VC does not have at 3.135 V; or a DC current into VC through Rg that lifts VC above OUT's low level and gives the driver room for a cascode, at the cost of a source at VC.
-     - The design file's ``[unmet]`` table (bias_driver_headroom, vc_capacitance, termination_impedance, return_loss, delivered_current) and the bias_driver and output_stage rows of ``signoff/pending``.
+     - The design file's ``[unmet]`` table (bias_driver_headroom, vc_capacitance, termination_impedance, return_loss, delivered_current) and the bias_driver and output_stage rows of ``signoff/pending``. At 0d2ad7d the tool predicts 59.8 ohm and 7.39 dB at ss_hot and an AC share of 76.2% at ff_cold. OUT's divider, a shunt of about 0.4 Mohm and 4 pF, replaced the 1 kohm and 20 pF of the old drain feed, which had loaded OUT enough to pull \|Zout\| down by about 3 ohm. On the dc bench the driver's side on VC keeps 0.110 V or more over its edge at the three locked corners (dc_driver_margin), where the tool's own model gives -2 mV at ss_hot; the tool's worst, -19 mV, is at ss with the resistors high, a crossing the bench does not run.
+   * - DR37
+     - high
+     - Ma1's current follows the constant-gm current by design, and that current spreads with a sigma of 16.9% over 30 mismatch samples at tt, 84 to 163 uA, because Ms1 and Ms2 are 0.3 and 1.2 um² at L = 0.15 um, where a few mV of threshold mismatch is a large share of the 0.13 V across RREF. Ma1's mean current spreads from 5.6 to 10.9 mA with it (a sigma of 16.5% of its mean), its gm by about half as much, and Ma2's Rds with VB (dc_ma1_current_spread, ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the schematic). The same tracking takes Ma1 to 0.68 of its ss_hot current at ff_cold, 8.2 mA at 10 mA, so with the laser supply 5% high OUT's high level settles at 2.05 V and Ma1 has 2.00 V from drain to source, over the 1.98 V limit (dc_device_voltage at the same run).
+     - Not fixed. Ms1 and Ms2 wider at the same length, with RREF lower in proportion, keep Ma2's Rds and shrink the spread as the square root of their area, at the cost of bias current: four times the width halves the spread and raises the bias current to about 0.55 mA, and 2% would take about 70 times the width and some 10 mA, so the row needs a reference of another kind or a trim, not a larger beta multiplier. The servo's tail and load copy PB and would need fewer fingers. The voltage at ff_cold needs Ma1's current held up where the bias current falls, or a laser supply bound at the lowest Imod.
+     - dc_ma1_current_spread and dc_device_voltage in ``signoff/pending``, and the stage's termination bench with its mismatch samples, not built yet.
 

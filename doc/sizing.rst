@@ -35,7 +35,7 @@ The tool sizes at the three locked corners, at every process at 0, 27 and 80 C w
 1. The constant-gm bias, with Ms1 and Ms2 at L = 0.15 um like Ma2 and Ms2 four times Ms1, and RREF chosen so that Ma2 shows 5 ohm at tt, then rounded to an E96 value. The tool solves the beta multiplier at every corner it sizes at, with Ms2's source above its body taken as a threshold shift of gmb/gm times vsb, and checks the mirror's headroom and the start-up's resting node.
 2. Cc and Rbias: the fewest MIM units of at most 30 um a side for 5 pF, and the xhigh_po length for 20 kohm, both at tt, which put the coupling corner near 1.5 MHz.
 3. Ma1's length: the longest of 0.25, 0.18 and 0.15 um that holds rows 1, 2 and 3, because a longer Ma1 moves less between the data states (DR6).
-4. Ma1's finger width, with 50 fingers for a replica of two at r = 25, which centres \|Zout\| at 100 MHz over the corners, both states and the three laser supplies in the window of row 1. Ma2 sits at the bias's VB at each corner here.
+4. Ma1's finger width, with 48 fingers for a replica of six at r = 8, which centres \|Zout\| at 100 MHz over the corners, both states and the three laser supplies in the window of row 1. Ma2 sits at the bias's VB at each corner here.
 5. Rg and k: the least Rg on a 5 ohm grid whose AC share holds 80% plus one point for the bias driver's steering at every corner and laser-supply limit, with k trimmed for that Rg at tt so that Ma1's current swing under data, mean over the two states, is least. k is then kfac (1 + Rg/Z0) with kfac fixed, and must lie within 20% of 1 + Rg/Z0. The return loss must then hold 10 dB, less 0.4 dB for extraction, with 0.6 pF at OUT for switch A's drain and VC's whole budget of 150 fF at VC. Steps 4 and 5 run twice.
 6. The switch pair, at OUT's low level with the gate AC-coupled, the laser supply 5% low and the largest Imod that the 40 mA setting delivers: 41.5 mA, which is row 4's error at 40 mA on the dc bench (up to 0.7%) plus three sigma of its mismatch (1.0% over 30 samples at tt).
 7. The rest of the stage (below), then the MIM capacitor at OUT: the least, on a 0.1 pF grid, that lifts the return loss to 10 dB after the allowance with switch A's drain from the kit table and the stage's load at VC, up to 1.5 pF in all at OUT.
@@ -172,7 +172,7 @@ The rest of the stage
 
 After the termination, the bias and the switch pair, the tool sizes the other cells of the stage and checks the figures that only the whole stage has (``reed_match.stage``).
 
-In the stage Ma1's current follows the constant-gm current through the replica's reference, so the tool gives Ma1 12 mA where the bias current is largest (ss_hot) and the bias's share of that elsewhere, 0.64 to 1.0 (``reed-match size --kit sky130 --record-unmet`` at 9faade6 reports 63.5 to 100%). OUT low for the switch pair is taken with that current. The termination's own sizing keeps 12 mA at every corner, as the termination_cell bench holds it.
+In the stage Ma1's current follows the constant-gm current through the replica's reference, so the tool gives Ma1 12 mA where the bias current is largest (ss_hot) and the bias's share of that elsewhere, 0.63 to 1.0 (``reed-match size --kit sky130 --record-unmet`` at 0d2ad7d reports 62.8 to 100%). OUT low for the switch pair is taken with that current. The termination's own sizing keeps 12 mA at every corner, as the termination_cell bench holds it.
 
 .. list-table::
    :header-rows: 1
@@ -180,30 +180,32 @@ In the stage Ma1's current follows the constant-gm current through the replica's
    * - Cell
      - How the tool sizes it
    * - servo_amp (``reed_match.servo_amp``)
-     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um for a small offset, and the Miller capacitor (7.0 pF) sets 1 MHz of unity gain at tt. It must hold 60 dB, 60 degrees and 20 uA at every locked corner, and the Miller capacitor must stay at 8.0 pF or less at tt. That limit was 5.0 pF until 1568fb7, which grew the input pair from 2 to 50 um² a device against the servo's offset (DR30). The larger pair runs nearer weak inversion, and its gm at tt went from 23.6 to 44.3 uS, so the capacitor for 1 MHz went from 3.72 to 7.00 pF, and the limit was raised to 8.0 pF so that the design passes. No reason was written down for the 5.0 pF when the cell was first sized (6eb2ad8). What the limit holds down is MIM area, about 3500 um² at 7 pF.
+     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um, and the Miller capacitor (2.4 pF) sets 1 MHz of unity gain at tt, with its inputs over the dividers' range, 0.21 to 0.39 V. It must hold 60 dB, 60 degrees and 20 uA at every locked corner, and the Miller capacitor must stay at 8.0 pF or less at tt. That limit was 5.0 pF until 1568fb7, which grew the input pair from 2 to 50 um² a device against the offset of the servo's old sense at REPS (DR30), and raised the limit with the 7.0 pF that the larger pair then needed. No reason was written down for the 5.0 pF when the cell was first sized (6eb2ad8). What the limit holds down is MIM area. The tool also reports the loop's gain through the replica and the divider (``loop_gain_replica``, 5.4 at tt), which puts the loop's unity gain near 5.4 MHz.
    * - bias_driver (``reed_match.bias_driver``)
      - The pair runs at switch A's current density with its drain on VC and no cascode. Its tail is a copy of the Imod tail's reference for k at Rg's highest, so that VC does not fall under OUT's low level there (DR36). Rs is as large as the tail's margin leaves room for, and the pair goes without Rs and Cs where that is under 30 mV. It must switch 99% of its tail into VC at 10 and 40 mA at every corner, with VC at its lowest for that Imod and the laser supply 5% low. Its own margin at VC's lowest is the stage's check.
+   * - IMSET ramp (``reed_match.switch_pair.ramp``)
+     - RRAMP, res_xhigh_po from the IMSET diode to the gates of the Imod tail, the VIHREF tail and the bias driver's tail, whose gate capacitance at tt (from the kit table, with the tail at 25 mA) is the filter's capacitor. Its length gives 5 us from 10 to 90% (ln 9 R C), and the tool stops if that length is outside the resistor table.
    * - replica (``reed_match.replica``)
-     - The drain feed is 40 Z0 (1 kohm) with a MIM capacitor for an 8 MHz pole, and a PMOS copy feeds 80% of the replica's current. CAL's PMOS copy carries the replica current that puts Ma1 at 12 mA at ss_hot, less what the feed's drop takes from the replica. The replica must stay saturated with OUT low.
+     - The feed copies MP2 one to one into an NMOS mirror at L = 1 um, which pulls the current out of a thick-oxide PMOS diode on VDDH through a thick-oxide cascode on VDD. The thick mirror's fingers give 1/r of Ma1's 12 mA at ss_hot from the bias current there, the fewest diode fingers within 0.5%. The two dividers are 4 over 1 units of res_xhigh_po, in as many units of that ratio as the resistor table's longest length needs, so that REPD's highest mean draws at most 0.5% of the replica's least current at any corner and resistor corner. The filter on OUTF is the fewest MIM units for a pole at 0.5 MHz with the divider's Thevenin resistance at tt. The replica must stay saturated (gm/gds of 5 or more) with its drain at OUT's lowest mean at every corner. The thick-oxide devices have no kit table, so the tool neither predicts their headroom nor their mirror's error.
 
-The stage's own checks are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's margin at VC's lowest, and VC's load (Cc's bottom plate, the wiring and the bias driver's output) against its budget of 150 fF. The tool then predicts \|Zout\|, the return loss and the AC share of the stage at the locked corners with its own Ma1 current, the load at OUT and VC, the bias driver's output conductance at VC's lowest, the replica's drain feed and the bias driver's fixed k.
+The stage's own checks are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's margin at VC's lowest, and VC's load (Cc's bottom plate, the wiring and the bias driver's output) against its budget of 150 fF. The tool then predicts \|Zout\|, the return loss and the AC share of the stage at the locked corners with its own Ma1 current, the load at OUT and VC, the bias driver's output conductance at VC's lowest, OUT's divider and filter, and the bias driver's fixed k.
 
 Where one of these misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR36 in ``doc/design_review.rst``):
 
-.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 9faade6, which writes the committed design
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 0d2ad7d, which writes the committed design
    :header-rows: 1
 
    * - Figure
      - Best
    * - The bias driver's margin with VC at its lowest
-     - -30 mV, VC at 0.527 V
+     - -19 mV, VC at 0.527 V
    * - Load at VC beside Rg and Cc, at tt
-     - 213 fF, against a budget of 150 fF
+     - 212 fF, against a budget of 150 fF
    * - \|Zout\| of the stage, with 1.0 ohm for extraction
-     - 56.6 ohm at ss_hot
+     - 59.8 ohm at ss_hot
    * - Least return loss of the stage, less 0.4 dB for extraction
-     - 7.69 dB at ss_hot
+     - 7.39 dB at ss_hot
    * - AC share of the stage with the bias driver's fixed tail
-     - 75.0% at ff_cold
+     - 76.2% at ff_cold
 
-``tests/test_stage_sizing.py`` checks VC's load and the bias driver's margin just either side of their limits with and without ``--record-unmet``, the stage's \|Zout\| at both ends of its window, its return loss and its share just either side, the pick of the worst \|Zout\| in both orders, and the replica feed's pole and drop by hand. ``tests/test_sizing.py`` checks the MIM at OUT just either side of a step and past its 1.5 pF, and k's bounds just either side. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents, levels and margins are worked by hand, with the two switches on unequal drains so that a bench that read the wrong one in a state would fail, and holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.
+``tests/test_stage_sizing.py`` checks VC's load and the bias driver's margin just either side of their limits with and without ``--record-unmet``, the stage's \|Zout\| at both ends of its window, its return loss and its share just either side, the pick of the worst \|Zout\| in both orders, the feed's ratio, divider and filter pole by hand, the replica's saturation just either side of its bar, the thick mirror's finger choice, and OUT low's pick of the least level in both orders. ``tests/test_imset_ramp.py`` checks the ramp's RC by hand and against an ngspice transient. ``tests/test_sizing.py`` checks the MIM at OUT just either side of a step and past its 1.5 pF, and k's bounds just either side. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents, levels and margins are worked by hand, with the two switches on unequal drains so that a bench that read the wrong one in a state would fail, the device voltage picked from either state, and a stand-in whose OUTF cannot settle, which must fail; it holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.

@@ -25,8 +25,6 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     capacitor at OUT, and the stage's own prediction. A figure of the whole stage that misses what the
     termination was sized with stops the tool, or with keep_going is recorded in result["unmet"]."""
     bias, bias_points, pair = result["bias"], result["bias_points"], result["switch_pair"]
-    top_name = max(bias_points, key=lambda name: bias_points[name]["current_ua"])
-    corners = {corner.name: corner for corner in crossings(kit, limits)}
     tt = nominal(limits)
     k = result["k"]
     unmet = result.setdefault("unmet", {})

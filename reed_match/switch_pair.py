@@ -254,8 +254,17 @@ def size(kit, limits, stage, cell, settings=None, report=print):
     def replica(main, ratio):
         return device(nfet.model, main["l_um"], main["finger_w_um"], main["fingers"] // ratio)
 
+    # switch A's gate when on at tt, which the pre-driver must charge (row 5, DR27)
+    tt = nominal(limits)
+    gate = ""
+    if tt.name in checks:
+        on = checks[tt.name]
+        figures = point(nfet, tt, settings.switch_l, switch_finger_w)(on["vihref_v"] - on["tail_v"],
+                                                                       vo_low - on["tail_v"])
+        gate_pf = (figures["cgs"] + figures["cgd"] + figures["cgb"]) * switch_finger_w * switch_fingers * 1e12
+        gate = f"; {gate_pf:.2f} pF of gate on switch A when on at tt, against 2.1 pF for the first stage's 1590 um (DR27)"
     report(f"switch_pair: OUT low {vo_low:.3f} V ({where}), tail node {vt:.3f} V, switches "
-           f"{switch_fingers} x {switch_finger_w:g} um, tail {tail_fingers} x {settings.tail_finger_w:g} um")
+           f"{switch_fingers} x {switch_finger_w:g} um, tail {tail_fingers} x {settings.tail_finger_w:g} um{gate}")
     switch = device(nfet.model, settings.switch_l, switch_finger_w, switch_fingers)
     tail = device(nfet.model, settings.tail_l, settings.tail_finger_w, tail_fingers)
     pair = {

@@ -477,3 +477,24 @@ def test_out_low_not_a_level_names_its_corner(monkeypatch, level, shown):
             f"switch_pair: OUT low of {shown} V (tt, resistors low, laser supply 3.135 V) is no level to size the "
             f"switches on")):
         switch_pair.out_low(STAND_IN_KIT, LIMITS_READ, corners.Settings(), "cell", 3.135)
+
+
+def test_gate_capacitance_is_reported_by_hand():
+    # switch A's gate when on at tt, from the kit table at the tt point of the checks: cgs + cgd + cgb
+    # per um times its width, printed beside DR27's 2.1 pF
+    lines = []
+    limits = corners.read_limits(LIMITS)
+    pair, checks = switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), report=lines.append)
+    tt = corners.nominal(limits)
+    switch = pair["switch"]
+    table = corners.point(KIT.device("nfet_01v8"), tt, switch["l_um"], switch["finger_w_um"])
+    on = checks[tt.name]
+    figures = table(on["vihref_v"] - on["tail_v"], pair["out_low_v"] - on["tail_v"])
+    width = switch["finger_w_um"] * switch["fingers"]
+    expected = (figures["cgs"] + figures["cgd"] + figures["cgb"]) * width * 1e12
+    # by hand, a gate in saturation: 2/3 W L Cox with 4.148 nm of oxide, and 0.245 fF/um of overlap on each side
+    oxide_pf_per_um2 = 3.9 * 8.854e-12 / 4.148e-9
+    by_hand = width * (2 / 3 * switch["l_um"] * oxide_pf_per_um2 + 2 * 0.245e-3)
+    assert expected == pytest.approx(by_hand, rel=0.15)
+    printed = [line for line in lines if "pF of gate on switch A" in line]
+    assert len(printed) == 1 and f"{expected:.2f} pF of gate on switch A when on at tt" in printed[0]
