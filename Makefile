@@ -8,9 +8,9 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/sky130/$(cell).sch xschem/sky130/$(
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all deps schematics netlist simnet params layout signoff test clean
+.PHONY: all deps schematics netlist simnet params layout views signoff test clean
 
-all: netlist simnet params layout benches/lib/data.sp
+all: netlist simnet params layout benches/lib/data.sp $(BUILD)/output_stage.s2p
 
 # python packages of the project and its tests
 deps: build/.deps
@@ -55,6 +55,16 @@ params: $(BUILD)/termination_params.spice
 $(BUILD)/termination_params.spice: designs/sky130/design.toml reed_match/emit.py reed_match/design.py
 	mkdir -p $(BUILD)
 	$(PYTHON) -m reed_match bench-params $< $@
+
+# the output port's S-parameters from the termination bench; the committed copy in views/ is checked
+# as rebuilt by the sign-off
+$(BUILD)/output_stage.s2p: benches/termination.sp $(wildcard benches/lib/*.sp) reed_match/measure/touchstone.py \
+		$(BUILD)/output_stage.spice $(BUILD)/termination_params.spice
+	$(PYTHON) -m reed_match.measure.touchstone $@
+
+views: $(BUILD)/output_stage.s2p
+	mkdir -p views/sky130
+	cp $< views/sky130/output_stage.s2p
 
 signoff: deps all
 	signoff run signoff/output_stage_sky130.toml

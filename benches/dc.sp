@@ -131,10 +131,11 @@ while state < 2
   let across[6] = v(xstage.vc) - v(xstage.xdriver.tail)
   let const.device_v[state] = vecmax(abs(across))
 
+  let out_level_v = v(out)
   let vc_level_v = v(xstage.vc)
   let vgb_v = v(xstage.vgb)
   let repd_v = v(xstage.repd)
-  print vc_level_v vgb_v repd_v
+  print out_level_v vc_level_v vgb_v repd_v
   setplot const
   let state = state + 1
 end

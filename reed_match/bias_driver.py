@@ -181,6 +181,21 @@ def operating_point(tables, corner, sizes, settings, vih, imod, vc, rs, inn_high
                 pair_margin_v=vc - sa - knee(tables.pair, vin[0] - sa, sa, settings.gain))
 
 
+def output_conductance(tables, sizes, settings, corner, vih, imod, vc, rs, state):
+    """The conductance into side A's drain at VC while it conducts. Its source sits on Rs and the tail
+    node, which only the tail's output conductance and side B, nearly off, hold to ground, so side A
+    shows its gds divided by 1 + (gm + gmb) times that source impedance."""
+    pair_w, tail_w = width(sizes["pair"]), width(sizes["tail"])
+    side_a = tables.pair(max(vih - state["source_v"], 0.0), max(vc - state["source_v"], 0.02))
+    side_b = tables.pair(max(vih - settings.data_swing - state["tail_v"], 0.0),
+                         max(corner.vdd - state["tail_v"], 0.02))
+    tail = tables.tail(tail_gate(tables, sizes, settings, imod), max(state["tail_v"], 0.02))
+    node = tail["gds"] * tail_w + (side_b["gm"] + side_b["gmb"] + side_b["gds"]) * pair_w
+    source = rs + 1 / node
+    drain = 1 / (side_a["gds"] * pair_w)
+    return 1 / (drain * (1 + (side_a["gm"] + side_a["gmb"]) * pair_w * source) + source)
+
+
 # sizing
 
 def size(kit, limits, k, vihref_by_process, vc_levels, switch, imod_high, imset_ratio=200, settings=None):
@@ -308,7 +323,7 @@ def check(kit, limits, sizes, vihref_by_process, vc_levels, imod_high, settings=
         for state, gate in ((on[-1], vih), (off[-1], vih - settings.data_swing)):
             values = tables.pair(max(gate - state["source_v"], 0.0), max(vc - state["source_v"], 0.02))
             caps.append((values["cgd"] + values["cdb"]) * pair_w)
-        conducting = tables.pair(max(vih - on[-1]["source_v"], 0.0), max(vc - on[-1]["source_v"], 0.02))
+        conducting = output_conductance(tables, sizes, settings, corner, vih, imods[-1], vc, rs, on[-1])
         figures[corner.name] = {
             "vdd_v": corner.vdd, "vihref_v": vih, "vc_low_v": round(vc_levels[imod_high][corner.name], 4),
             "imod_ma": [round(imod * 1e3, 3) for imod in imods],
@@ -317,7 +332,7 @@ def check(kit, limits, sizes, vihref_by_process, vc_levels, imod_high, settings=
             "tail_ma": [round(state["tail_a"] * 1e3, 4) for state in on],
             "tail_v": [round(state["tail_v"], 4) for state in on],
             "output_capacitance_ff": [round(caps[0] * 1e15, 1), round(caps[1] * 1e15, 1)],
-            "output_conductance_us": round(conducting["gds"] * pair_w * 1e6, 2),
+            "output_conductance_us": round(conducting * 1e6, 2),
             "tail_margin_v": round(high["tail_margin_v"], 4),
             "pair_gain": round(high["pair_gain"], 2), "pair_margin_v": round(high["pair_margin_v"], 4),
         }

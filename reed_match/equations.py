@@ -242,19 +242,26 @@ def compensation_current(vo, vg, k, z0, io):
 
 
 def renormalise(s, z_from, z_to):
-    """S-parameters of an N-port, shape (..., N, N), moved from the real reference z_from to z_to.
+    """S-parameters of an N-port, shape (..., N, N), moved from the real reference z_from to z_to, each
+    one value for every port or a value per port.
 
     The route is that of Active Back-Termination thesis, equations 2-3 to 2-7, in matrix form:
     normalised Z from S at z_from, de-normalised with z_from, normalised with z_to, and back to S.
     """
     s = np.asarray(s, dtype=complex)
     _require(s.ndim >= 2 and s.shape[-1] == s.shape[-2], "s must have shape (..., N, N)")
+    ports = s.shape[-1]
+    roots = []
     for name, value in (("z_from", z_from), ("z_to", z_to)):
-        _require(np.ndim(value) == 0 and np.isreal(value) and value > 0, f"{name} must be a positive real scalar")
+        value = np.asarray(value)
+        _require(value.ndim == 0 or value.shape == (ports,), f"{name} must be one value or one for each of {ports} ports")
+        _require(bool(np.all(np.isreal(value))) and bool(np.all(np.real(value) > 0)), f"{name} must be positive and real")
+        roots.append(np.diag(np.sqrt(np.broadcast_to(np.real(value), (ports,)))))
 
-    identity = np.eye(s.shape[-1])
+    identity = np.eye(ports)
     z_normalised = (identity + s) @ np.linalg.inv(identity - s)
-    z_new = z_normalised * (z_from / z_to)
+    scale = roots[0] @ np.linalg.inv(roots[1])
+    z_new = scale @ z_normalised @ scale
     return (z_new - identity) @ np.linalg.inv(z_new + identity)
 
 

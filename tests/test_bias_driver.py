@@ -238,6 +238,7 @@ def test_check_takes_each_figure_at_its_imod_and_vc(monkeypatch, order):
     monkeypatch.setattr(bias_driver, "Tables", lambda kit, corner, sizes: SimpleNamespace(
         pair=lambda vgs, vds: {"cgd": 1e-16, "cdb": 2e-16, "gds": 1e-6}))
     monkeypatch.setattr(bias_driver, "operating_point", operating_point)
+    monkeypatch.setattr(bias_driver, "output_conductance", lambda *args: 1e-6)
     limits = dataclasses.replace(STAND_IN_LIMITS, imod_ma=[10, 40][::order])
     sizes = {"pair": {"finger_w_um": 3.0, "fingers": 40}}
     checked = bias_driver.check(None, limits, sizes, VIHREF, stand_in_levels(["ss_hot"]), IMOD_HIGH,
@@ -454,3 +455,40 @@ def test_vc_level_just_above_zero_and_garbled(value, stops):
             bias_driver.checked_levels(KIT, LIMITS_READ, levels, IMOD_HIGH)
     else:
         bias_driver.checked_levels(KIT, LIMITS_READ, levels, IMOD_HIGH)
+
+
+def test_output_conductance_against_ngspice(driver, netlist, tmp_path):
+    # the conductance into VC with side A conducting at 40 mA, VC at 0.75 V, against an AC run: side A's
+    # source sits on the tail, so its gds is divided by 1 + (gm + gmb) over the tail node's conductance
+    tt = CORNERS["tt"]
+    settings = bias_driver.Settings(reference_fingers=REFERENCE)
+    tables = bias_driver.Tables(KIT, tt, driver)
+    vih = VIHREF["tt"]
+    state = bias_driver.operating_point(tables, tt, driver, settings, vih, 40e-3, 0.75, 0.0)
+    predicted = bias_driver.output_conductance(tables, driver, settings, tt, vih, 40e-3, 0.75, 0.0, state)
+    deck = f"""* bias driver: conductance into VC
+{corner_models("tt")}.include {SIM / 'switch_pair.spice'}
+.include {netlist}
+xpair out outb pinp pinn imset vihref vdd 0 imf switch_pair
+xdriver vc inp inn imf vdd 0 bias_driver
+vdd vdd 0 {tt.vdd}
+vout out 0 {PREDICTED['tt']['switch_out_low_v']}
+voutb outb 0 1.3
+epair pinp 0 vihref 0 1
+bpair pinn 0 v = v(vihref) - 0.6
+iimset vdd imset {40 / DESIGN['switch_pair']['imset_ratio']}m
+vvc vc 0 dc 0.75 ac 1
+einn inn inn_level vihref 0 1
+vinn inn_level 0 0
+einp inp inp_level vihref 0 1
+vinp inp_level 0 -0.6
+.control
+ac lin 1 1meg 1meg
+let conductance_us = 1e6*mag(i(vvc))
+print conductance_us
+.endc
+.end
+"""
+    measured = run_spice(deck, tmp_path, "bias_driver")[0]["conductance_us"]
+    # without the tail's share the tables would give side A's whole gds, tens of times more
+    assert predicted * 1e6 == pytest.approx(measured, rel=0.3)

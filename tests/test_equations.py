@@ -255,6 +255,18 @@ def test_renormalise_matches_scikit_rf(two_port, z_from, z_to):
     assert eq.renormalise(two_port, z_from, z_to) == pytest.approx(expected, abs=1e-12)
 
 
+@pytest.mark.parametrize("z_from, z_to", [([50, 50], [50, 25]), ([25, 50], [75, 50]), ([50, 50], 25)])
+def test_renormalise_port_by_port_matches_scikit_rf(two_port, z_from, z_to):
+    expected = skrf.network.renormalize_s(two_port, z_from, z_to)
+    assert eq.renormalise(two_port, z_from, z_to) == pytest.approx(expected, abs=1e-12)
+
+
+def test_renormalise_one_port_of_two_by_hand():
+    # with port 1 left at its 50 ohm, port 2's reflection moves as a one-port's does
+    s = np.array([[0.2 + 0.1j, 0.05j], [0.05j, -1 / 9]])
+    assert eq.renormalise(s, [50, 50], [50, 25])[1, 1] == pytest.approx(15 / 65 + 0j, abs=1e-12)
+
+
 def test_renormalise_one_port_by_hand():
     # a 40 ohm load reads (40 - 50)/90 at 50 ohm and (40 - 25)/65 at 25 ohm
     assert eq.renormalise([[-1 / 9]], 50, 25)[0, 0] == pytest.approx(15 / 65)
@@ -274,6 +286,10 @@ def test_renormalise_rejects_bad_input(two_port):
         eq.renormalise(np.zeros(2), 50, 25)
     with pytest.raises(ValueError):
         eq.renormalise(two_port, 50, -25)
+    with pytest.raises(ValueError, match="one for each of 2 ports"):
+        eq.renormalise(two_port, [50, 50, 50], 25)
+    with pytest.raises(ValueError, match="positive and real"):
+        eq.renormalise(two_port, [50, 0], 25)
 
 
 # constant-gm stack and k
