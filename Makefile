@@ -74,3 +74,9 @@ test: deps all
 
 clean:
 	rm -rf build
+
+# the dc and termination benches once at the corner crossings, outside CI; writes doc/crossings.rst
+CROSSING_JOBS ?= 2
+.PHONY: crossings
+crossings: $(BUILD)/output_stage.spice $(BUILD)/termination_params.spice
+	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)

@@ -69,11 +69,12 @@ while pass < 8
   end
   let next = outf_ratio*mean(out_v)
   let moved = abs(next - hold)
-  let hold = next
   let pass = pass + 1
+  * the states are measured at the hold that the last pass ran, whose levels are known
   if moved < 1e-4
     break
   end
+  let hold = next
 end
 
 let outb_ma = vector(2)
@@ -120,8 +121,8 @@ while state < 2
     print power_mw
   end
 
-  * the largest voltage across a 1.8 V device that sits on OUT, VC, REPD or the sink
-  let across = vector(7)
+  * the largest voltage across a 1.8 V device that sits on OUT, VC, REPD or the sink, its body on VSS
+  let across = vector(10)
   let across[0] = v(out) - v(xstage.xterm.mid)
   let across[1] = v(out) - v(xstage.xterm.vg)
   let across[2] = v(xstage.repd) - v(xstage.reps)
@@ -129,6 +130,9 @@ while state < 2
   let across[4] = v(xstage.xbias.fc)
   let across[5] = v(out) - v(xstage.xpair.tail)
   let across[6] = v(xstage.vc) - v(xstage.xdriver.tail)
+  let across[7] = v(out)
+  let across[8] = v(xstage.vc)
+  let across[9] = v(xstage.repd)
   let const.device_v[state] = vecmax(abs(across))
 
   let out_level_v = v(out)

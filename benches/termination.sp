@@ -79,16 +79,19 @@ while pass < 8
   end
   let next = outf_ratio*mean(out_v)
   let moved = abs(next - hold)
-  let hold = next
   let pass = pass + 1
+  * the states are measured at the hold that the last pass ran, whose levels are known
   if moved < 1e-4
     break
   end
+  let hold = next
 end
 
-* each state at the held OUTF: S22 against 50 ohm, renormalised to Z0 with port 1 left at 50 ohm
-let state = 0
-while state < 2
+* each state at the held OUTF: S22 against 50 ohm, renormalised to Z0 with port 1 left at 50 ohm. An
+* operating point starts from the last solution, and after an sp analysis that is no operating point,
+* so the off state, which follows the iteration's last, goes first.
+let state = 1
+while state >= 0
   alter vsel dc = 1 - state
   alter vhold dc = hold
   op
@@ -116,7 +119,7 @@ while state < 2
   let rl_2g5_db = rl[length(rl) - 1]
   print rl_top_hz rl_2g5_db
   setplot const
-  let state = state + 1
+  let state = state - 1
 end
 
 * OUTF against the divided mean of OUT's two levels, as held

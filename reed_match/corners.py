@@ -63,6 +63,9 @@ class Settings:
     out_cap_max: float = 1.5e-12
     out_mim_step: float = 0.1e-12
 
+    # the servo loop's unity gain at tt, under the loop bench's 1 MHz
+    loop_unity_mhz: float = 0.9
+
     # k nulls Ma1's current swing under data at tt, within these bounds on k over 1 + Rg/Z0
     kfac_range: tuple = (0.8, 1.2)
 

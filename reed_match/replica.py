@@ -34,7 +34,8 @@ class Settings:
     thick_diode_fingers: tuple = (4, 32)
     ratio_tolerance: float = 0.005
     # each divider is top + bottom equal units; both take at most load_share of the replica's current
-    divider_top: int = 4
+    # at 1/10 the servo's inputs sit at 0.1 to 0.2 V, and the loop's gain through the divider halves
+    divider_top: int = 9
     divider_bottom: int = 1
     load_share: float = 0.005
     length_step: float = 0.5

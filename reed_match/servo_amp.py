@@ -3,6 +3,7 @@
 import math
 import numbers
 from dataclasses import dataclass
+from fractions import Fraction
 
 import numpy as np
 from scipy.optimize import brentq
@@ -15,6 +16,7 @@ CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 # The limits file moves the capacitors with the resistors, so a corner's res names its cap corner too.
 MIM = {"nom": (2.0e-15, 0.15), "high": (2.23e-15, 0.245), "low": (1.78e-15, 0.055)}
 MIRROR_FIELDS = ("model", "l_um", "finger_w_um", "fingers", "current_ua")
+LIMIT_FIELDS = ("gain_min_db", "phase_min_deg", "iq_max_ua", "saturation_gain", "capacitor_max_pf")
 
 
 @dataclass
@@ -45,6 +47,41 @@ class Settings:
     capacitor_max_pf: float = 8.0
 
 
+def finite(value):
+    """A real number that is neither NaN nor infinite; a bool or a text is no number here."""
+    if not isinstance(value, numbers.Real) or isinstance(value, bool):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return False
+
+
+def check_settings(settings):
+    """Stop on a setting that would leave a check unable to judge, before any sizing is done."""
+    # limits of the corner checks
+    for name in LIMIT_FIELDS:
+        value = getattr(settings, name)
+        if not finite(value):
+            raise SizingError(f"servo_amp: {name} must be a finite number, not {value!r}")
+    span = settings.unity_range_mhz
+    if not isinstance(span, (tuple, list)) or len(span) != 2 or not all(finite(end) for end in span):
+        raise SizingError(f"servo_amp: unity_range_mhz must be two finite numbers, low then high, not {span!r}")
+
+    # targets of the Miller capacitor
+    if not finite(settings.unity_mhz) or not settings.unity_mhz > 0:
+        raise SizingError(f"servo_amp: unity_mhz must be a finite number above zero, not {settings.unity_mhz!r}")
+    if not finite(settings.load_pf) or settings.load_pf < 0:
+        raise SizingError(f"servo_amp: load_pf must be a finite number, zero or more, not {settings.load_pf!r}")
+
+    # levels the figures are read at
+    levels = settings.common_modes
+    if not isinstance(levels, (tuple, list)) or not levels or not all(finite(level) for level in levels):
+        raise SizingError(f"servo_amp: common_modes must be one or more finite numbers, not {levels!r}")
+    if not finite(settings.swing):
+        raise SizingError(f"servo_amp: swing must be a finite number, not {settings.swing!r}")
+
+
 def check_mirror(kit, bias_mirror):
     if not isinstance(bias_mirror, dict):
         raise SizingError(f"servo_amp: the bias mirror must be a table of {', '.join(MIRROR_FIELDS)}, "
@@ -57,6 +94,8 @@ def check_mirror(kit, bias_mirror):
             continue
         if not isinstance(value, numbers.Real) or isinstance(value, bool) or not value > 0:
             raise SizingError(f"servo_amp: the bias mirror's {name} must be a number above zero, not {value!r}")
+        if not finite(value):
+            raise SizingError(f"servo_amp: the bias mirror's {name} must be finite, not {value!r}")
     if bias_mirror["model"] != kit.device("pfet_01v8").model:
         raise SizingError(f"servo_amp: the bias mirror is {bias_mirror['model']!r}, but PB must come from a "
                           f"{kit.device('pfet_01v8').model}")
@@ -66,6 +105,19 @@ def check_mirror(kit, bias_mirror):
         kit.device("pfet_01v8").point("tt", 27.0, bias_mirror["l_um"], bias_mirror["finger_w_um"])
     except KitError as error:
         raise SizingError(f"servo_amp: the bias mirror's geometry is outside the kit table ({error})") from None
+
+
+def driver_fingers(settings):
+    """The driver's whole fingers, or a stop. The ratio is taken in fractions, since in floats
+    2 * 7 / 3 * 27 comes to 126.00000000000001."""
+    counts = (settings.tail_fingers, settings.load_fingers, settings.mirror_fingers)
+    if all(finite(count) and count > 0 for count in counts):
+        tail, load, mirror = (Fraction(count) for count in counts)
+        driver = 2 * load * mirror / tail
+        if driver.denominator == 1:
+            return int(driver)
+    raise SizingError(f"servo_amp: {settings.load_fingers} load fingers on a tail of {settings.tail_fingers} "
+                      f"give no whole driver for {settings.mirror_fingers} mirror fingers")
 
 
 def device(model, l, finger_w, fingers):
@@ -85,8 +137,11 @@ def gate_for(table, current, vds, diode=False):
     """|vgs| at which a table point carries `current` per um, at vds or, for a diode, at vds = vgs."""
     def excess(vgs):
         return table(vgs, vgs if diode else vds)["id"] - current
-    if excess(1.8) < 0:
+    # negated tests, so that a NaN current or table stops here and not in brentq
+    if not excess(1.8) >= 0:
         raise SizingError(f"servo_amp: no gate under 1.8 V carries {current * 1e6:.3g} uA/um")
+    if not excess(0.05) <= 0:
+        raise SizingError(f"servo_amp: even a gate of 0.05 V carries more than {current * 1e6:.3g} uA/um")
     return brentq(excess, 0.05, 1.8, xtol=1e-6)
 
 
@@ -175,49 +230,48 @@ def figures(op, miller, load):
 
 
 def predict(kit, corner, servo, bias_mirror, settings):
-    """The figures at one corner, with OUT at mid-supply and the gain the lower of the two input levels."""
+    """The figures at one corner with OUT at mid-supply. The gain and the pair's gm/gds are the least over
+    the input levels, the tail is read at the top level and the rest at the bottom one."""
     miller = mim_farad(servo["miller"], corner.res)
     load = settings.load_pf * 1e-12
     out_v = corner.vdd / 2
-    ops = [operating_point(kit, corner, servo, bias_mirror, cm, out_v) for cm in settings.common_modes]
-    results = [figures(op, miller, load) for op in ops]
-    gain = min(result[0] for result in results)
-    _, unity, phase = results[0]
+    ops = {level: operating_point(kit, corner, servo, bias_mirror, level, out_v) for level in settings.common_modes}
+    results = {level: figures(op, miller, load) for level, op in ops.items()}
+    bottom, top = min(ops), max(ops)
+    gain = min(result[0] for result in results.values())
+    _, unity, phase = results[bottom]
 
     # second stage at both ends of the swing
     edges = []
     for level in (settings.swing, corner.vdd - settings.swing):
-        op = operating_point(kit, corner, servo, bias_mirror, settings.common_modes[0], level)
+        op = operating_point(kit, corner, servo, bias_mirror, bottom, level)
         driver = table_of(kit, corner, servo["driver"])(op["first_v"], level)
         load_point = table_of(kit, corner, servo["load"])(op["vsg"], corner.vdd - level)
         edges.append(min(driver["gm"] / driver["gds"], load_point["gm"] / load_point["gds"]))
-    top = ops[-1]
     return {
         "out_v": round(out_v, 3),
         "gain_db": round(gain, 2),
         "ugf_mhz": round(unity * 1e-6, 4),
         "phase_deg": round(phase, 2),
-        "iq_ua": round(ops[0]["iq"] * 1e6, 3),
+        "iq_ua": round(ops[bottom]["iq"] * 1e6, 3),
         "miller_pf": round(miller * 1e12, 4),
-        "tail_v": round(top["tail_v"], 4),
-        "tail_gain": round(top["tail_gain"], 2),
-        "pair_gain": round(min(op["pair_gain"] for op in ops), 2),
+        "tail_v": round(ops[top]["tail_v"], 4),
+        "tail_gain": round(ops[top]["tail_gain"], 2),
+        "pair_gain": round(min(op["pair_gain"] for op in ops.values()), 2),
         "swing_gain": round(min(edges), 2),
     }
 
 
 def size(kit, limits, bias_mirror, settings=None):
     settings = settings or Settings()
+    check_settings(settings)
     check_mirror(kit, bias_mirror)
     nfet, pfet = kit.device("nfet_01v8").model, kit.device("pfet_01v8").model
     tt = nominal(limits)
 
     # The driver's gate sits on the diode's, so it keeps the diode's current density. Its fingers are
     # the mirror's times twice the ratio of the load current to the tail current.
-    ratio = 2 * settings.load_fingers / settings.tail_fingers
-    if ratio * settings.mirror_fingers != int(ratio * settings.mirror_fingers):
-        raise SizingError(f"servo_amp: {settings.load_fingers} load fingers on a tail of {settings.tail_fingers} "
-                          f"give no whole driver for {settings.mirror_fingers} mirror fingers")
+    driver = driver_fingers(settings)
     pb = (bias_mirror["l_um"], bias_mirror["finger_w_um"])
     servo = {
         "tail_fingers": settings.tail_fingers,
@@ -226,15 +280,18 @@ def size(kit, limits, bias_mirror, settings=None):
         "load": device(pfet, *pb, settings.load_fingers),
         "input": device(pfet, settings.input_l, settings.input_finger_w, settings.input_fingers),
         "mirror": device(nfet, settings.mirror_l, settings.mirror_finger_w, settings.mirror_fingers),
-        "driver": device(nfet, settings.mirror_l, settings.mirror_finger_w, int(ratio * settings.mirror_fingers)),
+        "driver": device(nfet, settings.mirror_l, settings.mirror_finger_w, driver),
     }
 
     # square Miller capacitor for the unity gain at tt
     servo["miller"] = {"model": CAPACITOR, "w_um": 10.0, "l_um": 10.0}
-    op = operating_point(kit, tt, servo, bias_mirror, settings.common_modes[0], tt.vdd / 2)
+    op = operating_point(kit, tt, servo, bias_mirror, min(settings.common_modes), tt.vdd / 2)
     density, grow = MIM[tt.res]
     for _ in range(4):
         unity = figures(op, mim_farad(servo["miller"], tt.res), settings.load_pf * 1e-12)[1] * 1e-6
+        if not finite(unity) or not unity > 0:
+            raise SizingError(f"servo_amp: the Miller capacitor cannot be sized for {settings.unity_mhz:g} MHz "
+                              f"from a unity-gain frequency of {unity} MHz at {tt.name}")
         wanted = mim_farad(servo["miller"], tt.res) * unity / settings.unity_mhz
         side = round(math.sqrt(wanted / density) - grow, 1)
         servo["miller"] = {"model": CAPACITOR, "w_um": side, "l_um": side}
@@ -254,6 +311,9 @@ def size(kit, limits, bias_mirror, settings=None):
             ("pair_gain", "input pair gm/gds", settings.saturation_gain, None, ""),
             ("swing_gain", "second stage gm/gds at the ends of the swing", settings.saturation_gain, None, "")):
         values = {name: corner[key] for name, corner in predicted.items()}
+        for name, value in values.items():
+            if not finite(value):
+                raise SizingError(f"servo_amp: {figure} of {value}{unit} at {name} is not a finite number")
         if least is not None and min(values.values()) < least:
             name = min(values, key=values.get)
             raise SizingError(f"servo_amp: {figure} of {values[name]:g}{unit} at {name}, under {least:g}{unit}")

@@ -73,11 +73,16 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
 
     # the servo on PB, over the inputs' range
     mirror = dict(bias["mp2"], current_ua=bias["current_ua"])
-    servo = servo_amp.size(kit, limits, mirror, servo_amp.Settings(common_modes=tuple(feed["common_mode_v"])))
+    # The replica and the divider add their gain to the loop, so the amplifier alone crosses unity that
+    # much lower than the loop should. The tool's path gain leaves out the thick mirror's output
+    # conductance and reads high, so the loop lands under its target.
     gain = replica.path_gain(kit, tt, cell, settings, feed)
+    unity = settings.loop_unity_mhz / gain
+    servo = servo_amp.size(kit, limits, mirror, servo_amp.Settings(
+        common_modes=tuple(feed["common_mode_v"]), unity_mhz=unity, unity_range_mhz=(unity / 2, unity * 2)))
     report(f"servo: {servo['predicted'][tt.name]['ugf_mhz']:.2f} MHz alone at tt; the replica and the divider add a "
            f"gain of {gain:.1f} in the loop, so the loop crosses unity near "
-           f"{servo['predicted'][tt.name]['ugf_mhz'] * gain:.1f} MHz")
+           f"{servo['predicted'][tt.name]['ugf_mhz'] * gain:.2f} MHz")
     servo["loop_gain_replica"] = round(gain, 2)
 
     # what the stage puts at VC beside Rg and Cc, at tt: the bias driver's output, Cc's bottom plate

@@ -45,10 +45,10 @@ def test_figures_by_hand(tmp_path):
 
 
 @pytest.mark.parametrize("repd, largest", [
-    # REPD at 2.0 V with OUT low: REPD less REPS (0.05 V) is the largest, in the first state
-    ("brepd REPD VSS v = 1.2 + 0.8*(v(INP) > v(INN) ? 1 : 0)", 1.95),
-    # REPD flat at 1.2 V: OUT's high level less MID (0.06 V) is, in the second state
-    ("vrepd REPD VSS 1.2", 1.74),
+    # REPD at 2.0 V with OUT low: REPD over the body is the largest, in the first state
+    ("brepd REPD VSS v = 1.2 + 0.8*(v(INP) > v(INN) ? 1 : 0)", 2.0),
+    # REPD flat at 1.2 V: OUT's high level, 1.8 V, over the body is, in the second state
+    ("vrepd REPD VSS 1.2", 1.8),
 ])
 def test_device_voltage_picks_the_largest_in_either_state(tmp_path, repd, largest):
     stub = (CASES / "dc_stage_stub.sp").read_text()

@@ -48,13 +48,14 @@ GRID = 2.5e9 * 10 ** ((np.arange(121) - 120) / 50)
 GRID = GRID[GRID > 9.99e6]
 
 
-@pytest.mark.parametrize("stub, extra, least", [(30, 60, 0), (40, 60, 1)])
+@pytest.mark.parametrize("stub, extra, least", [(30, 60, 1), (40, 60, 0)])
 def test_figures_by_hand(tmp_path, stub, extra, least):
-    # OUT holds stub ohms in the second state and stub parallel extra in the first, so the least return
-    # loss falls in the first state with 30 ohm and in the second with 40 ohm
+    # OUT holds stub ohms with switch A off and stub parallel extra with it on, so the least return loss
+    # falls in the on state with 30 ohm and in the off state with 40 ohm
     figures, output = run("termination.sp", tmp_path, stage=CASES / "termination_stage_stub.sp",
                           extra=f".param stub_ohm={stub} extra_ohm={extra}")
-    dies = [stub * extra / (stub + extra), stub]
+    # the bench prints the off state (INP low, stub alone) first
+    dies = [stub, stub * extra / (stub + extra)]
     zout = [abs(by_hand(die, 100e6)[0]) for die in dies]
     assert printed(output, "zout_100m_ohm") == pytest.approx(zout, abs=0.05)
     losses = [by_hand(die, GRID)[1] for die in dies]
@@ -99,13 +100,14 @@ def stage_runs(tmp_path_factory):
 def test_operating_point_as_on_the_dc_bench(stage_runs, corner):
     # DR5: the bias tee feeds OUT as the laser does, so both benches find the same levels in both states
     (_, termination), (_, dc) = stage_runs[corner]["termination.sp"], stage_runs[corner]["dc.sp"]
+    # the dc bench runs switch A on first, the termination bench off first
     for name in ("out_level_v", "vgb_v"):
-        assert printed(termination, name) == pytest.approx(printed(dc, name), abs=1e-3), name
+        assert printed(termination, name)[::-1] == pytest.approx(printed(dc, name), abs=1e-3), name
 
 
 @pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="the tool reads switch A on at 27.00 ohm "
-                                                "against the bench's 24.41 and 13.39 dB against 14.97 dB")),
+    pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="the tool reads switch A on at 27.01 ohm "
+                                                "against the bench's 24.40 and 13.39 dB against 14.97 dB")),
     pytest.param("ss_hot", marks=pytest.mark.xfail(strict=True, reason="the tool reads 26.79 and 28.32 ohm against "
                                                     "the bench's 24.99 and 24.89, and 11.61 dB against 13.62 dB")),
 ])
@@ -113,8 +115,8 @@ def test_tool_against_the_bench(stage_runs, corner):
     # the tool's prediction of the stage, on the schematic and without the extraction allowance
     figures, output = stage_runs[corner]["termination.sp"]
     predicted = DESIGN["predicted"][corner]
-    # the bench runs switch A on first, the tool lists the off state first
-    assert printed(output, "zout_100m_ohm")[::-1] == pytest.approx(predicted["stage_zout_100m_ohm"], abs=1.5)
+    # both list the off state first
+    assert printed(output, "zout_100m_ohm") == pytest.approx(predicted["stage_zout_100m_ohm"], abs=1.5)
     assert figures["rl_min_db"] == pytest.approx(predicted["stage_rl_min_db"], abs=1.0)
 
 
@@ -127,7 +129,7 @@ def test_touchstone_view_against_the_bench(stage_runs, tmp_path):
     theirs = skrf.network.renormalize_s(network.s, [50, 50], [50, 25])[-1]
     assert ours == pytest.approx(theirs, abs=1e-9)
     _, output = stage_runs["tt"]["termination.sp"]
-    off = printed(output, "rl_2g5_db")[1]
+    off = printed(output, "rl_2g5_db")[0]
     assert -20 * math.log10(abs(ours[1, 1])) == pytest.approx(off, abs=0.01)
 
 

@@ -1,6 +1,6 @@
 # reed-match
 
-reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes every cell of the stage at the corners from its kit tables (the termination with its replica, Rg and the AC coupling of Ma1's gate, the constant-gm bias with its mirrors, the switch pair, the bias driver, the servo amplifier and the replica's drain feed) and writes their schematics and the top cell, output_stage. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows. The whole stage runs on the dc bench at schematic level.
+reed-match sizes the output stage of a CMOS laser-diode driver whose 25 ohm source match comes from an active back-termination rather than a resistor. The stage is sized, laid out and signed off on SKY130, then retargeted to SG13G2. The sizing tool sizes every cell of the stage at the corners from its kit tables (the termination with its replica, Rg and the AC coupling of Ma1's gate, the constant-gm bias with the replica's feed from VDDH, the switch pair with its IMSET ramp, the bias driver, the servo amplifier and its dividers) and writes their schematics and the top cell, output_stage. The termination is laid out, extracted and run through the sign-off in CI on a bench with ideal stand-ins for the rest of the stage, where it meets its impedance and return-loss rows. The whole stage runs on the dc and termination benches at schematic level.
 
 ## Set-up and use
 
@@ -18,6 +18,7 @@ The design file and the schematics are generated and committed. To size again, a
 ```sh
 reed-match size --kit sky130 --record-unmet          # writes designs/sky130/design.toml, about 3 min
 make schematics                                       # xschem/sky130/*.sch and *.sym from it
+make views                                            # views/sky130/output_stage.s2p from the termination bench
 python -m reed_match.kits.characterise sky130 --jobs 6  # the kit tables in reed_match/kits/sky130, about 40 s
 ```
 
@@ -41,6 +42,7 @@ A test checks that the committed design file is what `reed-match size` writes. W
 | `xschem/sky130/` | Schematics and symbols, written by `reed-match emit` |
 | `layout/sky130/` | Magic scripts of the layout |
 | `benches/` | Bench decks, and in `benches/lib/` the load subcircuits they share |
+| `views/sky130/` | The output port's Touchstone file, written by `make views` and checked as rebuilt |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design notes, the sizing tool and its proof, and the design review |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
