@@ -349,26 +349,26 @@ The whole stage
    * - bias_driver
      - The anti-phase pair at switch A's current density (28 fingers of 8.95 um), its drain on VC, and its tail of Imod/7.11 on IMF. It has no Rs and no Cs, because its tail keeps no room for them.
    * - servo_amp
-     - The class-A two-stage Miller OTA with a PMOS input pair and a 2.4 pF Miller capacitor. Its inputs are REPD's divided copy (INP) and OUTF (INN), and its output is VGB.
+     - The class-A two-stage Miller OTA with a PMOS input pair and a 7.45 pF Miller capacitor. Its inputs are REPD's divided copy (INP) and OUTF (INN), and its output is VGB.
    * - RDR, RDO, CF
-     - At the top level, two dividers of 4 over 1 equal units of res_xhigh_po (99 kohm each at tt), one from REPD and one from OUT, and 4.0 pF of MIM from OUTF to VSS, a pole at 0.5 MHz
+     - At the top level, two dividers of 9 over 1 equal units of res_xhigh_po (51 kohm each at tt), one from REPD and one from OUT, and 6.9 pF of MIM from OUTF to VSS, a pole at 0.5 MHz
 
-The replica carries a fixed current, 1/8 of Ma1's design current, that the thick mirror feeds into its drain, and the servo moves VGB until the replica's drain sits at OUT's mean. If the replica sinks less than its feed, REPD rises above OUT's mean, the servo's output rises and takes VGB, and the replica's gate with it, up. The replica then carries its feed at Ma1's own mean drain voltage, and Ma1, whose gate sits at the same VGB through Rbias, copies it eight times. The loop closes through the replica alone, so Cc, Rbias and Ma1 stay out of it. REPD is a high-impedance node, so 1 mV of servo offset moves the replica's drain by 5 mV and its current by far less than 0.1%. What is left is the mismatch of the replica against Ma1 and of the feed's mirrors.
+The replica carries a fixed current, 1/8 of Ma1's design current, that the thick mirror feeds into its drain, and the servo moves VGB until the replica's drain sits at OUT's mean. If the replica sinks less than its feed, REPD rises above OUT's mean, the servo's output rises and takes VGB, and the replica's gate with it, up. The replica then carries its feed at Ma1's own mean drain voltage, and Ma1, whose gate sits at the same VGB through Rbias, copies it eight times. The loop closes through the replica alone, so Cc, Rbias and Ma1 stay out of it. REPD is a high-impedance node, so 1 mV of servo offset moves the replica's drain by 10 mV and its current by about 0.15%. What is left is the mismatch of the replica against Ma1 and of the feed's mirrors.
 
 The feed is a copy of the constant-gm current, so Ma1's current follows the bias current from corner to corner, 0.63 to 1.0 of its value at ss_hot over the corners the tool sizes at. The tool puts Ma1 at 12 mA where the bias current is largest, because OUT's low level is lowest there, so Ma1's design value is 9.07 mA at tt and 8.48 mA at ff_cold on the tool's tables (``stage_ma1_ma`` in the design file). On the dc bench Ma1's design value is r times the replica's feed as drawn, 66.67 times MP2's current as the bench reads it (``ma1_per_bias`` in the design file), so the row judges the feed and the replica, and the constant-gm current's own error stays out of it (DR29, DR37).
 
-Each divider is 4 units over 1, a ratio of 0.2, so the servo's inputs sit at 0.21 to 0.39 V over OUT's mean of 1.05 to 1.93 V by the tool's figures, where the amplifier's PMOS pair works. The plan put them near 0.9 V, but a first cut with an NMOS pair there found a second operating point with VGB at 0 V, and a PMOS pair only turns off when REPD rises towards VDDH (DR33). The dividers draw at most 0.49% of the replica's least current. The thick mirror's diode sits 1.9 to 2.3 V under VDDH (a scratch run of the dc bench at 0d2ad7d with that node printed, not kept), so the NMOS sink under it is cascoded by a thick-oxide device with its gate on VDD. The tool has no table for the thick-oxide devices, so it draws them by rule, and the dc bench's feed margin row judges them (``signoff/pending``, mission:release1:feed_tables).
+Each divider is 9 units over 1, a ratio of 0.1, so the servo's inputs sit at 0.10 to 0.19 V over OUT's mean of 1.05 to 1.93 V by the tool's figures, where the amplifier's PMOS pair works. The ratio was 0.2 at 0d2ad7d and halved for the loop's sake (below). The plan put them near 0.9 V, but a first cut with an NMOS pair there found a second operating point with VGB at 0 V, and a PMOS pair only turns off when REPD rises towards VDDH (DR33). The dividers draw at most 0.47% of the replica's least current. The thick mirror's diode sits 1.9 to 2.3 V under VDDH (a scratch run of the dc bench at 0d2ad7d with that node printed, not kept), so the NMOS sink under it is cascoded by a thick-oxide device with its gate on VDD. The tool has no table for the thick-oxide devices, so it draws them by rule, and the dc bench's feed margin row judges them (``signoff/pending``, mission:release1:feed_tables).
 
 A step of IMSET reaches the tail, the VIHREF tail and the bias driver's tail through RRAMP, and their 17.7 pF of gate make it a ramp of 5.0 us from 10 to 90% at tt by the tool's figures. An ngspice transient of the switch pair alone gives 4.6 us (``tests/test_imset_ramp.py``). The ramp keeps VG's lag behind VGB small while VC follows OUT's low level down (DR32). The diode's own gate stays on IMSET, so the DC mirror is unchanged.
 
-The servo amplifier on its own crosses unity at 1.0 MHz at tt. The replica and the divider add a gain of about 5.4 in the loop (the design file's ``loop_gain_replica``, which leaves out the thick mirror's output conductance and so reads high), so the loop would cross unity near 5.4 MHz, over the loop bench's 1 MHz. The loop bench is not built yet (``signoff/pending``).
+The loop runs from VGB through the replica, REPD and its divider to the amplifier and back, and the replica and the divider add their own gain to the amplifier's. The tool sizes the amplifier to cross unity at the loop's target (0.9 MHz at tt) over that gain, 2.7 by the tool (the design file's ``loop_gain_replica``, which leaves out the thick mirror's output conductance and so reads high), so the Miller capacitor is 7.45 pF for 0.33 MHz. At ce638e4 the amplifier crossed unity at 1.0 MHz over a divider of 0.2, and the loop bench found the loop crossing at 2.6 to 3.6 MHz with 13 to 29 degrees of phase margin at the locked corners and both laser-supply limits (a run of the loop bench on that design, not kept).
 
 The bias driver at VC
 ~~~~~~~~~~~~~~~~~~~~~
 
 The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. By the tool's model the pair still falls up to 19 mV short of its edge where VC is lowest, 0.527 V at ss with the resistors high and 3.135 V. On the dc bench, which runs the three locked corners, the pair keeps 0.110 V or more over its edge (ss_hot, 40 mA, 3.135 V).
 
-The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 153 fF on VC, so VC carries 212 fF against its budget of 150 fF. Worse, a short pair carrying 6 mA has an output conductance of several mS even in saturation (the design file's driver_output_conductance_us), and VC has only Rg, 140 ohm, to OUT, so the conductance divides the gate drive as a resistor from VG to ground did in the first stage. With the driver's conductance at VC's lowest level, the tool predicts the stage at up to 59.8 ohm and 7.39 dB at ss_hot, and an AC share of 76.2% at ff_cold with the fixed k, each with the extraction allowance where it applies (``reed-match size --kit sky130 --record-unmet`` at 0d2ad7d). These are the design file's ``[unmet]`` entries, and DR36 in ``doc/design_review.rst`` records the case and the ways out. The driver needs both a k that follows Rg and an output that stays saturated and high-impedance at VC's lowest level.
+The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 153 fF on VC, so VC carries 212 fF against its budget of 150 fF. Its output conductance does not matter, against what the tool first took. The conducting side's source sits on the tail node, which only the tail's output conductance and the other side, nearly off, hold to ground, so that side shows its gds divided by 1 + (gm + gmb) over that conductance: 166 uS at tt and 334 uS at ss_hot, against Rg's 7 mS (``driver_output_conductance_us`` in the design file). Until 67fec36 the tool took the side's whole gds, 6.2 and 14.5 mS, as if its source were grounded, and predicted the stage at 59.8 ohm and 7.39 dB at ss_hot (DR36). An AC run of the bias driver at tt with VC at 0.75 V gives 164 uS where the tool gives 138 uS (``tests/test_bias_driver.py``). With the fixed k the tool still predicts an AC share of 74.5% at ff_cold (``reed-match size --kit sky130 --record-unmet`` at 67fec36), the design file's ``[unmet]`` entry, and DR36 in ``doc/design_review.rst`` records the case. The driver needs a k that follows Rg.
 
 The dc bench
 ~~~~~~~~~~~~
@@ -399,9 +399,9 @@ The dc bench
    * - vc_level_v, vgb_v, repd_v, outf_v, outf_residual_mv
      - VC, VGB and REPD in each state, OUTF as held, and its residual
 
-The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc_device_voltage at the three corners, Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V, beside the switch and tail margins. Over 30 mismatch samples at tt, 40 mA and 3.3 V, dc_ma1_current_mismatch holds every sample within 5%, dc_ma1_current_sigma holds the sigma of ma1_error_pct to 2%, and dc_ma1_current_spread holds the sigma of Ma1's current in mA, over its mean, to 2%. The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the schematic.
+The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc_device_voltage at the three corners, Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V, beside the switch and tail margins. The device voltage takes the drain to source and to gate of Ma1, the replica, the feed's sink, the on switch and the bias driver's pair, and OUT, VC and REPD over the body, which is VSS. Over 30 mismatch samples at tt, 40 mA and 3.3 V, dc_ma1_current_mismatch holds every sample within 5%, dc_ma1_current_sigma holds the sigma of ma1_error_pct to 2%, and dc_ma1_current_spread holds the sigma of Ma1's current in mA, over its mean, to 2%. The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36, on the schematic.
 
-.. list-table:: output_stage on the dc bench, 0d2ad7d
+.. list-table:: output_stage on the dc bench, 67fec36
    :header-rows: 1
 
    * - Figure
@@ -409,9 +409,9 @@ The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc
      - ss_hot
      - ff_cold
    * - ma1_error_pct, every Imod and laser supply
-     - -1.07 to -0.48
-     - -3.61 to -2.92
-     - +1.24 to +1.78
+     - -1.06 to -0.47
+     - -3.60 to -2.92
+     - +1.23 to +1.79
    * - imod_error_pct, 10 to 40 mA (row 4)
      - +0.74 to +6.97
      - +0.72 to +5.63
@@ -425,7 +425,7 @@ The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc
      - 0.19 V
      - 0.42 V
    * - Least tail margin at 10 mA / at 25 and 40 mA
-     - 29 mV / 83 mV or more
+     - 29 mV / 82 mV or more
      - 16 mV / 80 mV or more
      - 31 mV / 75 mV or more
    * - Least bias-driver margin
@@ -437,13 +437,73 @@ The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc
      - 0.50 V
      - 0.78 V
    * - Largest device voltage
-     - 1.97 V
-     - 1.89 V
-     - 2.00 V
+     - 2.01 V
+     - 1.94 V
+     - 2.03 V
 
-Over the 30 mismatch samples at tt, with 40 mA and 3.3 V, ma1_error_pct runs from -4.35 to +2.48% with a sigma of 1.96%, so dc_ma1_current_mismatch and dc_ma1_current_sigma hold. Ma1's current itself runs from 5.6 to 10.9 mA, a sigma of 16.5% of its mean, because MP2's current, which the feed copies, runs from 84 to 163 uA (a sigma of 16.9%), so dc_ma1_current_spread misses (DR37).
+Over the 30 mismatch samples at tt, with 40 mA and 3.3 V, ma1_error_pct runs from -3.56 to +2.69% with a sigma of 1.73%, so dc_ma1_current_mismatch and dc_ma1_current_sigma hold. Ma1's current itself runs from 5.6 to 11.0 mA, a sigma of 16.5% of its mean, because MP2's current, which the feed copies, runs from 84 to 163 uA (a sigma of 16.9%), so dc_ma1_current_spread misses (DR37).
 
-Ma1's mean current stays within 5% of its design value at every corner, Imod and laser supply, lowest at ss_hot, where the feed's NMOS sink and MP2's copy sit at lower drain voltages than the devices they copy. Row 4 holds, with the error largest at 10 mA, where the tail's reference sits low. The tail keeps its margin at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). At ff_cold with 10 mA and the laser supply at 3.465 V Ma1 has 2.00 V across it with switch A off, because it follows the bias current down to 8.2 mA and OUT's high level rises to 2.05 V (DR37).
+Ma1's mean current stays within 5% of its design value at every corner, Imod and laser supply, lowest at ss_hot, where the feed's NMOS sink and MP2's copy sit at lower drain voltages than the devices they copy. Row 4 holds, with the error largest at 10 mA, where the tail's reference sits low. The tail keeps its margin at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). At 10 mA with the laser supply at 3.465 V and switch A off, OUT settles at 2.01 V at tt and 2.03 V at ff_cold, over the 1.98 V that Ma1's and switch A's drains may see over their body, because Ma1 follows the bias current down to 8.2 mA at ff_cold and OUT's high level rises with it (DR37).
+
+The termination bench
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/termination.sp`` measures rows 1 and 2 on the whole stage. It is a two-port S-parameter analysis with 50 ohm ports: port 1 drives INP through the pre-driver's 50 ohm, AC-coupled beside the input's static level, and port 2 sits at the package plane behind an ideal bias tee, which feeds the laser's DC (the laser supply less 1.2 V behind 25 ohm through 1 mH) as a network analyser would. The dc bench's load, stimulus and OUTF hold are the same, so the operating point is the dc bench's in both states (``tests/test_stage_termination.py`` holds OUT and VGB to 1 mV of it at tt and ss_hot, DR5). Each state's S22 is renormalised to 25 ohm with port 1 left at 50 ohm, which for S22 is the one-port formula. An sp sweep by decades stops on the last point of its grid under the stop frequency, so the grid starts where its 120th step lands on 2.5 GHz. The bench prints \|Zout\| at 100 MHz in each state and the least return loss from 10 MHz to 2.5 GHz over both, with its frequency. It also writes each state's S-parameters, and ``python -m reed_match.measure.touchstone`` turns the off state at tt, 40 mA and 3.3 V into ``views/sky130/output_stage.s2p``, which the sign-off checks as rebuilt and a test reads back against the bench's own return loss at 2.5 GHz.
+
+.. list-table:: output_stage on the termination bench, schematic
+   :header-rows: 1
+
+   * - Row
+     - Figures
+   * - termination_impedance (0 and 80 C, 10, 25 and 40 mA)
+     - 21.73 to 25.74 ohm, least at ff_cold, 10 mA and 0 C
+   * - termination_impedance_supply (3.135 and 3.465 V, 10 and 40 mA)
+     - 21.59 to 25.36 ohm
+   * - return_loss (10 and 40 mA)
+     - 13.62 dB or more, least at ss_hot, 40 mA, at 2.5 GHz
+   * - return_loss_supply
+     - 13.10 dB or more, least at ss_hot, 40 mA, 3.135 V
+   * - termination_impedance_mismatch (30 samples at tt, 10 and 40 mA)
+     - 21.87 to 31.37 ohm, two samples over 30 ohm
+
+The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36, on the schematic. Rows 1 and 2 hold at every corner, temperature, Imod and laser supply, with 3.6 dB of return loss to spare, far more than the tool's cut of the cell alone promised, because switch A's drain puts 0.88 to 1.03 pF at OUT that cancels the rise of Zin and the bond wire. Over the mismatch samples \|Zout\| follows the constant-gm current, which Ma1's current follows: the two samples over 30 ohm are the two whose bias current is least, 84 uA against a mean of 126 uA, where Ma1 runs at 5.6 mA, and over the 30 samples the worst \|Zout\| of a sample and its bias current correlate at -0.97 (the dc and termination benches' samples of the same run, DR37).
+
+The tool reads the stage 0.5 to 3.4 ohm higher than the bench and its return loss 1.6 to 2.0 dB lower at tt and ss_hot, against the 1.5 ohm and 1 dB that ``tests/test_stage_termination.py`` allows, so that test stands as a listed miss. With Ma1 at the stage's own current of 8.5 mA the cell's bench reads 24.94 and 26.33 ohm at tt, close to the tool, so the difference lies in what the stage adds at OUT. Switch A's output admittance when on, about 0.8 mS at 100 MHz by the kit tables with its source on the tail node, and Ma2 at 4.72 ohm in the stage against the 4.93 ohm that the tool takes from the bias tables, account for about 0.8 ohm of the 2.6 ohm at tt in the on state. These come from a scratch run of the cell bench with Ma1 at 8.53 mA, a scratch operating point of the stage bench and a scratch calculation from the kit tables, on the design of ce638e4, none of them kept. The rest is not yet accounted for.
+
+The servo and loop benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/servo.sp`` runs the amplifier alone, open loop, with PB from the stage's own constant-gm bias. INN is held at DC where OUT sits at half of VDD, through 1 GH, while 1 F holds it to the common mode for AC, and INP carries the common mode and the AC drive. The common mode steps by 10 mV from 0 V, and the sweep stops at the first level past the top of the range where the gain holds 60 dB, or 0.3 V under VDD: further up the bench's DC loop can no longer hold OUT and the operating point fails. ``tests/test_servo_bench.py`` checks the range and the gain on a stand-in, and holds the gain at 0.3 V to 1.5 dB of a hand calculation from the operating point's own gm and gds (two stages, each gm over the conductance at its output).
+
+``benches/loop.sp`` runs the whole stage with switch A off. The loop gain comes from Blackman's impedance formula at VGB: an AC current into VGB gives the impedance there with the loop closed (Zc), and again with 1 F holding the amplifier's replica input still (Z0), and the loop gain is Z0/Zc - 1. OUTF is held for that, so the loop closes through the replica alone. For the step it is let go through a teraohm, and IMSET steps from 10 to 40 mA at 2 us and back at 22 us. The bench prints VG's move over the last 2 us of each step and OUT's peak with 0.08 V added for the ring that the prbs bench will measure at a data edge, the figure of the review that raised DR32, until that bench exists.
+
+.. list-table:: Servo and loop, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Amplifier gain at 0.3 V, quiescent current
+     - 78.1 dB, 5.0 uA
+     - 77.7 dB, 6.8 uA
+     - 78.3 dB, 4.6 uA
+   * - Input range holding 60 dB
+     - 0 to 1.18 V
+     - 0 to 1.10 V
+     - 0 to 1.32 V
+   * - Loop unity gain, phase margin (3.135 and 3.465 V)
+     - 0.71 to 0.72 MHz, 45.7 to 45.9 degrees
+     - 0.60 to 0.64 MHz, 52.7 to 54.1 degrees
+     - 0.66 to 0.69 MHz, 46.5 to 48.0 degrees
+   * - OUT's peak in the steps at 3.465 V, before the ring
+     - 2.05 V
+     - 1.98 V
+     - 2.06 V
+
+The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36. VG settles to a few uV well before the end of each step. OUT's peak at 3.465 V is mostly the level it already holds at 10 mA with switch A off, 2.02 V at tt and 2.03 V at ff_cold, because Ma1 follows the bias current down there (DR37), and the step adds 24 to 36 mV. The amplifier's input range stops 0.52 to 0.66 V under VDD, against the rail-to-rail stretch rows that wait for the class-AB amplifier.
+
+The dc and termination benches also run at the corner crossings, outside CI (``make crossings``, ``doc/crossings.rst``, at 67fec36). There the tail misses its margin at 10 mA with the laser supply low at three crossings, down to -5 mV at ss, 80 C with the resistors low, and OUT passes 1.98 V at 10 mA with the laser supply high at three, up to 2.044 V. At ce638e4 three dc runs at 25 mA at ss and ff with the resistors high found two operating points of the stage and voided themselves (DR38). Each is listed in ``signoff/pending``.
 
 The stage with the gate held at DC
 ----------------------------------

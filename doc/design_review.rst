@@ -66,7 +66,7 @@ This table carries the findings DR1 to DR11 of the design review of the plan, wh
      - medium
      - The CI estimate counted 6 transients, where the locked table and the faults need 12 PRBS transients, about 126 termination runs and 3 rebuilds with extraction.
      - Time one extracted PRBS run and one termination run on 2 cores in the first issues, and set the bench lengths from the counted runs.
-     - Partly: the termination_cell timing below. The PRBS run is timed when the prbs bench exists.
+     - Partly: the termination_cell and whole-stage timing below. The PRBS run is timed when the prbs bench exists.
 
 DR11 timing
 -----------
@@ -76,6 +76,8 @@ One extracted termination_cell run of the first cut (operating point, then .ac a
 The re-cut's bench does more in each run: the hold search (two or three secant steps, two operating points each), the run's own state, two .ac sweeps for the bare and the loaded cell, two operating points with VG held and one .ac point for the capacitance at VG. The extracted netlist also grew to about 4,800 lines, most of them wire resistors. One such run takes 6.5 s on one thread (the deck that signoff wrote at tt, 3.3 V, ``sink_ma`` = 0 at 7aa904a, run three times by ngspice 45 pinned to one core; the first run took 8.4 s).
 
 A whole sign-off of the first cut made 66 termination_cell runs (6 at the corners, 60 for the mismatch samples), extracted the cell and rebuilt its layout once for each guard-ring fault. With one fault it took 55 s of wall time on two cores (``taskset -c 0,1 signoff run signoff/output_stage_sky130.toml`` at 3e24542). The whole of ``.ci/run`` on a clean clone, with an empty HOME and pinned to two cores, took 1 min 17 s with both faults (``taskset -c 0,1 .ci/run`` at 2fcfbb9). The re-cut runs the cell rows at three laser supplies, so a sign-off makes 78 termination_cell runs (18 at the corners and 60 for the mismatch samples). Its spec group took 277 s and the whole of ``.ci/run`` 5 min 5 s on a clean clone of 7aa904a, with an empty HOME and pinned to two cores (``taskset -c 0,1 .ci/run``). The locked rows will add about 126 termination runs of the whole stage, 12 PRBS transients and 3 fault rebuilds with extraction. A PRBS run is timed once the prbs bench exists, and the bench lengths are set from that count.
+
+The whole stage now runs on four benches in the sign-off. The termination bench takes about 0.75 s on one thread for a run at tt (ngspice alone, 40 mA, 3.3 V), and a sign-off makes 96 of its runs: 18 for row 1 over the corners, both temperatures and the three Imod settings, 60 for row 1's mismatch samples, 6 for row 2 and 12 at the laser supply's limits. The dc bench makes 66 runs, the loop bench 6 of about 6 s each and the servo bench 3, beside the 78 termination_cell runs. The spec group took 284 s on two cores with the termination bench at ce638e4 and 252 s with all four at 67fec36, and the whole of ``.ci/run`` on a clean clone of 67fec36, with an empty HOME and pinned to two cores, took 680 s, of which the tests took 404 s (``taskset -c 0,1 .ci/run``). The prbs transients and the fault rebuilds with extraction are still to come.
 
 Found while building the termination cell
 -----------------------------------------
@@ -145,7 +147,7 @@ A second reading of the plan raised five more cases, worked by hand. Each was ch
      - high
      - No bench could show an unstable servo loop: the servo bench is open loop, the operating points exist whether or not the loop is stable, the S-parameters start at 10 MHz, and a PRBS run is far shorter than the servo's time constant. No run was possible here, because the servo amplifier is not built yet.
      - A loop bench on the whole stage at each corner: phase margin with the loop broken at the servo output, and a transient of at least 10 us after an Imod step from 10 to 40 mA and back, which fails if Vg does not settle within 1 mV.
-     - Not built yet. The loop bench has its own row in ``signoff/pending``.
+     - The loop bench at 67fec36 (``doc/design.rst``, The servo and loop benches): the loop is broken by Blackman's impedance formula at VGB rather than at the servo's output, because the stage has no place to break it without an ideal element in the signed-off cell. Its first run, on the design of ce638e4, found 13 to 29 degrees of phase margin at 2.6 to 3.6 MHz. With the divider at 0.1 and the amplifier sized for the loop, the loop keeps 45.7 degrees or more at 0.60 to 0.72 MHz at the locked corners and both laser-supply limits, and VG settles to a few uV within each 20 us step (loop_phase_margin, loop_unity and loop_vg_settled, on the schematic).
 
 Review of the changed plan
 --------------------------
@@ -235,7 +237,7 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - high
      - The drains that hold VG at DC load it far more than the termination was sized with. The source into VG has 0.41 V at ss_hot and about 0.75 V at tt under VDD, so it is one PMOS at L = 0.15 um, and its output resistance is a few hundred ohms. The sink's cascode needs its gate from a diode under VDD less a PMOS copy's saturation, which at ff_cold leaves it so little gate drive that it must be 485 um wide. The bias driver's cascode shows the pair's drain through a gain of about 8. The tool counts 448 fF and 329 ohm at VG at tt, against the 162 fF and no conductance that it carried when it chose Rg, and predicts the stage at 31.8 to 35.4 ohm and 8.5 to 9.8 dB at tt and ss_hot. On the termination_cell bench at tt a resistor from VG to ground raised \|Zout\| from 23.5 ohm to 26.3 ohm at 1 kohm and 30.1 ohm at 400 ohm (a scratch copy of the deck on the committed design of 48365c7).
      - Not fixed. The ways out change the plan: a laser supply high enough that OUT low stays above VG, so that VG is only sunk (as DR21 does on SG13G2, though on SKY130 OUT high would then pass the 1.98 V limit at 40 mA), a lower VG from a low-threshold or wider Ma1, a source into VG that is a current source at the data rate (which needs more headroom than VDD leaves), or a larger Rg that shrinks the current range at VG at the cost of return loss. Whichever is chosen, the tool must carry the drains' conductance in Zin(s) as well as their capacitance, as it now does for the stage's own prediction.
-     - Answered by the AC-coupled gate at 9faade6 (DR31 to DR36 below): the drains at VG are gone, and Ma1's gate sees Cc's top plate, Rbias and the wiring, 34.3 fF on the extracted cell at 9faade6 and 34.8 fF on the cell of 48 fingers at 0d2ad7d (vg_cap_ff). The tool's stage prediction still misses rows 1 and 2, now through the bias driver at VC (DR36), and the stage's termination bench is not built.
+     - Answered by the AC-coupled gate at 9faade6 (DR31 to DR36 below): the drains at VG are gone, and Ma1's gate sees Cc's top plate, Rbias and the wiring, 34.3 fF on the extracted cell at 9faade6 and 34.8 fF on the cell of 48 fingers at 0d2ad7d (vg_cap_ff). On the stage's termination bench rows 1 and 2 are met on the schematic at every corner, Imod and laser supply, 21.6 to 25.7 ohm and 13.10 dB or more, and row 1's mismatch misses through the constant-gm bias (DR37, ``signoff run signoff/output_stage_sky130.toml`` at 67fec36).
    * - DR29
      - high
      - The dc bench found the tool's stage wrong in three places, each of which it now checks. The replica's drain follows OUT in a static state, and with 1 kohm and 0.5 mA it fell to 0.2 V with OUT low at ss_hot, where the servo drove VG to 1.31 V and Ma1 to 18.5 mA. The sink's mirror at L = 0.15 um lost 40% of its current with 0.26 V across it at ff_cold, where the tool had called it saturated by gm/gds. Those two were seen on stages that were never committed, and their runs were not kept. And in the stage the constant-gm current runs 8 to 10% under the tool's tables (115, 148 and 107 uA against 125, 162 and 118 uA at tt, ss_hot and ff_cold), which takes the sink cascode's gate 45 to 67 mV under the tables' figure (45 mV at tt, 67 mV at ss_hot, 47 mV at ff_cold, at 40 mA and 3.3 V). Both come from scratch runs of the dc bench at 1428124 with prints of MP2's current and of the gate added, which were not kept. With all three the servo reached its end at ff_cold at every laser supply.
@@ -245,12 +247,12 @@ These came out of sizing and emitting the rest of the stage (``reed-match size -
      - high
      - A replica whose drain is fed from OUT through a resistor has no way to set its own gate: its current must be sensed, and the only node that carries it below VDD is the one between its Ma1 and Ma2. So the servo compares that node (REPS, 42.0 mV at tt, 50.5 mV at ss_hot and 31.9 mV at ff_cold with 40 mA and 3.3 V) with CAL, not VG with the replica's gate, and 1 mV of offset at its input is about 2.4% of Ma1's current at tt (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 0`` at 1428124, figure reps_mv). The servo's input pair was 2 um² a device, chosen for a small Miller capacitor.
      - The replica's gate sits on VG and the servo holds REPS on CAL (``doc/design.rst``, The whole stage). Over 30 mismatch samples at tt the dc bench found Ma1's mean current anywhere from 5.3 to 12.2 mA, a sigma of 1.9 mA against 8.6 mA, and the servo at an end of its range in some samples (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9826970), with the amplifier's input pair and mirror at 2 um² a device. At tt REPS sits at 42 mV, so a few mV of offset moves Ma1 by 5 to 10%. 1568fb7 made the pair and the mirror 50 um² a device. That took the pair from moderate inversion towards weak inversion, so at tt its gm nearly doubled, from 23.6 to 44.3 uS, and the Miller capacitor that sets 1 MHz grew with it, from 3.72 to 7.00 pF (7.83 pF at ss_hot). The tool's limit on that capacitor stood at 5.0 pF, and the same commit raised it to 8.0 pF so that the design passes (``doc/sizing.rst``). These figures are the tool's servo_amp model with each pair's settings, in a scratch call at 1428124 that was not kept. With the larger pair, the same bench over 30 samples at tt gives 6.4 to 10.3 mA, a sigma of 0.98 mA (11%), and in one sample of the 30 (sample 30) the servo sits at the low end of its range (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 1428124). We have not separated what is left among the amplifier, the copies of Ma2 and the constant-gm's small Ms1 and Ms2. Not fixed: the sense needs a larger voltage (a larger Rds copy, or a resistor in the replica's source) or less offset.
-     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``. Since 9faade6 the servo drives VGB, and with it the replica's gate and Ma1's, straight from its output, with the same sense at REPS. Over 30 samples at tt Ma1's mean current now spreads from 5.2 to 11.6 mA, a sigma of 1.72 mA (20%), because no sample reaches an end of the servo's range and clips the spread as sample 30 did (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9faade6). The 1/r feed from VDDH and the drain sense of the plan replace this sense. Since 0d2ad7d the servo reads REPD, the replica's high-impedance drain, through a divider against OUT's filtered copy, so a mV of offset moves Ma1 by far less than 0.1% (DR33). Over 30 samples at tt Ma1's mean current now stays within -4.35 to +2.48% of r times the replica's feed, a sigma of 1.96% (dc_ma1_current_mismatch and dc_ma1_current_sigma at 0d2ad7d). With the first cut of the feed, the replica at 2 fingers of 50 and the constant-gm's PMOS mirror at L = 0.5 um, the sigma was 3.30%: the replica against Ma1 alone gave 2.53% of it and MP2's copy 1.41% (a scratch run of the same 30 samples with each mirror's current printed, not kept). The replica now has 6 fingers of 48 (r = 8) and the mirror L = 1 um. What is left of Ma1's spread in mA is the constant-gm current's own (DR37).
+     - The termination bench's mismatch samples on the whole stage (row 1), and the servo bench, both listed in ``signoff/pending``. Since 9faade6 the servo drives VGB, and with it the replica's gate and Ma1's, straight from its output, with the same sense at REPS. Over 30 samples at tt Ma1's mean current now spreads from 5.2 to 11.6 mA, a sigma of 1.72 mA (20%), because no sample reaches an end of the servo's range and clips the spread as sample 30 did (``signoff sim signoff/output_stage_sky130.toml dc --schematic --samples 30 --corner tt`` at 9faade6). The 1/r feed from VDDH and the drain sense of the plan replace this sense. Since 0d2ad7d the servo reads REPD, the replica's high-impedance drain, through a divider against OUT's filtered copy, so a mV of offset moves Ma1 by about 0.15% (DR33). Over 30 samples at tt Ma1's mean current now stays within -4.35 to +2.48% of r times the replica's feed, a sigma of 1.96% (dc_ma1_current_mismatch and dc_ma1_current_sigma at 0d2ad7d). With the first cut of the feed, the replica at 2 fingers of 50 and the constant-gm's PMOS mirror at L = 0.5 um, the sigma was 3.30%: the replica against Ma1 alone gave 2.53% of it and MP2's copy 1.41% (a scratch run of the same 30 samples with each mirror's current printed, not kept). The replica now has 6 fingers of 48 (r = 8) and the mirror L = 1 um. What is left of Ma1's spread in mA is the constant-gm current's own (DR37).
 
 The AC-coupled gate
 -------------------
 
-The plan AC-coupled Ma1's gate after DR28, and one more review of the changed plan raised DR31 to DR35. The gate was coupled at 9faade6 (``doc/design.rst``), and building it raised DR36, and the stage's 1/r feed raised DR37. This table records how each stands in the project.
+The plan AC-coupled Ma1's gate after DR28, and one more review of the changed plan raised DR31 to DR35. The gate was coupled at 9faade6 (``doc/design.rst``), and building it raised DR36, and the stage's 1/r feed raised DR37 and DR38. This table records how each stands in the project.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +272,7 @@ The plan AC-coupled Ma1's gate after DR28, and one more review of the changed pl
      - medium
      - A step of Imod moves VC at once, and Cc carries it to VG, where Rbias lets it decay. With 50 kohm and a 2 us IMSET ramp VG lags VGB by about 90 mV, Ma1 drops to 7 or 8 mA and OUT's off level nears the 1.98 V limit.
      - Rbias about 20 kohm (corner near 1.5 MHz) and a 5 us IMSET ramp, about 15 mV of lag.
-     - Rbias is 20.0 kohm and Cc 5.00 pF at tt, a coupling corner of 1.53 MHz, which ``tests/test_sizing_proof.py`` holds to 15% of a hand calculation. The IMSET ramp and the loop bench that steps IMSET are not built, and stand in ``signoff/pending``. The IMSET ramp is built at 0d2ad7d: 128 kohm of res_xhigh_po from the IMSET diode into the gates of the Imod tail, the VIHREF tail and the bias driver's tail, 17.7 pF of gate at tt, which the tool sizes for 5.0 us from 10 to 90% and an ngspice transient of the switch pair gives as 4.6 us (``tests/test_imset_ramp.py``). The loop bench that steps IMSET is not built.
+     - Rbias is 20.0 kohm and Cc 5.00 pF at tt, a coupling corner of 1.53 MHz, which ``tests/test_sizing_proof.py`` holds to 15% of a hand calculation. The IMSET ramp and the loop bench that steps IMSET are not built, and stand in ``signoff/pending``. The IMSET ramp is built at 0d2ad7d: 128 kohm of res_xhigh_po from the IMSET diode into the gates of the Imod tail, the VIHREF tail and the bias driver's tail, 17.7 pF of gate at tt, which the tool sizes for 5.0 us from 10 to 90% and an ngspice transient of the switch pair gives as 4.6 us (``tests/test_imset_ramp.py``). The loop bench that steps IMSET is not built. The loop bench steps IMSET at both laser-supply limits at 67fec36: VG settles within each step, and OUT's peak with 0.08 V for the ring stays under 1.98 V at 3.135 V but not at 3.465 V, where OUT already sits at 2.02 to 2.03 V at 10 mA before the step (DR37).
    * - DR33
      - medium
      - OUT's mean runs from about 1.0 to 1.8 V over Imod and the laser supply. A replica at a fixed drain level errs by up to 11% against Ma1, and a feed from VDD cannot follow OUT's mean that high.
@@ -290,10 +292,15 @@ The plan AC-coupled Ma1's gate after DR28, and one more review of the changed pl
      - high
      - The bias driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners, and with switch A off VC sits Rg Imod/k under OUT's high level. Where Rg is high VC falls under OUT's low level, to 0.39 V against 0.62 V at ss with Rg high, 41.5 mA and 3.135 V for a tail sized at tt (a scratch call of the tool's VC level while the driver was sized, not kept), and the pair, with its gate at VIHREF, leaves saturation. A tail sized for Rg at its highest keeps the pair within 30 mV of its edge (VC at 0.527 V) but weakens the driver where Rg is low: the stage's AC share falls to 75.0% at ff_cold. And a pair at the switch's density carrying 6 mA has several mS of output conductance even in saturation (6.4 mS at tt, 14.5 mS at ss_hot with VC at its lowest), against Rg's 7 mS from VC to OUT, so it divides the gate drive: the tool predicts the stage at up to 56.6 ohm and 7.69 dB at ss_hot (``reed-match size --kit sky130 --record-unmet`` at 9faade6). Its drain also puts 154 fF on VC, over the plan's 90 fF. The plan's runs had an ideal bias driver.
      - Not fixed. The ways out: a tail that follows Rg (DR7), so that VC stays at OUT's low level at every corner; a pair with a far higher output resistance at VC's low level, a long channel or degeneration, which needs headroom that VC does not have at 3.135 V; or a DC current into VC through Rg that lifts VC above OUT's low level and gives the driver room for a cascode, at the cost of a source at VC.
-     - The design file's ``[unmet]`` table (bias_driver_headroom, vc_capacitance, termination_impedance, return_loss, delivered_current) and the bias_driver and output_stage rows of ``signoff/pending``. At 0d2ad7d the tool predicts 59.8 ohm and 7.39 dB at ss_hot and an AC share of 76.2% at ff_cold. OUT's divider, a shunt of about 0.4 Mohm and 4 pF, replaced the 1 kohm and 20 pF of the old drain feed, which had loaded OUT enough to pull \|Zout\| down by about 3 ohm. On the dc bench the driver's side on VC keeps 0.110 V or more over its edge at the three locked corners (dc_driver_margin), where the tool's own model gives -2 mV at ss_hot; the tool's worst, -19 mV, is at ss with the resistors high, a crossing the bench does not run.
+     - The design file's ``[unmet]`` table (bias_driver_headroom, vc_capacitance, termination_impedance, return_loss, delivered_current) and the bias_driver and output_stage rows of ``signoff/pending``. At 0d2ad7d the tool predicts 59.8 ohm and 7.39 dB at ss_hot and an AC share of 76.2% at ff_cold. OUT's divider, a shunt of about 0.4 Mohm and 4 pF, replaced the 1 kohm and 20 pF of the old drain feed, which had loaded OUT enough to pull \|Zout\| down by about 3 ohm. On the dc bench the driver's side on VC keeps 0.110 V or more over its edge at the three locked corners (dc_driver_margin), where the tool's own model gives -2 mV at ss_hot; the tool's worst, -19 mV, is at ss with the resistors high, a crossing the bench does not run. The stage's termination bench showed the conductance part of this case wrong (67fec36): the conducting side's source sits on the tail node, so it shows its gds divided by 1 + (gm + gmb) over the tail's conductance, 166 uS at tt and 334 uS at ss_hot, and the bench reads the stage at 21.6 to 25.7 ohm and 13.10 dB or more at every corner. The tool now models it so (``reed_match.bias_driver.output_conductance``, held to 30% of an AC run by ``tests/test_bias_driver.py``). What stands of DR36 is the fixed k, with an AC share of 74.5% predicted at ff_cold, the bias driver's headroom by the tool's own model, and its 153 fF at VC.
    * - DR37
      - high
      - Ma1's current follows the constant-gm current by design, and that current spreads with a sigma of 16.9% over 30 mismatch samples at tt, 84 to 163 uA, because Ms1 and Ms2 are 0.3 and 1.2 um² at L = 0.15 um, where a few mV of threshold mismatch is a large share of the 0.13 V across RREF. Ma1's mean current spreads from 5.6 to 10.9 mA with it (a sigma of 16.5% of its mean), its gm by about half as much, and Ma2's Rds with VB (dc_ma1_current_spread, ``signoff run signoff/output_stage_sky130.toml`` at 0d2ad7d, on the schematic). The same tracking takes Ma1 to 0.68 of its ss_hot current at ff_cold, 8.2 mA at 10 mA, so with the laser supply 5% high OUT's high level settles at 2.05 V and Ma1 has 2.00 V from drain to source, over the 1.98 V limit (dc_device_voltage at the same run).
      - Not fixed. Ms1 and Ms2 wider at the same length, with RREF lower in proportion, keep Ma2's Rds and shrink the spread as the square root of their area, at the cost of bias current: four times the width halves the spread and raises the bias current to about 0.55 mA, and 2% would take about 70 times the width and some 10 mA, so the row needs a reference of another kind or a trim, not a larger beta multiplier. The servo's tail and load copy PB and would need fewer fingers. The voltage at ff_cold needs Ma1's current held up where the bias current falls, or a laser supply bound at the lowest Imod.
      - dc_ma1_current_spread and dc_device_voltage in ``signoff/pending``, and the stage's termination bench with its mismatch samples, not built yet.
+   * - DR38
+     - high
+     - At the corner crossings (``make crossings`` at ce638e4, ``doc/crossings.rst``) three dc runs at 25 mA, at ss and ff with the resistors high, found the stage at two operating points about 2.5 mA apart in what OUT draws, with switch A on or with the bias driver on, and in one of them the servo at its rails. The OUTF iteration flipped between them and each run voided itself. The tail runs with little margin there (dc_tail_margin misses at 10 mA), and which part of the stage holds the second point is not known yet.
+     - Not fixed. The dc and termination benches now measure at the hold of their last pass, so a tiny step of OUTF no longer moves a run across to the other point (one termination run at ff_cold, 80 C and 10 mA did so before). At 67fec36 every crossing run settles (``doc/crossings.rst``), but which of the two points a run lands on is not controlled, and no bench yet shows whether the stage can come up on the wrong one.
+     - The crossing rows of ``signoff/pending``.
 

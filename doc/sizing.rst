@@ -180,19 +180,19 @@ In the stage Ma1's current follows the constant-gm current through the replica's
    * - Cell
      - How the tool sizes it
    * - servo_amp (``reed_match.servo_amp``)
-     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um, and the Miller capacitor (2.4 pF) sets 1 MHz of unity gain at tt, with its inputs over the dividers' range, 0.21 to 0.39 V. It must hold 60 dB, 60 degrees and 20 uA at every locked corner, and the Miller capacitor must stay at 8.0 pF or less at tt. That limit was 5.0 pF until 1568fb7, which grew the input pair from 2 to 50 um² a device against the offset of the servo's old sense at REPS (DR30), and raised the limit with the 7.0 pF that the larger pair then needed. No reason was written down for the 5.0 pF when the cell was first sized (6eb2ad8). What the limit holds down is MIM area. The tool also reports the loop's gain through the replica and the divider (``loop_gain_replica``, 5.4 at tt), which puts the loop's unity gain near 5.4 MHz.
+     - Its tail and load are one and two fingers of the bias's PMOS diode, the input pair and mirror are 50 um² a device at L = 1 um, and its inputs sit over the dividers' range, 0.10 to 0.19 V. The stage first works out the gain that the replica and the divider add to the loop (``replica.path_gain``, 2.7 at tt, high because it leaves out the thick mirror's output conductance) and asks the amplifier to cross unity at the loop's target of 0.9 MHz over it, so the Miller capacitor is 7.45 pF for 0.33 MHz. The amplifier must hold 60 dB, 60 degrees and 20 uA at every locked corner, and the Miller capacitor must stay at 8.0 pF or less at tt. That limit was 5.0 pF until 1568fb7, which grew the input pair from 2 to 50 um² a device against the offset of the servo's old sense at REPS (DR30), and raised the limit with the 7.0 pF that the larger pair then needed. No reason was written down for the 5.0 pF when the cell was first sized (6eb2ad8). What the limit holds down is MIM area, about 3700 um² at 7.45 pF.
    * - bias_driver (``reed_match.bias_driver``)
      - The pair runs at switch A's current density with its drain on VC and no cascode. Its tail is a copy of the Imod tail's reference for k at Rg's highest, so that VC does not fall under OUT's low level there (DR36). Rs is as large as the tail's margin leaves room for, and the pair goes without Rs and Cs where that is under 30 mV. It must switch 99% of its tail into VC at 10 and 40 mA at every corner, with VC at its lowest for that Imod and the laser supply 5% low. Its own margin at VC's lowest is the stage's check.
    * - IMSET ramp (``reed_match.switch_pair.ramp``)
      - RRAMP, res_xhigh_po from the IMSET diode to the gates of the Imod tail, the VIHREF tail and the bias driver's tail, whose gate capacitance at tt (from the kit table, with the tail at 25 mA) is the filter's capacitor. Its length gives 5 us from 10 to 90% (ln 9 R C), and the tool stops if that length is outside the resistor table.
    * - replica (``reed_match.replica``)
-     - The feed copies MP2 one to one into an NMOS mirror at L = 1 um, which pulls the current out of a thick-oxide PMOS diode on VDDH through a thick-oxide cascode on VDD. The thick mirror's fingers give 1/r of Ma1's 12 mA at ss_hot from the bias current there, the fewest diode fingers within 0.5%. The two dividers are 4 over 1 units of res_xhigh_po, in as many units of that ratio as the resistor table's longest length needs, so that REPD's highest mean draws at most 0.5% of the replica's least current at any corner and resistor corner. The filter on OUTF is the fewest MIM units for a pole at 0.5 MHz with the divider's Thevenin resistance at tt. The replica must stay saturated (gm/gds of 5 or more) with its drain at OUT's lowest mean at every corner. The thick-oxide devices have no kit table, so the tool neither predicts their headroom nor their mirror's error.
+     - The feed copies MP2 one to one into an NMOS mirror at L = 1 um, which pulls the current out of a thick-oxide PMOS diode on VDDH through a thick-oxide cascode on VDD. The thick mirror's fingers give 1/r of Ma1's 12 mA at ss_hot from the bias current there, the fewest diode fingers within 0.5%. The two dividers are 9 over 1 units of res_xhigh_po, in as many units of that ratio as the resistor table's longest length needs, so that REPD's highest mean draws at most 0.5% of the replica's least current at any corner and resistor corner. The filter on OUTF is the fewest MIM units for a pole at 0.5 MHz with the divider's Thevenin resistance at tt. The replica must stay saturated (gm/gds of 5 or more) with its drain at OUT's lowest mean at every corner. The thick-oxide devices have no kit table, so the tool neither predicts their headroom nor their mirror's error.
 
 The stage's own checks are: the switches' and the tail's margin at OUT low (the switch pair's sizing), the bias driver's margin at VC's lowest, and VC's load (Cc's bottom plate, the wiring and the bias driver's output) against its budget of 150 fF. The tool then predicts \|Zout\|, the return loss and the AC share of the stage at the locked corners with its own Ma1 current, the load at OUT and VC, the bias driver's output conductance at VC's lowest, OUT's divider and filter, and the bias driver's fixed k.
 
 Where one of these misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR36 in ``doc/design_review.rst``):
 
-.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 0d2ad7d, which writes the committed design
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 67fec36, which writes the committed design
    :header-rows: 1
 
    * - Figure
@@ -201,11 +201,9 @@ Where one of these misses, the tool stops and names the figure, as for any row. 
      - -19 mV, VC at 0.527 V
    * - Load at VC beside Rg and Cc, at tt
      - 212 fF, against a budget of 150 fF
-   * - \|Zout\| of the stage, with 1.0 ohm for extraction
-     - 59.8 ohm at ss_hot
-   * - Least return loss of the stage, less 0.4 dB for extraction
-     - 7.39 dB at ss_hot
    * - AC share of the stage with the bias driver's fixed tail
-     - 76.2% at ff_cold
+     - 74.5% at ff_cold
+
+Up to 0d2ad7d the tool took the bias driver's output conductance as the conducting side's whole gds and also missed \|Zout\| (59.8 ohm) and the return loss (7.39 dB) at ss_hot. The side's source sits on the tail node, so the tool now divides its gds by 1 + (gm + gmb) over the tail node's conductance (DR36), and predicts the stage at 26.8 to 28.3 ohm and 11.61 dB at ss_hot. The termination bench reads 24.9 to 25.0 ohm and 13.62 dB there (``doc/design.rst``).
 
 ``tests/test_stage_sizing.py`` checks VC's load and the bias driver's margin just either side of their limits with and without ``--record-unmet``, the stage's \|Zout\| at both ends of its window, its return loss and its share just either side, the pick of the worst \|Zout\| in both orders, the feed's ratio, divider and filter pole by hand, the replica's saturation just either side of its bar, the thick mirror's finger choice, and OUT low's pick of the least level in both orders. ``tests/test_imset_ramp.py`` checks the ramp's RC by hand and against an ngspice transient. ``tests/test_sizing.py`` checks the MIM at OUT just either side of a step and past its 1.5 pF, and k's bounds just either side. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents, levels and margins are worked by hand, with the two switches on unequal drains so that a bench that read the wrong one in a state would fail, the device voltage picked from either state, and a stand-in whose OUTF cannot settle, which must fail; it holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.

@@ -24,8 +24,8 @@ class Settings:
     tail_fingers: int = 1
     load_fingers: int = 2
     # The pair and its mirror are 50 um² a device, sized when the servo read the 42 mV across the
-    # replica's Ma2. It now reads REPD through the dividers, where a mV of offset moves Ma1 by well under
-    # 0.1%. The larger pair sits nearer weak inversion, so its gm and the Miller capacitor both nearly
+    # replica's Ma2. It now reads REPD through the dividers, where a mV of offset moves Ma1 by about
+    # 0.15%. The larger pair sits nearer weak inversion, so its gm and the Miller capacitor both nearly
     # doubled against the 2 um² pair's, and capacitor_max_pf went from 5 to 8 pF with them.
     input_l: float = 1.0
     input_finger_w: float = 5.0
