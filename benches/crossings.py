@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from reed_match import corners, kits
+from reed_match import corners, decks, kits
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT = ROOT / "signoff/output_stage_sky130.toml"
@@ -158,32 +158,7 @@ def read_rows(project=PROJECT, limits=LIMITS):
     return rows
 
 
-# decks
-
-def deck_text(kit, bench, crossing, imod_ma, laser_supply):
-    """A bench at a crossing: its three parameters set, includes made whole paths and the kit's models
-    after the title line."""
-    path = ROOT / "benches" / f"{bench}.sp"
-    text = path.read_text()
-    for name, value in (("vdd", crossing.vdd), ("imod_ma", imod_ma), ("laser_supply", laser_supply)):
-        text, count = re.subn(rf"(?m)^\.param {name}=\S+$", f".param {name}={value:g}", text)
-        if count != 1:
-            raise CrossingError(f"{path.name} has {count} lines .param {name}, one wanted")
-    text = re.sub(r"(?m)^(\.include\s+)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
-    title, body = text.split("\n", 1)
-    models = kit.model_lines(crossing.process, crossing.res, crossing.res)
-    return f"{title}\n{models}.temp {crossing.temp:g}\n{body}"
-
-
-def complaint(output, returncode):
-    """What makes a run fail, or an empty string: ngspice drops a line that it cannot read with only a
-    warning and runs on, so any error or warning counts. Its progress line ends in a carriage return,
-    and a warning can follow on the same line."""
-    found = re.search(r"(?im)^(error|warning).*$", output.replace("\r", "\n"))
-    if found:
-        return found[0].strip()
-    return f"ngspice exit {returncode}" if returncode != 0 else ""
-
+# runs
 
 def read_figures(bench, output):
     """The figures that a bench printed as 'name = value', each a list in the order printed."""
@@ -208,23 +183,20 @@ def run(kit, job):
     """One run in its own folder, on one thread."""
     shutil.rmtree(job.folder, ignore_errors=True)
     job.folder.mkdir(parents=True)
+    levels = {"vdd": job.crossing.vdd, "imod_ma": job.imod_ma, "laser_supply": job.laser_supply}
     try:
-        deck = deck_text(kit, job.bench, job.crossing, job.imod_ma, job.laser_supply)
-    except (CrossingError, kits.KitError) as error:
-        job.error = str(error)
+        deck = decks.text(kit, ROOT / "benches" / f"{job.bench}.sp", job.crossing.process, job.crossing.res,
+                          job.crossing.temp, levels)
+        output = decks.run(kit, job.folder, deck, job.bench)
+    except (decks.DeckError, kits.KitError) as error:
+        job.error = str(error).splitlines()[0].removeprefix(f"{job.bench}: ")
+        (job.folder / "run.out").write_text(str(error))
         return job
-    (job.folder / ".spiceinit").write_text(kit.spiceinit)
-    (job.folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=job.folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
     (job.folder / "run.out").write_text(output)
-
-    job.error = complaint(output, done.returncode)
-    if not job.error:
-        try:
-            job.figures = read_figures(job.bench, output)
-        except FigureError as error:
-            job.error = str(error)
+    try:
+        job.figures = read_figures(job.bench, output)
+    except FigureError as error:
+        job.error = str(error)
     return job
 
 

@@ -43,11 +43,7 @@ rhold hold xstage.outf 1m
 iinject 0 xstage.vgb dc 0 ac 1
 cnull xstage.repdiv 0 1e-18
 
-.option rshunt=1e12
-.nodeset v(xstage.vgb)=1.1 v(xstage.vb)=1.0 v(xstage.pb)=0.7 v(xstage.repd)=1.4 v(xstage.repdiv)=0.25
-+ v(xstage.outf)=0.25 v(xstage.xbias.fh)=1.6 v(xstage.xbias.nb)=0.7 v(xstage.xbias.fc)=0.8 v(out)=1.3
-+ v(xstage.xservo.tail)=1.25 v(xstage.xservo.first)=0.6 v(xstage.xservo.diode)=0.6 v(xstage.reps)=0.06
-+ v(xstage.vc)=1.0 v(xstage.imf)=0.8
+.include lib/stage_guesses.sp
 
 .control
 setplot const

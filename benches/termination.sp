@@ -48,12 +48,7 @@ binn inn 0 v = v(vihref) - data_swing*v(sel)
 * there by name and finds the mean by iteration, as the dc bench does.
 vhold xstage.outf 0 0.25
 
-* first guesses, and a teraohm from every node to ground, as on the dc bench
-.option rshunt=1e12
-.nodeset v(xstage.vgb)=1.1 v(xstage.vb)=1.0 v(xstage.pb)=0.7 v(xstage.repd)=1.4 v(xstage.repdiv)=0.25
-+ v(xstage.outf)=0.25 v(xstage.xbias.fh)=1.6 v(xstage.xbias.nb)=0.7 v(xstage.xbias.fc)=0.8 v(out)=1.3
-+ v(xstage.xservo.tail)=1.25 v(xstage.xservo.first)=0.6 v(xstage.xservo.diode)=0.6 v(xstage.reps)=0.06
-+ v(xstage.vc)=1.0 v(xstage.imf)=0.8
+.include lib/stage_guesses.sp
 
 .control
 set wr_singlescale

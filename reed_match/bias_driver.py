@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
-from .corners import SizingError, crossings, drain_current, mim_units, point, table_vgs
+from .corners import SizingError, crossings, device, drain_current, mim_units, point, table_vgs, width
 
 
 @dataclass
@@ -111,12 +111,6 @@ def knee(table, vgs, vsb, least_gain):
     return brentq(excess, 0.02, 1.5, xtol=1e-4)
 
 
-def width(device):
-    return device["finger_w_um"] * device["fingers"]
-
-
-def device(model, l, finger_w, fingers):
-    return {"model": model, "l_um": l, "finger_w_um": finger_w, "fingers": int(fingers)}
 
 
 def mim(capacitance, settings):

@@ -183,6 +183,15 @@ def mim_side(farad, units, cap="nom"):
     return round(side / 0.05) * 0.05
 
 
+def device(model, l, finger_w, fingers):
+    """A device table as the design file holds it."""
+    return {"model": model, "l_um": l, "finger_w_um": finger_w, "fingers": int(fingers)}
+
+
+def width(part):
+    return part["finger_w_um"] * part["fingers"]
+
+
 def point(device, corner, l, finger_w):
     return device.point(corner.process, corner.temp, l, finger_w)
 

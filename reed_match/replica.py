@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .kits import KitError
-from .corners import SizingError, at_corner, crossings, mim_farad, mim_units, nominal, point, table_vgs
+from .corners import SizingError, at_corner, crossings, device, mim_farad, mim_units, nominal, point, table_vgs
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 DIVIDER = "res_xhigh_po_0p35"
@@ -42,9 +42,6 @@ class Settings:
     filter_hz: float = 0.5e6
     filter_side_max: float = 30.0
 
-
-def device(model, l, finger_w, fingers):
-    return {"model": model, "l_um": l, "finger_w_um": finger_w, "fingers": fingers}
 
 
 def mirror_fingers(ratio, span, tolerance):
@@ -96,8 +93,8 @@ def size(kit, limits, stage, cell, bias, bias_points, out_means, settings=None, 
         current = at_corner(stage, corner).ma1_current
         width = cell.ma1_finger_w * cell.fingers
         source = current * stage.rds
-        vgs = table_vgs(table, current / width, low - source)
-        gain = table(vgs, low - source)["gm"] / table(vgs, low - source)["gds"]
+        values = table(table_vgs(table, current / width, low - source), low - source)
+        gain = values["gm"] / values["gds"]
         gains.append(gain)
         if gain < stage.drain_gain:
             raise SizingError(f"replica at {corner.name}: with REPD at OUT's lowest mean, {low:.3f} V, its gm/gds "

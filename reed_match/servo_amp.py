@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .kits import KitError
-from .corners import SizingError, nominal, point
+from .corners import SizingError, device, nominal, point, width
 
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 # The kit's MIM model is ca (W + dw)(L + dw), with ca and dw from parameters_cap_{nom,high,low}.spice.
@@ -120,12 +120,6 @@ def driver_fingers(settings):
                       f"give no whole driver for {settings.mirror_fingers} mirror fingers")
 
 
-def device(model, l, finger_w, fingers):
-    return {"model": model, "l_um": l, "finger_w_um": finger_w, "fingers": fingers}
-
-
-def width(part):
-    return part["finger_w_um"] * part["fingers"]
 
 
 def table_of(kit, corner, part):

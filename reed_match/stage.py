@@ -66,7 +66,8 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
     # OUT's mean over both data states, lowest at the low laser supply and the most Imod, highest at
     # the high supply and the least Imod: the range that REPD and the servo's inputs must follow
     means = []
-    for supply, imod in ((min(settings.laser_supplies), imod_high), (max(settings.laser_supplies), min(limits.imod_ma) * 1e-3)):
+    extremes = ((min(settings.laser_supplies), imod_high), (max(settings.laser_supplies), min(limits.imod_ma) * 1e-3))
+    for supply, imod in extremes:
         means += [sum(held.vo) / 2 for _, _, held in termination.held_everywhere(kit, limits, settings, cell, supply,
                                                                                   imod, k_fixed)]
     feed = replica.size(kit, limits, settings, cell, bias, bias_points, (min(means), max(means)), report=report)
@@ -118,10 +119,10 @@ def size(kit, limits, settings, cell, result, report=print, keep_going=False):
 
     # The stage's own prediction at the locked corners, with its Ma1 current, the load at OUT and VC,
     # the bias driver's output conductance at VC's lowest and OUT's divider.
+    # OUT's divider: its top units in series with the filter, to ground
+    top_ohm = feed["divider_kohm"] * 1e3 * feed["divider_top"] / (feed["divider_top"] + feed["divider_bottom"])
     stage_predictions = {}
     for corner in limits.corners:
-        # OUT's divider: its top units in series with the filter, to ground
-        top_ohm = feed["divider_kohm"] * 1e3 * feed["divider_top"] / (feed["divider_top"] + feed["divider_bottom"])
         shunt = {"r_shunt": top_ohm, "c_shunt": feed["filter_pf"] * 1e-12,
                  "g_vc": driver["predicted"][corner.name]["output_conductance_us"] * 1e-6}
         prediction = termination.predict_cell(kit, corner, cell, at_corner(settings, corner), cell.rg_l,

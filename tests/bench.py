@@ -7,15 +7,14 @@ from pathlib import Path
 
 import jinja2
 
-from reed_match import corners, kits
+from reed_match import corners, decks, kits
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/output_stage_sky130.limits.toml"
 KIT = kits.load("sky130")
 
 
-class DeckError(Exception):
-    pass
+DeckError = decks.DeckError
 
 
 def corner_models(corner):
@@ -52,16 +51,7 @@ def run_deck(deck, folder, replace=None, corner="tt", output_wanted=False):
 def run_spice(text, folder, name="deck"):
     """Run a deck's text in its own folder on one thread, and return its printed 'name = value' figures
     and ngspice's whole output. Any error or warning from ngspice is a DeckError."""
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(KIT.spiceinit)
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    output = done.stdout + done.stderr
-
-    # ngspice drops a line it cannot read with only a warning, and runs on
-    complaint = re.search(r"(?im)^(error|warning).*$", output)
-    if done.returncode != 0 or complaint:
-        raise DeckError(f"{name}: {complaint[0] if complaint else f'ngspice exit {done.returncode}'}\n{output}")
+    output = decks.run(KIT, folder, text, name, timeout=300)
     figures = {key: float(value) for key, value in re.findall(r"(?m)^(\w+)\s+=\s+(\S+)", output)}
     return figures, output
 

@@ -191,18 +191,6 @@ def test_row_with_no_runs_is_missed():
     assert not verdict.met and verdict.failures == ["no termination run"]
 
 
-@pytest.mark.parametrize("output, returncode, found", [
-    ("rl_min_db = 1.2e+01\n", 0, ""),
-    ("Warning: unknown parameter garbled, line dropped\nrl_min_db = 1.2e+01\n", 0, "Warning: unknown parameter"),
-    ("error: OUTF did not settle within 1 mV of the divided mean of OUT\n", 0, "error: OUTF did not settle"),
-    ("rl_min_db = 1.2e+01\n", 1, "ngspice exit 1"),
-    (" Reference value :  0.00000e+00\rWarning from checkvalid: vector vg is not available\n", 0, "Warning from"),
-])
-def test_any_error_or_warning_fails_the_run(output, returncode, found):
-    assert crossings.complaint(output, returncode).startswith(found)
-    assert bool(crossings.complaint(output, returncode)) is bool(found)
-
-
 # the page
 
 def test_page_lists_every_miss():

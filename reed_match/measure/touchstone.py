@@ -7,8 +7,6 @@ off, the one with the lower return loss there, at the bench's 50 ohm ports.
 """
 
 import argparse
-import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -16,6 +14,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from .. import decks
 from ..kits import KitError, load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,14 +24,6 @@ COLUMNS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 class TouchstoneError(Exception):
     pass
-
-
-def deck_text(kit, deck=DECK):
-    """The bench at tt, its includes made whole paths, with the kit's models in front."""
-    text = deck.read_text()
-    text = re.sub(r"(?m)^(\.include\s+)(\S+)", lambda match: f"{match[1]}{(deck.parent / match[2]).resolve()}", text)
-    title, body = text.split("\n", 1)
-    return f"{title}\n{kit.model_lines('tt')}.temp 27\n{body}"
 
 
 def read_sparams(path):
@@ -85,14 +76,10 @@ def main(argv=None):
         return 1
     with tempfile.TemporaryDirectory(prefix="reed_match_touchstone_") as folder:
         folder = Path(folder)
-        (folder / ".spiceinit").write_text(kit.spiceinit)
-        (folder / "run.sp").write_text(deck_text(kit))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        output = done.stdout + done.stderr
-        complaint = re.search(r"(?im)^(error|warning).*$", output)
-        if done.returncode != 0 or complaint:
-            print(f"touchstone: the bench failed: {complaint[0] if complaint else f'ngspice exit {done.returncode}'}",
-                  file=sys.stderr)
+        try:
+            decks.run(kit, folder, decks.text(kit, DECK, "tt", "nom", 27), DECK.name, timeout=600)
+        except decks.DeckError as error:
+            print(f"touchstone: the bench failed: {str(error).splitlines()[0]}", file=sys.stderr)
             return 1
         try:
             frequency, s = read_sparams(folder / "sparams_off.txt")
