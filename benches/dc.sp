@@ -71,6 +71,7 @@ while pass < 8
 end
 
 let outb_ma = vector(2)
+let switch_a_ma = 0
 let ma1_ma = vector(2)
 let replica_ma = vector(2)
 let vc_v = vector(2)
@@ -86,6 +87,9 @@ while state < 2
   let const.ma1_ma[state] = 1000*@m.xstage.xterm.xma1.msky130_fd_pr__nfet_01v8[id]
   let const.replica_ma[state] = 1000*@m.xstage.xterm.xmr1.msky130_fd_pr__nfet_01v8[id]
   let const.vc_v[state] = v(xstage.vc)
+  if state = 0
+    let const.switch_a_ma = 1000*@m.xstage.xpair.xmsa.msky130_fd_pr__nfet_01v8[id]
+  end
   let const.bias_ua = 1e6*abs(@m.xstage.xbias.xmp2.msky130_fd_pr__pfet_01v8[id])
 
   * the on switch and the tail, each against its own saturation edge
@@ -146,9 +150,11 @@ if abs(outf_residual_mv) > 1
   let unsettled = outf_not_settled
 end
 
-* Imod from the dummy side, against 200 x IMSET
-let imod_error_pct = 100*((outb_ma[1] - outb_ma[0]) - imod*1000)/(imod*1000)
-print imod_error_pct
+* Imod where the laser sees it, switch A's current with switch A on, against 200 x IMSET; the
+* dummy side's difference beside it
+let imod_error_pct = 100*(switch_a_ma - imod*1000)/(imod*1000)
+let imod_dummy_error_pct = 100*((outb_ma[1] - outb_ma[0]) - imod*1000)/(imod*1000)
+print imod_error_pct imod_dummy_error_pct
 
 * Ma1's mean over the two states, against r times the replica's feed as drawn from the bias current
 let ma1_mean_ma = mean(ma1_ma)

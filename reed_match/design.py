@@ -89,7 +89,7 @@ def check(design, path="design"):
     _fields(pair, SWITCH_PAIR, f"{path} [switch_pair]")
     for name in PAIR_DEVICES:
         _fields(_table(pair, name, path, "switch_pair."), DEVICE, f"{path} [switch_pair.{name}]")
-    for name in ("level", "ramp"):
+    for name in ("level", "pullup", "ramp"):
         _fields(_table(pair, name, path, "switch_pair."), RESISTOR, f"{path} [switch_pair.{name}]")
 
     # each reference is whole fingers of the device it mirrors, at its ratio

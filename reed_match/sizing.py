@@ -164,7 +164,7 @@ def design_toml(result, command):
     for name in ("switch", "tail", "reference_switch", "reference_tail", "vihref_switch", "vihref_tail",
                  "vihref_mirror"):
         lines += [f"[switch_pair.{name}]", _device(pair[name])]
-    for name in ("level", "ramp"):
+    for name in ("level", "pullup", "ramp"):
         part = pair[name]
         lines += [f"[switch_pair.{name}]", f'model = "{part["model"]}"', f"w_um = {part['w_um']:g}",
                   f"l_um = {part['l_um']:g}", ""]
@@ -220,7 +220,9 @@ def design_toml(result, command):
                   f"bias_ma2_rds_ohm = {point['rds_ohm']:.3f}",
                   f"switch_out_low_v = {pair['out_low_v']:.3f}",
                   f"switch_tail_v = {result['switch_checks'][name]['tail_v']:.3f}",
-                  f"switch_vihref_v = {result['switch_checks'][name]['vihref_v']:.3f}"]
+                  f"switch_vihref_v = {result['switch_checks'][name]['vihref_v']:.3f}",
+                  f"switch_least_tail_v = {result['switch_checks'][name]['least_tail_v']:.3f}",
+                  f"switch_least_tref_v = {result['switch_checks'][name]['least_tref_v']:.3f}"]
         staged = result["stage_predictions"][name]
         lines += [f"stage_ma1_ma = {settings.ma1_current * settings.ma1_ratio.get(name, 1.0) * 1e3:.2f}",
                   f"stage_zout_100m_ohm = [{staged.zout_ohm[0]:.2f}, {staged.zout_ohm[1]:.2f}]",

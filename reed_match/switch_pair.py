@@ -11,6 +11,7 @@ from .corners import SizingError, crossings, drain_current, nominal, point, satu
 from .kits import KitError
 
 RAMP = "res_xhigh_po_0p35"
+LEVEL = "res_high_po_5p73"
 
 
 @dataclass
@@ -44,18 +45,21 @@ def saturated_density(table, vds, gain):
     return table(saturated_vgs(table, vds, gain), vds)["id"]
 
 
-def out_low(kit, limits, stage, cell, supply):
-    """The least OUT level with switch A on at the largest Imod that the 40 mA setting delivers and the
-    laser supply given, over every corner the sizing covers, with the servo holding Ma1's mean current."""
+def out_low(kit, limits, stage, cell, supply, imod=None):
+    """The least OUT level with switch A on at imod, by default the largest Imod that the 40 mA setting
+    delivers, and the laser supply given, over every corner the sizing covers, with the servo holding
+    Ma1's mean current."""
+    if imod is None:
+        imod = max(limits.imod_ma) * 1e-3 * stage.imod_high
     try:
-        return termination.out_low(kit, limits, stage, cell, supply, max(limits.imod_ma) * 1e-3 * stage.imod_high)
+        return termination.out_low(kit, limits, stage, cell, supply, imod)
     except SizingError as error:
         raise SizingError(f"switch_pair: {error}") from None
 
 
 def level_spread(kit, corners):
     """The level resistor's value at each corner over its value at tt, 27 C: the tail node follows it."""
-    resistor = kit.resistor("res_high_po_5p73")
+    resistor = kit.resistor(LEVEL)
     typical = resistor.value(10.0, "nom", 27)
     return {corner.name: resistor.value(10.0, corner.res, corner.temp) / typical for corner in corners}
 
@@ -78,10 +82,16 @@ def widths_for(kit, corners, settings, imod, vt, vo_low, spread):
     return switch, tail
 
 
+def level_node(current, vdd, level, pullup):
+    """VT, with the branch current into the level resistor and the pull-up from VDD beside it."""
+    return (current + vdd / pullup) * level * pullup / (level + pullup)
+
+
 def pair_point(kit, corner, sizes, imod, out_v):
     """The switch pair's operating point with switch A on at out_v: the VIHREF branch (its tail
-    replica, the PMOS mirror with its own Vds, the switch replica on the level resistor), then the
-    tail node that switch A takes under that VIHREF."""
+    replica, the PMOS mirror with its own Vds, the switch replica on the level resistor and its
+    pull-up), the tail node that switch A takes under that VIHREF, and TREF, where the reference
+    switch holds the reference tail's drain."""
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     switch_l, switch_w, switch_n = sizes["switch"]
     tail_l, tail_w, tail_n = sizes["tail"]
@@ -90,7 +100,8 @@ def pair_point(kit, corner, sizes, imod, out_v):
     switch = point(nfet, corner, switch_l, switch_w)
     tail = point(nfet, corner, tail_l, tail_w)
     mirror = point(pfet, corner, mirror_l, mirror_w)
-    level = kit.resistor("res_high_po_5p73").value(sizes["level_l"], corner.res, corner.temp)
+    level = kit.resistor(LEVEL).value(sizes["level_l"], corner.res, corner.temp)
+    pullup = kit.resistor(LEVEL).value(sizes["pullup_l"], corner.res, corner.temp)
     vdd = corner.vdd
     width_a, width_t, width_p = switch_w * switch_n, tail_w * tail_n, mirror_w * mirror_n
 
@@ -103,11 +114,14 @@ def pair_point(kit, corner, sizes, imod, out_v):
             return drain_current(tail, width_t / ratio, gate_t, pd) - drain_current(mirror, width_p, vdd - pd, vdd - pd)
         pd = brentq(diode, 0.02, vdd - 0.02, xtol=1e-6)
 
-        # the mirror's output into the switch replica, whose source sits on the level resistor
+        # the mirror's output into the switch replica, whose source sits on the level node
         def branch(vihref):
             current = drain_current(mirror, width_p, vdd - pd, vdd - vihref)
-            vt = current * level
+            vt = level_node(current, vdd, level, pullup)
             return drain_current(switch, width_a / ratio, vihref - vt, vihref - vt, vsb=vt) - current
+        if branch(0.3) * branch(vdd - 0.021) > 0:
+            raise SizingError(f"switch_pair at {corner.name}: the VIHREF branch finds no level from 0.3 V to "
+                              f"{vdd - 0.021:.3f} V")
         vihref = brentq(branch, 0.3, vdd - 0.021, xtol=1e-6)
         current = drain_current(mirror, width_p, vdd - pd, vdd - vihref)
 
@@ -121,21 +135,39 @@ def pair_point(kit, corner, sizes, imod, out_v):
         tail_v = (tail_v + node) / 2
     else:
         raise SizingError(f"switch_pair at {corner.name}: the tail node does not settle, last at {node:.3f} V")
-    return {"tail_v": node, "vihref_v": vihref, "vt_v": current * level, "branch_ma": current * 1e3, "pd_v": pd}
+
+    # the reference switch carries IMSET from the tail's gate down to TREF
+    copies = sizes["imset_ratio"]
+
+    def reference(tref):
+        return drain_current(switch, width_a / copies, vihref - tref, gate_t - tref, vsb=tref) - imod / copies
+    top = min(gate_t, vihref) - 0.02
+    if reference(0.0) * reference(top) > 0:
+        raise SizingError(f"switch_pair at {corner.name}: the reference switch carries IMSET with TREF nowhere "
+                          f"from 0 to {top:.3f} V")
+    tref = brentq(reference, 0.0, top, xtol=1e-6)
+    return {"tail_v": node, "tref_v": tref, "vihref_v": vihref, "vt_v": level_node(current, vdd, level, pullup),
+            "branch_ma": current * 1e3, "pd_v": pd}
 
 
 class NarrowSwitch(SizingError):
-    """A stop that a wider switch would mend."""
+    """A stop that a wider switch would mend, with the pull-up length that the narrow switch had."""
+
+    def __init__(self, message, pullup_l=None):
+        super().__init__(message)
+        self.pullup_l = pullup_l
 
 
-def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers):
-    """The level resistor and the VIHREF mirror for a switch of (finger width, fingers), then the checks
-    at every corner through the whole operating point."""
+def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers, least, pullup=None):
+    """The level resistors and the VIHREF mirror for a switch of (finger width, fingers), then the checks
+    at every corner through the whole operating point. least is (Imod, OUT's least level there) at the
+    least Imod, where both tails must still keep their margin. pullup, a pull-up length found for
+    another switch, is tried first; a NarrowSwitch stop carries the length that it was found with."""
     switch_finger_w, switch_fingers = switch
     switch_width = switch_finger_w * switch_fingers
     nfet, pfet = kit.device("nfet_01v8"), kit.device("pfet_01v8")
     tt = nominal(limits)
-    resistor = kit.resistor("res_high_po_5p73")
+    resistor = kit.resistor(LEVEL)
 
     # PMOS mirror of the VIHREF branch near 1.2 V of gate, as the kit's pfet needs
     density = point(pfet, tt, settings.mirror_l, settings.mirror_finger_w)(1.2, 1.2)["id"]
@@ -143,52 +175,133 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
     sizes = {"switch": (settings.switch_l, switch_finger_w, switch_fingers),
              "tail": (settings.tail_l, settings.tail_finger_w, tail_fingers),
              "mirror": (settings.mirror_l, settings.mirror_finger_w, mirror_fingers),
-             "vihref_ratio": settings.vihref_ratio}
+             "vihref_ratio": settings.vihref_ratio, "imset_ratio": settings.imset_ratio}
 
-    # the level resistor that puts the tail node on its target at tt, through the whole VIHREF branch
-    def tail_error(level_l):
-        return pair_point(kit, tt, dict(sizes, level_l=level_l), imod, vo_low)["tail_v"] - vt
-    lengths = np.linspace(2.0, resistor.lengths[-1], 10)
-    errors = [tail_error(length) for length in lengths]
-    brackets = [(low, high) for low, high, first, second in zip(lengths, lengths[1:], errors, errors[1:])
-                if first <= 0 <= second]
-    if not brackets:
-        raise SizingError(f"switch_pair: no level resistor from 2 to {resistor.lengths[-1]:g} um puts the tail node "
-                          f"at {vt:.3f} V at tt; it reaches {min(errors) + vt:.3f} to {max(errors) + vt:.3f} V")
-    level_l = brentq(tail_error, *brackets[0], xtol=0.005)
-    sizes["level_l"] = round(level_l, 2)
+    # the level resistor that puts the tail node on its target at tt, through the whole VIHREF branch;
+    # near, a level found before, brackets the search where it can
+    def level_for(pullup_l, near=None):
+        def tail_error(level_l):
+            return pair_point(kit, tt, dict(sizes, level_l=level_l, pullup_l=pullup_l), imod, vo_low)["tail_v"] - vt
+
+        # a level resistor too long for the branch to find VIHREF under VDD counts as no level
+        def grid_error(level_l):
+            try:
+                return tail_error(level_l)
+            except SizingError:
+                return math.nan
+        if near is not None:
+            low, high = max(2.0, near / 1.3), min(resistor.lengths[-1], near * 1.3)
+            if grid_error(low) <= 0 <= grid_error(high):
+                return dict(sizes, pullup_l=pullup_l, level_l=round(brentq(tail_error, low, high, xtol=0.005), 2))
+        lengths = np.linspace(2.0, resistor.lengths[-1], 10)
+        errors = [grid_error(length) for length in lengths]
+        brackets = [(low, high) for low, high, first, second in zip(lengths, lengths[1:], errors, errors[1:])
+                    if first <= 0 <= second]
+        if not brackets:
+            reached = [error + vt for error in errors if not math.isnan(error)] or [math.nan]
+            raise SizingError(f"switch_pair: no level resistor from 2 to {resistor.lengths[-1]:g} um puts the tail "
+                              f"node at {vt:.3f} V at tt with a pull-up of {pullup_l:g} um; it reaches "
+                              f"{min(reached):.3f} to {max(reached):.3f} V")
+        return dict(sizes, pullup_l=pullup_l, level_l=round(brentq(tail_error, *brackets[0], xtol=0.005), 2))
+
+    # both tails at the least Imod, each with its margin over the edge
+    least_imod, least_out = least
+    least_density = least_imod / (tail_fingers * settings.tail_finger_w)
+    order = list(corners)
+
+    def least_miss(trial):
+        for corner in list(order):
+            op = pair_point(kit, corner, trial, least_imod, least_out)
+            table = point(nfet, corner, settings.tail_l, settings.tail_finger_w)
+            for name, vds in (("reference tail", op["tref_v"]), ("tail", op["tail_v"])):
+                if not (vds - settings.margin > 0.02
+                        and least_density <= saturated_density(table, vds - settings.margin, settings.gain)):
+                    # the corner that failed is tried first next time
+                    order.remove(corner)
+                    order.insert(0, corner)
+                    return f"the {name} at {corner.name} sits at {vds:.3f} V"
+        return None
 
     # every corner: the margins at OUT low, VIHREF's headroom, and the off switch
-    checks = {}
-    for corner in corners:
-        op = pair_point(kit, corner, sizes, imod, vo_low)
-        tail_v, gate = op["tail_v"], op["vihref_v"]
-        switch_table = point(nfet, corner, settings.switch_l, switch_finger_w)
-        tail_table = point(nfet, corner, settings.tail_l, settings.tail_finger_w)
-        for name, table, current, vds in (("switch", switch_table, imod / switch_width, vo_low - tail_v),
-                                          ("tail", tail_table, imod / (tail_fingers * settings.tail_finger_w),
-                                           tail_v)):
-            if not (vds - settings.margin > 0.02 and current <= saturated_density(table, vds - settings.margin,
-                                                                                  settings.gain)):
-                # no wider switch mends a tail node that is not a number
-                stop = NarrowSwitch if name == "switch" and not math.isnan(tail_v) else SizingError
-                raise stop(f"switch_pair at {corner.name}: the {name} is not saturated "
-                                  f"{settings.margin * 1e3:.0f} mV above its edge at OUT low, with the tail node "
-                                  f"at {tail_v:.3f} V")
-        headroom = corner.vdd - gate
-        if math.isnan(headroom):
-            raise SizingError(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, which leaves its "
-                              f"mirror no headroom that can be judged")
-        if headroom < settings.vihref_headroom:
-            raise NarrowSwitch(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, {headroom:.3f} V under "
-                                f"VDD, where its mirror needs {settings.vihref_headroom} V; best {headroom:.3f} V")
-        off = drain_current(switch_table, switch_width, gate - settings.data_swing - tail_v, 1.0, vsb=tail_v)
-        if not off <= settings.off_share * imod:
-            raise SizingError(f"switch_pair at {corner.name}: the off switch still carries {off * 1e3:.2f} mA with "
-                              f"its gate {settings.data_swing} V under VIHREF; at most "
-                              f"{settings.off_share * imod * 1e3:.2f} mA")
-        checks[corner.name] = dict(vihref_v=gate, tail_v=tail_v, off_ma=off * 1e3)
-    return sizes, checks
+    def at_sizing_current(trial):
+        figures = {}
+        for corner in corners:
+            op = pair_point(kit, corner, trial, imod, vo_low)
+            tail_v, gate = op["tail_v"], op["vihref_v"]
+            switch_table = point(nfet, corner, settings.switch_l, switch_finger_w)
+            tail_table = point(nfet, corner, settings.tail_l, settings.tail_finger_w)
+            for name, table, current, vds in (("switch", switch_table, imod / switch_width, vo_low - tail_v),
+                                              ("tail", tail_table, imod / (tail_fingers * settings.tail_finger_w),
+                                               tail_v)):
+                if not (vds - settings.margin > 0.02
+                        and current <= saturated_density(table, vds - settings.margin, settings.gain)):
+                    message = (f"switch_pair at {corner.name}: the {name} is not saturated "
+                               f"{settings.margin * 1e3:.0f} mV above its edge at OUT low, with the tail node "
+                               f"at {tail_v:.3f} V")
+                    # no wider switch mends a tail node that is not a number
+                    if name == "switch" and not math.isnan(tail_v):
+                        raise NarrowSwitch(message, trial["pullup_l"])
+                    raise SizingError(message)
+            headroom = corner.vdd - gate
+            if math.isnan(headroom):
+                raise SizingError(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, which leaves its "
+                                  f"mirror no headroom that can be judged")
+            if headroom < settings.vihref_headroom:
+                raise NarrowSwitch(f"switch_pair at {corner.name}: VIHREF sits at {gate:.3f} V, {headroom:.3f} V "
+                                   f"under VDD, where its mirror needs {settings.vihref_headroom} V; best "
+                                   f"{headroom:.3f} V", trial["pullup_l"])
+            off = drain_current(switch_table, switch_width, gate - settings.data_swing - tail_v, 1.0, vsb=tail_v)
+            if not off <= settings.off_share * imod:
+                raise SizingError(f"switch_pair at {corner.name}: the off switch still carries {off * 1e3:.2f} mA "
+                                  f"with its gate {settings.data_swing} V under VIHREF; at most "
+                                  f"{settings.off_share * imod * 1e3:.2f} mA")
+            figures[corner.name] = dict(vihref_v=gate, tail_v=tail_v, off_ma=off * 1e3)
+        return figures
+
+    # the least Imod's figures beside the checks
+    def finish_least(trial, checks):
+        for corner in corners:
+            op = pair_point(kit, corner, trial, least_imod, least_out)
+            checks[corner.name].update(least_tail_v=op["tail_v"], least_tref_v=op["tref_v"],
+                                       least_vihref_v=op["vihref_v"])
+        return trial, checks
+
+    # The pull-up from VDD lifts the level node by a share of VDD, so that the tail node falls less
+    # than Imod does. The longest pull-up that keeps both tails saturated, to 5%, draws the least from
+    # VDD. A length from an earlier switch goes first: where it still holds and 5% more does not, the
+    # search is skipped, and a switch too narrow stops before it.
+    longest = resistor.lengths[-1]
+    if pullup is not None:
+        trial = level_for(pullup)
+        checks = at_sizing_current(trial)
+        longer = min(longest, round(pullup * 1.05, 2))
+        if least_miss(trial) is None and (longer == pullup or least_miss(level_for(longer, trial["level_l"]))):
+            return finish_least(trial, checks)
+    trial = level_for(longest)
+    miss = least_miss(trial)
+    if miss is not None:
+        failing, passing = longest, longest
+        while passing == failing:
+            passing = round(failing / 1.5, 2)
+            if passing < 2.0:
+                raise SizingError(f"switch_pair: no pull-up from 2 to {longest:g} um keeps both tails "
+                                  f"{settings.margin * 1e3:.0f} mV over their edge at {least_imod * 1e3:g} mA; "
+                                  f"best: {miss}")
+            try:
+                trial = level_for(passing, trial["level_l"])
+            except SizingError as error:
+                raise SizingError(f"{error}; at {passing:g} um of pull-up {miss}") from None
+            found = least_miss(trial)
+            if found is not None:
+                failing, miss = passing, found
+        while failing - passing > 0.05 * passing:
+            middle = round((failing + passing) / 2, 2)
+            candidate = level_for(middle, trial["level_l"])
+            if least_miss(candidate) is None:
+                passing, trial = middle, candidate
+            else:
+                failing = middle
+    return finish_least(trial, at_sizing_current(trial))
 
 
 def size(kit, limits, stage, cell, settings=None, report=print):
@@ -198,6 +311,8 @@ def size(kit, limits, stage, cell, settings=None, report=print):
     imod = max(limits.imod_ma) * 1e-3 * stage.imod_high
     low_supply = min(stage.laser_supplies)
     vo_low, where, res = out_low(kit, limits, stage, cell, low_supply)
+    least_imod = min(limits.imod_ma) * 1e-3
+    least_out = out_low(kit, limits, stage, cell, low_supply, least_imod)[0]
 
     # Tail node: the split of OUT low that gives the narrowest switches, whose gates the pre-driver
     # charges, with the tail no wider than its cap.
@@ -235,17 +350,18 @@ def size(kit, limits, stage, cell, settings=None, report=print):
 
     # A wider switch lowers VIHREF and its own saturation edge, so the switch grows while VIHREF's
     # mirror lacks headroom or the switch its margin.
+    pullup = None
     for growth in np.arange(1.0, 2.05, 0.1):
         switch_finger_w, switch_fingers = switch_fingers_for(switch_width * growth)
         try:
             sizes, checks = finish(kit, limits, corners, settings, imod, vo_low, vt, (switch_finger_w, switch_fingers),
-                                   tail_fingers)
+                                   tail_fingers, (least_imod, least_out), pullup)
             break
         except NarrowSwitch as error:
-            last = error
+            last, pullup = error, error.pullup_l
     else:
         raise last
-    resistor = kit.resistor("res_high_po_5p73")
+    resistor = kit.resistor(LEVEL)
     mirror_fingers = sizes["mirror"][2]
 
     def device(model, l, finger_w, fingers):
@@ -265,6 +381,10 @@ def size(kit, limits, stage, cell, settings=None, report=print):
         gate = f"; {gate_pf:.2f} pF of gate on switch A when on at tt, against 2.1 pF for the first stage's 1590 um (DR27)"
     report(f"switch_pair: OUT low {vo_low:.3f} V ({where}), tail node {vt:.3f} V, switches "
            f"{switch_fingers} x {switch_finger_w:g} um, tail {tail_fingers} x {settings.tail_finger_w:g} um{gate}")
+    lowest = min(checks.items(), key=lambda item: min(item[1]["least_tail_v"], item[1]["least_tref_v"]))
+    report(f"switch_pair: level resistor {sizes['level_l']:g} um with a pull-up of {sizes['pullup_l']:g} um from VDD; "
+           f"at {least_imod * 1e3:g} mA the tail node sits at {lowest[1]['least_tail_v']:.3f} V and TREF at "
+           f"{lowest[1]['least_tref_v']:.3f} V at their lowest ({lowest[0]})")
     switch = device(nfet.model, settings.switch_l, switch_finger_w, switch_fingers)
     tail = device(nfet.model, settings.tail_l, settings.tail_finger_w, tail_fingers)
     pair = {
@@ -277,6 +397,7 @@ def size(kit, limits, stage, cell, settings=None, report=print):
         "vihref_tail": replica(tail, settings.vihref_ratio),
         "vihref_mirror": device(pfet.model, settings.mirror_l, settings.mirror_finger_w, mirror_fingers),
         "level": {"model": resistor.model, "w_um": resistor.width, "l_um": sizes["level_l"]},
+        "pullup": {"model": resistor.model, "w_um": resistor.width, "l_um": sizes["pullup_l"]},
     }
     return pair, checks
 

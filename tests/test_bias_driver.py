@@ -98,12 +98,8 @@ def test_switched_share(driver, measured, corner, imod):
     assert figures[f"share_off_{imod}"] == pytest.approx(predicted["off_share_pct"][index], abs=1.0)
 
 
-# At 10 mA the switch pair's reference tail sits in triode near 0.1 V and this tail some 35 mV above it,
-# which the 5% does not hold at tt and ff_cold.
 @pytest.mark.parametrize("imod, corner", [
-    (40, "tt"), (40, "ss_hot"), (40, "ff_cold"), (10, "ss_hot"),
-    pytest.param(10, "tt", marks=pytest.mark.xfail(strict=True, reason="tail 1.479 mA against 1.407 mA, +5.2%")),
-    pytest.param(10, "ff_cold", marks=pytest.mark.xfail(strict=True, reason="tail 1.487 mA against 1.407 mA, +5.7%")),
+    (40, "tt"), (40, "ss_hot"), (40, "ff_cold"), (10, "tt"), (10, "ss_hot"), (10, "ff_cold"),
 ])
 def test_tail_carries_imod_over_k(measured, corner, imod):
     assert measured(corner)[f"tail_on_{imod}"] == pytest.approx(imod / K, rel=0.05)

@@ -1,6 +1,6 @@
 import pytest
 
-from bench import LIMITS, ROOT, DeckError, run_deck
+from bench import LIMITS, ROOT, DeckError, corner_models, run_deck, run_spice
 from reed_match import corners, design
 
 CASES = ROOT / "tests/cases"
@@ -23,15 +23,38 @@ def printed(output, name):
     return [float(line.split("=")[1]) for line in output.splitlines() if line.startswith(f"{name} =")]
 
 
+def stand_in_switch_ma(folder, gate, drain):
+    """The stand-in's switch device alone at its gate and drain, at tt."""
+    deck = f"""* stand-in switch alone
+{corner_models("tt")}vg g 0 {gate}
+vd d 0 {drain}
+xm d g 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
+.control
+op
+let id_ma = -1000*i(vd)
+print id_ma
+.endc
+.end
+"""
+    return run_spice(deck, folder, "switch")[0]["id_ma"]
+
+
 def test_figures_by_hand(tmp_path):
-    # The stand-in sinks 1.05 Imod at OUTB with INN high: +5%. With Imod at OUTB, VDD feeds 5 mA at
+    # Imod is switch A's current with switch A on, from a second run of the stand-in's device at its
+    # 0.9 V gate and 0.6 V drain, against 40 mA; the device carries well under a milliamp, so the
+    # error sits near -100%. The stand-in sinks 1.05 Imod at OUTB with INN high: +5% from the dummy
+    # side. With Imod at OUTB, VDD feeds 5 mA at
     # 1.8 V, VDDH 1 mA at 3.3 V, and OUT sinks 12 mA at 3.3 - 1.2 - 25 x 12 mA = 1.8 V: 9 + 3.3 + 21.6 mW.
     # OUT sits at 0.8 and 1.8 V, so the bench holds OUTF at the divided mean. Ma1 carries 10 mA against
     # ma1_per_bias times MP2's 100 uA.
     figures, output = run_dc(tmp_path, stage="dc_stage_stub.sp", output=True)
     ratio = DESIGN["replica"]["divider_ratio"]
     per_bias = DESIGN["replica"]["ma1_per_bias"]
-    assert figures["imod_error_pct"] == pytest.approx(5.0, abs=1e-3)
+    (tmp_path / "switch").mkdir()
+    switch_ma = stand_in_switch_ma(tmp_path / "switch", 0.9, 0.6)
+    assert 0.01 < switch_ma < 1
+    assert figures["imod_error_pct"] == pytest.approx(100 * (switch_ma - 40) / 40, abs=1e-4)
+    assert figures["imod_dummy_error_pct"] == pytest.approx(5.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(33.9, abs=1e-3)
     assert printed(output, "vc_level_v") == pytest.approx([0.7, 0.7], abs=1e-6)
     assert printed(output, "vgb_v") == pytest.approx([1.1, 1.1], abs=1e-6)

@@ -131,12 +131,14 @@ def test_stop_at_the_longest_resistor(sized, share):
     settings = switch_pair.Settings(ramp_time=ramp_time)
     if share < 1:
         result = switch_pair.ramp(KIT, limits(), PAIR, [DRIVER_TAIL], settings)
-        assert RESISTOR.lengths[-1] - 0.5 < result["ramp"]["l_um"] <= RESISTOR.lengths[-1]
+        # 1% under the longest value, whose heads make the length a little more than 1% shorter
+        assert 0.98 * RESISTOR.lengths[-1] < result["ramp"]["l_um"] <= RESISTOR.lengths[-1]
         assert result["ramp_us"] == pytest.approx(ramp_time * 1e6, rel=0.01)
     else:
         with pytest.raises(corners.SizingError, match=rf"switch_pair ramp: a {ramp_time * 1e6:g} us IMSET ramp "
                                                       rf"on {sized['ramp_pf']:.2f} pF at IMF needs [0-9.]+ kohm of "
-                                                      rf"res_xhigh_po_0p35, whose 0.5 to 20 um give"):
+                                                      rf"res_xhigh_po_0p35, whose 0.5 to "
+                                                      rf"{RESISTOR.lengths[-1]:g} um give"):
             switch_pair.ramp(KIT, limits(), PAIR, [DRIVER_TAIL], settings)
 
 

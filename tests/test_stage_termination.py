@@ -107,9 +107,9 @@ def test_operating_point_as_on_the_dc_bench(stage_runs, corner):
 
 @pytest.mark.parametrize("corner", [
     pytest.param("tt", marks=pytest.mark.xfail(strict=True, reason="the tool reads switch A on at 27.01 ohm "
-                                                "against the bench's 24.40 and 13.39 dB against 14.97 dB")),
-    pytest.param("ss_hot", marks=pytest.mark.xfail(strict=True, reason="the tool reads 26.79 and 28.32 ohm against "
-                                                    "the bench's 24.99 and 24.89, and 11.61 dB against 13.62 dB")),
+                                                "against the bench's 24.41 and 13.37 dB against 14.85 dB")),
+    pytest.param("ss_hot", marks=pytest.mark.xfail(strict=True, reason="the tool reads 27.07 and 28.60 ohm against "
+                                                    "the bench's 25.02 and 24.83, and 11.65 dB against 13.57 dB")),
 ])
 def test_tool_against_the_bench(stage_runs, corner):
     # the tool's prediction of the stage, on the schematic and without the extraction allowance

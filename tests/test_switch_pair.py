@@ -29,12 +29,12 @@ def checks():
     return switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), report=lambda line: None)[1]
 
 
-def run_pair(tmp_path, corner, imod_ma, out_v):
+def run_pair(tmp_path, corner, imod_ma, out_v, vdd=None):
     # switch A on at VIHREF, B off 0.6 V under it, OUT held at out_v and OUTB at 1.3 V
     deck = f"""* switch pair with A on
 .include {SIM / 'switch_pair.spice'}
 xpair out outb inp inn imset vihref vdd 0 imf switch_pair
-vdd vdd 0 {CORNERS[corner].vdd}
+vdd vdd 0 {vdd or CORNERS[corner].vdd}
 vout out 0 {out_v}
 voutb outb 0 1.3
 einp inp 0 vihref 0 1
@@ -45,9 +45,10 @@ op
 let imod_ma = -1000*(i(vout) + i(voutb))
 let off_ma = -1000*i(voutb)
 let tail_v = v(xpair.tail)
+let tref_v = v(xpair.tref)
 let vihref_v = v(vihref)
 let gain = @m.xpair.xmsa.msky130_fd_pr__nfet_01v8[gm]/@m.xpair.xmsa.msky130_fd_pr__nfet_01v8[gds]
-print imod_ma off_ma tail_v vihref_v gain
+print imod_ma off_ma tail_v tref_v vihref_v gain
 .endc
 .end
 """
@@ -71,6 +72,26 @@ def test_imod_follows_imset(tmp_path, corner, imod_ma):
     figures = run_pair(tmp_path, corner, imod_ma, PREDICTED[corner]["switch_out_low_v"])
     assert figures["imod_ma"] == pytest.approx(imod_ma, rel=0.03)
     assert figures["off_ma"] < 0.01 * imod_ma
+
+
+# ff at 80 C with the lowest VDD and the resistors low, where the tail once sat 35 to 46 mV over TREF
+HOT_FAST = (("ff", "low", 80), 1.62)
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", None), ("ss_hot", None), ("ff_cold", None), HOT_FAST])
+@pytest.mark.parametrize("out_v", [1.4, 1.8])
+def test_imod_follows_imset_with_out_high(tmp_path, corner, vdd, out_v):
+    # At 10 mA OUT's low level sits at 1.4 to 1.8 V over the laser supply's range, a volt over the
+    # reference switch's drain, and switch A's lower threshold there lifts the tail node over TREF.
+    figures = run_pair(tmp_path, corner, 10, out_v, vdd)
+    assert figures["imod_ma"] == pytest.approx(10, rel=0.03)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_tref_at_the_least_imod(tmp_path, corner):
+    # TREF hangs from VIHREF through the reference switch, whatever OUT does
+    figures = run_pair(tmp_path, corner, 10, 1.4)
+    assert figures["tref_v"] == pytest.approx(PREDICTED[corner]["switch_least_tref_v"], abs=0.03)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
@@ -106,6 +127,13 @@ def test_headroom_that_no_switch_gives_stops_the_sizing():
     settings = switch_pair.Settings(vihref_headroom=0.6)
     with pytest.raises(corners.SizingError, match="VIHREF sits at .* best"):
         switch_pair.size(KIT, limits, stage(), termination.cell_of(DESIGN), settings, report=lambda line: None)
+
+
+@pytest.mark.parametrize("level, pullup, expected", [(100.0, 900.0, 0.27), (900.0, 100.0, 1.71)])
+def test_level_node_by_hand(level, pullup, expected):
+    # 1 mA into the level node, with 1.8 V behind the pull-up: (1 mA + 1.8 V / pull-up) times the two in
+    # parallel, 90 ohm either way
+    assert switch_pair.level_node(1e-3, 1.8, level, pullup) == pytest.approx(expected)
 
 
 # made-up kit and tables
@@ -243,15 +271,22 @@ SWITCH_DENSITY = IMOD / (SWITCH[0] * SWITCH[1])
 TAIL_DENSITY = IMOD / (TAIL_FINGERS * SETTINGS.tail_finger_w)
 
 
-def stand_in_finish(monkeypatch, vt=0.3, level=lambda length: 0.1 + 0.004 * length, **at_ss_hot):
+LEAST_IMOD = 10e-3
+
+
+def stand_in_finish(monkeypatch, vt=0.3, level=lambda length: 0.1 + 0.004 * length, least=lambda corner, pullup: {},
+                    corner_list=STAND_IN_CORNERS, pullup=None, **at_ss_hot):
     """finish on the made-up kit with OUT low at 0.62 V: at tt the tail node follows the level
     resistor's length by level, every other corner has the tail node at 0.3 V, VIHREF at 1.2 V, 0.1 mA
-    in the off switch and room for twice the devices' current; at_ss_hot sets ss_hot's own."""
+    in the off switch and room for twice the devices' current; at_ss_hot sets ss_hot's own. At the
+    least Imod both tail nodes sit at 0.2 V unless least(corner name, pull-up length) gives them."""
     figures = dict(tail_v=0.3, vihref_v=1.2, off_a=0.1e-3, switch_density=2 * SWITCH_DENSITY,
                    tail_density=2 * TAIL_DENSITY)
     ss_hot = dict(figures, **at_ss_hot)
 
     def pair_point(kit, corner, sizes, imod, out_v):
+        if imod == LEAST_IMOD:
+            return dict({"tail_v": 0.2, "tref_v": 0.2, "vihref_v": 0.9}, **least(corner.name, sizes["pullup_l"]))
         if corner.name == "tt":
             return {"tail_v": level(sizes["level_l"]), "vihref_v": 1.2}
         own = ss_hot if corner.name == "ss_hot" else figures
@@ -267,8 +302,8 @@ def stand_in_finish(monkeypatch, vt=0.3, level=lambda length: 0.1 + 0.004 * leng
     monkeypatch.setattr(switch_pair, "pair_point", pair_point)
     monkeypatch.setattr(switch_pair, "saturated_density", saturated_density)
     monkeypatch.setattr(switch_pair, "drain_current", drain_current)
-    return switch_pair.finish(STAND_IN_KIT, LIMITS_READ, STAND_IN_CORNERS, SETTINGS, IMOD, 0.62, vt, SWITCH,
-                              TAIL_FINGERS)
+    return switch_pair.finish(STAND_IN_KIT, LIMITS_READ, corner_list, SETTINGS, IMOD, 0.62, vt, SWITCH,
+                              TAIL_FINGERS, (LEAST_IMOD, 1.4), pullup)
 
 
 def finish_stops(monkeypatch, stop, message, **at_ss_hot):
@@ -363,8 +398,8 @@ def test_finish_nan_figure_is_not_retried_wider(monkeypatch, figure):
 def test_finish_without_a_level_resistor(monkeypatch, level, vt, reach):
     # the tail node at tt over 2 to 100 um of the level resistor, rising or falling with its length
     with pytest.raises(corners.SizingError, match=re.escape(
-            f"switch_pair: no level resistor from 2 to 100 um puts the tail node at {vt:.3f} V at tt; "
-            f"it reaches {reach} V")):
+            f"switch_pair: no level resistor from 2 to 100 um puts the tail node at {vt:.3f} V at tt with a "
+            f"pull-up of 100 um; it reaches {reach} V")):
         stand_in_finish(monkeypatch, vt=vt, level=level)
 
 
@@ -374,13 +409,86 @@ def test_finish_level_resistor_just_inside_its_reach(monkeypatch, vt):
     assert sizes["level_l"] == pytest.approx((vt - 0.1) / 0.004, abs=0.01)
 
 
+# the pull-up, from both tails' margin at the least Imod: a node passes above 50 mV of margin plus
+# 20 mV, since the made-up tables saturate every device there
+
+def rising(base, corner="ss_hot", node="tref_v"):
+    """One node at one corner that sits at base with the longest pull-up and rises 2 mV for every um
+    that the pull-up is shorter."""
+    return lambda name, pullup: {node: base + 0.002 * (100.0 - pullup)} if name == corner else {}
+
+
+@pytest.mark.parametrize("base, longest", [(0.0701, True), (0.0699, False)])
+def test_pullup_at_its_longest_just_either_side(monkeypatch, base, longest):
+    sizes, _ = stand_in_finish(monkeypatch, least=rising(base))
+    if longest:
+        assert sizes["pullup_l"] == 100.0
+    else:
+        # the node reaches 0.07 V at 99.95 um, and the search stops within 5% of it
+        assert 95.0 <= sizes["pullup_l"] < 99.95
+
+
+@pytest.mark.parametrize("node", ["tref_v", "tail_v"])
+def test_pullup_shortens_for_either_tail(monkeypatch, node):
+    # 49.9 mV short at 100 um, so the pull-up passes under 75.05 um
+    sizes, _ = stand_in_finish(monkeypatch, least=rising(0.0201, node=node))
+    assert 71.4 <= sizes["pullup_l"] < 75.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("low", ["tt", "ss_hot"])
+def test_pullup_for_the_worst_corner_in_either_order(monkeypatch, order, low):
+    # one corner 49.9 mV short at 100 um and the other 39.9 mV short; the pull-up serves the worse
+    def least(name, pullup):
+        base = 0.0201 if name == low else 0.0301
+        return {"tref_v": base + 0.002 * (100.0 - pullup)} if name in ("tt", "ss_hot") else {}
+    sizes, _ = stand_in_finish(monkeypatch, least=least, corner_list=STAND_IN_CORNERS[:2][::order])
+    assert 71.4 <= sizes["pullup_l"] < 75.05
+
+
+@pytest.mark.parametrize("level", [0.069, math.nan])
+def test_no_pullup_keeps_the_margin(monkeypatch, level):
+    # a node that no pull-up moves, short of 0.07 V or not a number, stops the sizing at the shortest
+    with pytest.raises(corners.SizingError, match=re.escape(
+            "switch_pair: no pull-up from 2 to 100 um keeps both tails 50 mV over their edge at 10 mA; best: "
+            f"the reference tail at ss_hot sits at {level:.3f} V")) as caught:
+        stand_in_finish(monkeypatch, least=lambda name, pullup: {"tref_v": level} if name == "ss_hot" else {})
+    assert not isinstance(caught.value, switch_pair.NarrowSwitch)
+
+
+@pytest.mark.parametrize("given, kept", [(72.0, True), (70.0, False), (76.0, False)])
+def test_pullup_from_an_earlier_switch(monkeypatch, given, kept):
+    # The node passes under 75.05 um. 72 um holds and 75.6 um does not, so it stays; 70 um holds but
+    # so does 73.5 um, and 76 um does not hold, so both go to the search.
+    sizes, _ = stand_in_finish(monkeypatch, least=rising(0.0201), pullup=given)
+    if kept:
+        assert sizes["pullup_l"] == given
+    else:
+        assert 71.4 <= sizes["pullup_l"] < 75.05 and sizes["pullup_l"] != given
+
+
+def test_narrow_switch_carries_its_pullup(monkeypatch):
+    with pytest.raises(switch_pair.NarrowSwitch) as caught:
+        stand_in_finish(monkeypatch, least=rising(0.0201), pullup=72.0, vihref_v=1.371)
+    assert caught.value.pullup_l == 72.0
+
+
+def test_least_imod_figures_in_the_checks(monkeypatch):
+    _, checks = stand_in_finish(monkeypatch, least=lambda name, pullup: {"tail_v": 0.25, "tref_v": 0.21})
+    assert set(checks) == {corner.name for corner in STAND_IN_CORNERS}
+    assert all(values["least_tail_v"] == 0.25 and values["least_tref_v"] == 0.21 for values in checks.values())
+
+
 # size
 
 def finished(calls):
-    def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers):
+    def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers, least, pullup=None):
         calls.append(switch)
-        return {"mirror": (1.0, 3.0, 4), "level_l": 50.0}, {}
+        return {"mirror": (1.0, 3.0, 4), "level_l": 50.0, "pullup_l": 80.0}, LEAST_CHECKS
     return finish
+
+
+LEAST_CHECKS = {"ss_hot": {"least_tail_v": 0.2, "least_tref_v": 0.18}}
 
 
 def stand_in_size(monkeypatch, widths, finish=None, stage=None, out_low=(0.62, "ss_hot", "high")):
@@ -420,21 +528,29 @@ def test_tail_node_of_the_narrowest_switch(monkeypatch, switches, target):
     assert calls[0][0] * calls[0][1] == pytest.approx(1600.0)
 
 
-def narrow_then_passing(failures, calls, stop=switch_pair.NarrowSwitch):
-    def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers):
+def narrow_then_passing(failures, calls, stop=switch_pair.NarrowSwitch, pullups=None):
+    """finish that stops the first failures tries, a NarrowSwitch with a pull-up of 60 um plus the try's
+    number, and notes the pull-up that each try is given."""
+    def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_fingers, least, pullup=None):
         calls.append(switch)
+        if pullups is not None:
+            pullups.append(pullup)
         if len(calls) <= failures:
+            if stop is switch_pair.NarrowSwitch:
+                raise stop(f"narrow at try {len(calls)}", 60.0 + len(calls))
             raise stop(f"narrow at try {len(calls)}")
-        return {"mirror": (1.0, 3.0, 4), "level_l": 50.0}, {}
+        return {"mirror": (1.0, 3.0, 4), "level_l": 50.0, "pullup_l": 80.0}, LEAST_CHECKS
     return finish
 
 
 def test_switch_grows_while_narrow(monkeypatch):
-    calls = []
-    pair, _ = stand_in_size(monkeypatch, lambda vt: (1600.0, 3000.0), narrow_then_passing(2, calls))
+    calls, pullups = [], []
+    pair, _ = stand_in_size(monkeypatch, lambda vt: (1600.0, 3000.0), narrow_then_passing(2, calls, pullups=pullups))
     widths = [finger_w * fingers for finger_w, fingers in calls]
     assert widths == sorted(set(widths)) and len(widths) == 3
     assert width(pair["switch"]) == pytest.approx(widths[-1])
+    # each try starts from the pull-up that the narrower switch was found with
+    assert pullups == [None, 61.0, 62.0]
 
 
 def test_switch_never_wide_enough_stops_with_the_last_stop(monkeypatch):
@@ -454,11 +570,13 @@ def test_stop_no_wider_switch_mends_is_not_retried(monkeypatch):
 
 @pytest.mark.parametrize("supplies", [(3.135, 3.3, 3.465), (3.465, 3.3, 3.135)])
 def test_out_low_at_the_lowest_laser_supply(monkeypatch, supplies):
+    # OUT low at the largest Imod that the 40 mA setting delivers, then at the least Imod
     taken = []
-    monkeypatch.setattr(termination, "held_everywhere", lambda *args, **kwargs: taken.append(args[4]) or iter(HELD))
+    monkeypatch.setattr(termination, "held_everywhere",
+                        lambda *args, **kwargs: taken.append(args[4:6]) or iter(HELD))
     stage = dataclasses.replace(corners.Settings(), laser_supplies=supplies)
     stand_in_size(monkeypatch, lambda vt: (1600.0, 3000.0), stage=stage, out_low=None)
-    assert taken == [3.135]
+    assert taken == [(3.135, pytest.approx(40e-3 * stage.imod_high)), (3.135, pytest.approx(10e-3))]
 
 
 @pytest.mark.parametrize("order", [1, -1])

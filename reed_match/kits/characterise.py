@@ -30,7 +30,7 @@ VDS = (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.8, 1.98)
 
 # A nested .dc steps evenly, so vds goes in 10 mV steps and the points of VDS are picked out.
 VDS_STEP = 0.01
-RESISTOR_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0, 20.0)
+RESISTOR_LENGTHS = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0, 20.0, 50.0, 100.0)
 REPORTED = ("id", "gm", "gds", "gmbs", "vgs", "vds", "cgs", "cgd", "cgb", "cbd", "cgso", "cgdo", "cgbo", "capbd")
 
 

@@ -9,7 +9,7 @@ bout OUT VSS i = 12m + {imod_ma}*1m*(v(INP) > v(INN) ? 1 : 0)
 ivdd VDD VSS 5m
 ivddh VDDH VSS 1m
 xterm REPD REPS VSS term_stub
-xpair VSS pair_stub
+xpair INP INN VSS pair_stub
 xbias VDD VDDH VSS bias_stub
 xdriver VSS driver_stub
 xservo VSS servo_stub
@@ -35,12 +35,14 @@ imr1 VSS DMR1 0.4m
 xmr1 DMR1 DMR1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.18 W=6.4 nf=2
 .ends term_stub
 
-.subckt pair_stub VSS
+.subckt pair_stub INP INN VSS
 * Both switches and the tail are one device on one gate voltage, so they share one vdsat, and each
-* drain sits at its own source: switch A 0.60 V, switch B 0.35 V, the tail 0.45 V.
+* drain sits at its own source: switch A 0.60 V, switch B 0.35 V, the tail 0.45 V. Switch A's gate
+* falls to 0.5 V with INP low, so that it carries its current with switch A on only.
 vgate G VSS 0.9
+bga GA VSS v = v(INP) > v(INN) ? 0.9 : 0.5
 vda DSA VSS 0.60
-xmsa DSA G VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
+xmsa DSA GA VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
 vdb DSB VSS 0.35
 xmsb DSB G VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2
 vdt TAIL VSS 0.45
