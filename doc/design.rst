@@ -343,11 +343,11 @@ The whole stage
    * - termination
      - Ma1 (48 fingers) on Ma2 with the replica at 1/8 (6 fingers of the same array), Rg to VC, Cc and Rbias. The replica's gate sits on VGB.
    * - switch_pair
-     - Switches A and B (200 fingers of 8.95 um each, 1790 um), the tail of 200 x IMSET (1600 fingers of 3 um), the on-switch replica in the reference branch, the VIHREF branch, and RRAMP, 128 kohm from the IMSET diode to IMF, which carries the gates of the tail, the VIHREF tail and the bias driver's tail
+     - Switches A and B (200 fingers of 8.65 um each, 1730 um), the tail of 200 x IMSET (1600 fingers of 3 um), the on-switch replica in the reference branch, the VIHREF branch with its level resistor and a pull-up from VDD beside it, and RRAMP, 128 kohm from the IMSET diode to IMF, which carries the gates of the tail, the VIHREF tail and the bias driver's tail
    * - constant_gm
      - The beta multiplier on RREF with its start-up, which puts out VB for Ma2 and PB for every PMOS copy of the bias current. MP2's copy feeds an NMOS mirror at L = 1 um, which pulls its current out of a pfet_g5v0d10v5 diode on VDDH through an nfet_g5v0d10v5 cascode with its gate on VDD. The thick mirror (6 to 50 fingers at L = 4 um) feeds the replica's drain, REPD.
    * - bias_driver
-     - The anti-phase pair at switch A's current density (28 fingers of 8.95 um), its drain on VC, and its tail of Imod/7.11 on IMF. It has no Rs and no Cs, because its tail keeps no room for them.
+     - The anti-phase pair at switch A's current density (28 fingers of 8.65 um), its drain on VC, and its tail of Imod/7.11 on IMF. It has no Rs and no Cs, because its tail keeps no room for them.
    * - servo_amp
      - The class-A two-stage Miller OTA with a PMOS input pair and a 7.45 pF Miller capacitor. Its inputs are REPD's divided copy (INP) and OUTF (INN), and its output is VGB.
    * - RDR, RDO, CF
@@ -366,9 +366,9 @@ The loop runs from VGB through the replica, REPD and its divider to the amplifie
 The bias driver at VC
 ~~~~~~~~~~~~~~~~~~~~~
 
-The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. By the tool's model the pair still falls up to 19 mV short of its edge where VC is lowest, 0.527 V at ss with the resistors high and 3.135 V. On the dc bench, which runs the three locked corners, the pair keeps 0.110 V or more over its edge (ss_hot, 40 mA, 3.135 V).
+The driver's pair conducts with switch A off, when VC sits at OUT's high level less Rg Imod/k. With k following Rg that is OUT's low level, as the plan has it, but the driver's tail is a fixed copy of Imod, so k stays put while Rg moves by 15% over the corners. Where Rg is high, VC then falls under OUT's low level by Imod/k times Rg's rise, and the pair, with its gate at VIHREF, leaves saturation. The tool therefore sizes the tail for Rg at its highest (k = 7.11), which keeps VC from falling under OUT's low level there but leaves the driver weak where Rg is low. By the tool's model the pair still falls 5 mV short of its edge where VC is lowest, 0.527 V at ss_hot with 3.135 V. On the dc bench, which runs the three locked corners, the pair keeps 0.137 V or more over its edge (ss_hot, 40 mA, 3.135 V, ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83).
 
-The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 153 fF on VC, so VC carries 212 fF against its budget of 150 fF. Its output conductance does not matter, against what the tool first took. The conducting side's source sits on the tail node, which only the tail's output conductance and the other side, nearly off, hold to ground, so that side shows its gds divided by 1 + (gm + gmb) over that conductance: 166 uS at tt and 334 uS at ss_hot, against Rg's 7 mS (``driver_output_conductance_us`` in the design file). Until 67fec36 the tool took the side's whole gds, 6.2 and 14.5 mS, as if its source were grounded, and predicted the stage at 59.8 ohm and 7.39 dB at ss_hot (DR36). An AC run of the bias driver at tt with VC at 0.75 V gives 164 uS where the tool gives 138 uS (``tests/test_bias_driver.py``). With the fixed k the tool still predicts an AC share of 74.5% at ff_cold (``reed-match size --kit sky130 --record-unmet`` at 67fec36), the design file's ``[unmet]`` entry, and DR36 in ``doc/design_review.rst`` records the case. The driver needs a k that follows Rg.
+The pair's own drain loads VC far more than the plan allowed for. At the switch's density it puts 148 fF on VC, so VC carries 207 fF against its budget of 150 fF. Its output conductance does not matter, against what the tool first took. The conducting side's source sits on the tail node, which only the tail's output conductance and the other side, nearly off, hold to ground, so that side shows its gds divided by 1 + (gm + gmb) over that conductance: 166 uS at tt and 334 uS at ss_hot, against Rg's 7 mS (``driver_output_conductance_us`` in the design file). Until 67fec36 the tool took the side's whole gds, 6.2 and 14.5 mS, as if its source were grounded, and predicted the stage at 59.8 ohm and 7.39 dB at ss_hot (DR36). An AC run of the bias driver at tt with VC at 0.75 V gives 164 uS where the tool gives 138 uS (``tests/test_bias_driver.py``). With the fixed k the tool still predicts an AC share of 74.5% at ff_cold (``reed-match size --kit sky130 --record-unmet`` at 67fec36), the design file's ``[unmet]`` entry, and DR36 in ``doc/design_review.rst`` records the case. The driver needs a k that follows Rg.
 
 The dc bench
 ~~~~~~~~~~~~
@@ -381,6 +381,8 @@ The dc bench
    * - Figure
      - Meaning
    * - imod_error_pct
+     - Switch A's drain current with switch A on, the current that reaches OUT, against 200 x IMSET
+   * - imod_dummy_error_pct
      - The current into OUTB with switch B on, less that with switch A on, against 200 x IMSET
    * - power_mw
      - With Imod steered to OUTB, the power from VDD and VDDH plus what the termination and Rg draw from OUT
@@ -399,9 +401,9 @@ The dc bench
    * - vc_level_v, vgb_v, repd_v, outf_v, outf_residual_mv
      - VC, VGB and REPD in each state, OUTF as held, and its residual
 
-The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc_device_voltage at the three corners, Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V, beside the switch and tail margins. The device voltage takes the drain to source and to gate of Ma1, the replica, the feed's sink, the on switch and the bias driver's pair, and OUT, VC and REPD over the body, which is VSS. Over 30 mismatch samples at tt, 40 mA and 3.3 V, dc_ma1_current_mismatch holds every sample within 5%, dc_ma1_current_sigma holds the sigma of ma1_error_pct to 2%, and dc_ma1_current_spread holds the sigma of Ma1's current in mA, over its mean, to 2%. The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36, on the schematic.
+The rows are dc_ma1_current (within 5%), imod_accuracy_supply (row 4's 10%), dc_driver_margin, dc_feed_margin and dc_device_voltage at the three corners, Imod of 10, 25 and 40 mA and laser supplies of 3.135, 3.3 and 3.465 V, beside the switch and tail margins. Row 4 is read where the laser sees it, as switch A's current, because switch A's drain sits at OUT's low level, up to 1.8 V at 10 mA, while switch B's drain sits 12.5 ohm times Imod under VDD whatever the laser supply. The device voltage takes the drain to source and to gate of Ma1, the replica, the feed's sink, the on switch and the bias driver's pair, and OUT, VC and REPD over the body, which is VSS. Over 30 mismatch samples at tt, 40 mA and 3.3 V, dc_ma1_current_mismatch holds every sample within 5%, dc_ma1_current_sigma holds the sigma of ma1_error_pct to 2%, and dc_ma1_current_spread holds the sigma of Ma1's current in mA, over its mean, to 2%. The figures below come from ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83, on the schematic.
 
-.. list-table:: output_stage on the dc bench, 67fec36
+.. list-table:: output_stage on the dc bench, 68b2c83
    :header-rows: 1
 
    * - Figure
@@ -409,41 +411,45 @@ The rows are dc_ma1_current (within 5%), dc_driver_margin, dc_feed_margin and dc
      - ss_hot
      - ff_cold
    * - ma1_error_pct, every Imod and laser supply
-     - -1.06 to -0.47
-     - -3.60 to -2.92
-     - +1.23 to +1.79
-   * - imod_error_pct, 10 to 40 mA (row 4)
-     - +0.74 to +6.97
-     - +0.72 to +5.63
-     - +0.62 to +7.82
+     - -1.07 to -0.47
+     - -3.61 to -2.92
+     - +1.19 to +1.79
+   * - imod_error_pct, every Imod and laser supply (row 4)
+     - -0.14 to +1.69
+     - +0.13 to +2.10
+     - -0.68 to +0.70
+   * - imod_dummy_error_pct, every Imod and laser supply
+     - +0.72 to +1.56
+     - +0.78 to +1.84
+     - +0.43 to +0.76
    * - power_mw at 40 mA, 3.3 V (stretch row)
-     - 31.7
-     - 36.6
-     - 31.0
+     - 32.4
+     - 37.0
+     - 31.9
    * - Least switch margin
      - 0.32 V
-     - 0.19 V
-     - 0.42 V
-   * - Least tail margin at 10 mA / at 25 and 40 mA
-     - 29 mV / 82 mV or more
-     - 16 mV / 80 mV or more
-     - 31 mV / 75 mV or more
+     - 0.21 V
+     - 0.38 V
+   * - Least tail margin
+     - 0.139 V
+     - 0.106 V
+     - 0.154 V
    * - Least bias-driver margin
-     - 0.36 V
-     - 0.110 V
-     - 0.55 V
+     - 0.35 V
+     - 0.137 V
+     - 0.51 V
    * - Least feed margin
-     - 0.70 V
+     - 0.69 V
      - 0.50 V
-     - 0.78 V
+     - 0.77 V
    * - Largest device voltage
      - 2.01 V
      - 1.94 V
      - 2.03 V
 
-Over the 30 mismatch samples at tt, with 40 mA and 3.3 V, ma1_error_pct runs from -3.56 to +2.69% with a sigma of 1.73%, so dc_ma1_current_mismatch and dc_ma1_current_sigma hold. Ma1's current itself runs from 5.6 to 11.0 mA, a sigma of 16.5% of its mean, because MP2's current, which the feed copies, runs from 84 to 163 uA (a sigma of 16.9%), so dc_ma1_current_spread misses (DR37).
+Over the 30 mismatch samples at tt, with 40 mA and 3.3 V, ma1_error_pct runs from -3.91 to +3.17% with a sigma of 1.90%, so dc_ma1_current_mismatch and dc_ma1_current_sigma hold. Ma1's current itself runs from 7.0 to 11.3 mA, a sigma of 12.0% of its mean, because MP2's current, which the feed copies, runs from 106 to 173 uA (a sigma of 12.4%), so dc_ma1_current_spread misses (DR37).
 
-Ma1's mean current stays within 5% of its design value at every corner, Imod and laser supply, lowest at ss_hot, where the feed's NMOS sink and MP2's copy sit at lower drain voltages than the devices they copy. Row 4 holds, with the error largest at 10 mA, where the tail's reference sits low. The tail keeps its margin at 25 and 40 mA but not at 10 mA, as before (``dc_tail_margin`` in ``signoff/pending``). At 10 mA with the laser supply at 3.465 V and switch A off, OUT settles at 2.01 V at tt and 2.03 V at ff_cold, over the 1.98 V that Ma1's and switch A's drains may see over their body, because Ma1 follows the bias current down to 8.2 mA at ff_cold and OUT's high level rises with it (DR37).
+Ma1's mean current stays within 5% of its design value at every corner, Imod and laser supply, lowest at ss_hot, where the feed's NMOS sink and MP2's copy sit at lower drain voltages than the devices they copy. Row 4 holds at every Imod and laser supply. Its error is largest at 10 mA and the highest laser supply, where OUT sits highest and switch A's lower threshold lifts the tail node most over TREF. The pull-up on the level resistor keeps the tail node at 0.2 V or more at 10 mA, so both tails stay saturated there and a drain voltage tens of millivolts apart moves their currents little. At 10 mA with the laser supply at 3.465 V and switch A off, OUT settles at 2.01 V at tt and 2.03 V at ff_cold, over the 1.98 V that Ma1's and switch A's drains may see over their body, because Ma1 follows the bias current down to 8.2 mA at ff_cold and OUT's high level rises with it (DR37).
 
 The termination bench
 ~~~~~~~~~~~~~~~~~~~~~
@@ -456,19 +462,19 @@ The termination bench
    * - Row
      - Figures
    * - termination_impedance (0 and 80 C, 10, 25 and 40 mA)
-     - 21.73 to 25.74 ohm, least at ff_cold, 10 mA and 0 C
+     - 21.75 to 25.70 ohm, least at ff_cold, 25 mA and 0 C
    * - termination_impedance_supply (3.135 and 3.465 V, 10 and 40 mA)
-     - 21.59 to 25.36 ohm
+     - 21.55 to 25.37 ohm
    * - return_loss (10 and 40 mA)
-     - 13.62 dB or more, least at ss_hot, 40 mA, at 2.5 GHz
+     - 13.57 dB or more, least at ss_hot, 40 mA
    * - return_loss_supply
-     - 13.10 dB or more, least at ss_hot, 40 mA, 3.135 V
+     - 13.20 dB or more, least at ss_hot, 40 mA, 3.135 V
    * - termination_impedance_mismatch (30 samples at tt, 10 and 40 mA)
-     - 21.87 to 31.37 ohm, two samples over 30 ohm
+     - 21.66 to 27.13 ohm
 
-The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36, on the schematic. Rows 1 and 2 hold at every corner, temperature, Imod and laser supply, with 3.6 dB of return loss to spare, far more than the tool's cut of the cell alone promised, because switch A's drain puts 0.88 to 1.03 pF at OUT that cancels the rise of Zin and the bond wire. Over the mismatch samples \|Zout\| follows the constant-gm current, which Ma1's current follows: the two samples over 30 ohm are the two whose bias current is least, 84 uA against a mean of 126 uA, where Ma1 runs at 5.6 mA, and over the 30 samples the worst \|Zout\| of a sample and its bias current correlate at -0.97 (the dc and termination benches' samples of the same run, DR37).
+The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83, on the schematic. Rows 1 and 2 hold at every corner, temperature, Imod and laser supply, with 3.2 dB of return loss to spare, far more than the tool's cut of the cell alone promised, because switch A's drain puts 0.85 to 0.99 pF at OUT that cancels the rise of Zin and the bond wire. Over the mismatch samples \|Zout\| follows the constant-gm current, which Ma1's current follows, and that current runs from 106 to 173 uA over the same 30 samples (a sigma of 12.4%, DR37). A draw with a weaker bias current can therefore pass 30 ohm, and the spread itself misses its own row (dc_ma1_current_spread).
 
-The tool reads the stage 0.5 to 3.4 ohm higher than the bench and its return loss 1.6 to 2.0 dB lower at tt and ss_hot, against the 1.5 ohm and 1 dB that ``tests/test_stage_termination.py`` allows, so that test stands as a listed miss. With Ma1 at the stage's own current of 8.5 mA the cell's bench reads 24.94 and 26.33 ohm at tt, close to the tool, so the difference lies in what the stage adds at OUT. Switch A's output admittance when on, about 0.8 mS at 100 MHz by the kit tables with its source on the tail node, and Ma2 at 4.72 ohm in the stage against the 4.93 ohm that the tool takes from the bias tables, account for about 0.8 ohm of the 2.6 ohm at tt in the on state. These come from a scratch run of the cell bench with Ma1 at 8.53 mA, a scratch operating point of the stage bench and a scratch calculation from the kit tables, on the design of ce638e4, none of them kept. The rest is not yet accounted for.
+The tool reads the stage 0.5 to 3.8 ohm higher than the bench and its return loss 1.5 to 1.9 dB lower at tt and ss_hot, against the 1.5 ohm and 1 dB that ``tests/test_stage_termination.py`` allows, so that test stands as a listed miss. With Ma1 at the stage's own current of 8.5 mA the cell's bench reads 24.94 and 26.33 ohm at tt, close to the tool, so the difference lies in what the stage adds at OUT. Switch A's output admittance when on, about 0.8 mS at 100 MHz by the kit tables with its source on the tail node, and Ma2 at 4.72 ohm in the stage against the 4.93 ohm that the tool takes from the bias tables, account for about 0.8 ohm of the 2.6 ohm at tt in the on state. These come from a scratch run of the cell bench with Ma1 at 8.53 mA, a scratch operating point of the stage bench and a scratch calculation from the kit tables, on the design of ce638e4, none of them kept. The rest is not yet accounted for.
 
 The servo and loop benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -493,17 +499,17 @@ The servo and loop benches
      - 0 to 1.10 V
      - 0 to 1.32 V
    * - Loop unity gain, phase margin (3.135 and 3.465 V)
-     - 0.71 to 0.72 MHz, 45.7 to 45.9 degrees
+     - 0.71 to 0.72 MHz, 45.6 to 45.8 degrees
      - 0.60 to 0.64 MHz, 52.7 to 54.1 degrees
-     - 0.66 to 0.69 MHz, 46.5 to 48.0 degrees
+     - 0.66 to 0.69 MHz, 46.6 to 48.1 degrees
    * - OUT's peak in the steps at 3.465 V, before the ring
+     - 2.03 V
+     - 1.97 V
      - 2.05 V
-     - 1.98 V
-     - 2.06 V
 
-The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 67fec36. VG settles to a few uV well before the end of each step. OUT's peak at 3.465 V is mostly the level it already holds at 10 mA with switch A off, 2.02 V at tt and 2.03 V at ff_cold, because Ma1 follows the bias current down there (DR37), and the step adds 24 to 36 mV. The amplifier's input range stops 0.52 to 0.66 V under VDD, against the rail-to-rail stretch rows that wait for the class-AB amplifier.
+The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83. VG settles to 12 uV or less well before the end of each step. OUT's peak at 3.465 V is mostly the level it already holds at 10 mA with switch A off, 2.01 V at tt and 2.03 V at ff_cold, because Ma1 follows the bias current down there (DR37), and the step adds 15 to 23 mV over the dc bench's settled level at the same run. The amplifier's input range stops 0.52 to 0.66 V under VDD, against the rail-to-rail stretch rows that wait for the class-AB amplifier.
 
-The dc and termination benches also run at the corner crossings, outside CI (``make crossings``, ``doc/crossings.rst``, at 67fec36). There the tail misses its margin at 10 mA with the laser supply low at three crossings, down to -5 mV at ss, 80 C with the resistors low, and OUT passes 1.98 V at 10 mA with the laser supply high at three, up to 2.044 V. At ce638e4 three dc runs at 25 mA at ss and ff with the resistors high found two operating points of the stage and voided themselves (DR38). Each is listed in ``signoff/pending``.
+The dc and termination benches also run at the corner crossings, outside CI (``make crossings``, ``doc/crossings.rst``, at 68b2c83). There row 4, read at OUT, stays within +2.26%, the tail keeps 75 mV or more over its edge, and OUT passes 1.98 V at 10 mA with the laser supply high at three crossings, up to 2.046 V. At ce638e4 three dc runs at 25 mA at ss and ff with the resistors high found two operating points of the stage and voided themselves (DR38). Each is listed in ``signoff/pending``.
 
 The stage with the gate held at DC
 ----------------------------------

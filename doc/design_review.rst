@@ -303,4 +303,8 @@ The plan AC-coupled Ma1's gate after DR28, and one more review of the changed pl
      - At the corner crossings (``make crossings`` at ce638e4, ``doc/crossings.rst``) three dc runs at 25 mA, at ss and ff with the resistors high, found the stage at two operating points about 2.5 mA apart in what OUT draws, with switch A on or with the bias driver on, and in one of them the servo at its rails. The OUTF iteration flipped between them and each run voided itself. The tail runs with little margin there (dc_tail_margin misses at 10 mA), and which part of the stage holds the second point is not known yet.
      - Not fixed. The dc and termination benches now measure at the hold of their last pass, so a tiny step of OUTF no longer moves a run across to the other point (one termination run at ff_cold, 80 C and 10 mA did so before). At 67fec36 every crossing run settles (``doc/crossings.rst``), but which of the two points a run lands on is not controlled, and no bench yet shows whether the stage can come up on the wrong one.
      - The crossing rows of ``signoff/pending``.
-
+   * - DR47
+     - high
+     - Row 4 read at OUT was +11.6% at ff, 80 C, 1.62 V, 10 mA: the reference tail sat in triode.
+     - A pull-up from VDD on the level resistor keeps both tails saturated at 10 mA.
+     - imod_accuracy_supply, and the crossings.

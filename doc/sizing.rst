@@ -127,7 +127,7 @@ The tables were checked against ngspice themselves, in ``tests/test_kits.py``: i
 The switch pair
 ---------------
 
-Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 200:1 from IMSET. The reference's tail replica sits under a replica of the on switch, so the reference sees the tail's own Vds at every Imod, even where the tail leaves saturation at 10 mA. VIHREF is the gate and drain of a switch replica at Imod/100, fed from a tail replica through a PMOS mirror and standing on a poly level resistor. The replica runs at the switch's own current density, so the tail node sits at the level resistor's voltage.
+Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 200:1 from IMSET. The reference's tail replica sits under a replica of the on switch, so its drain, TREF, sits near the tail node at every Imod. VIHREF is the gate and drain of a switch replica at Imod/100, fed from a tail replica through a PMOS mirror and standing on a poly level node. The replica runs at the switch's own current density, so the tail node sits at the level node's voltage. The level node is a resistor to VSS with a second one, the pull-up, from VDD. The pull-up adds a share of VDD to the drop that Imod/100 makes, so the tail node falls by less than Imod does: 0.30 V at 41.5 mA and about 0.2 V at 10 mA at tt, where a plain resistor would leave 0.07 V and both tails in triode.
 
 .. list-table:: Ports of switch_pair
    :header-rows: 1
@@ -145,27 +145,29 @@ Switches A and B (L = 0.15 um) steer Imod from a tail at L = 0.5 um, mirrored 20
    * - VDD, VSS
      - Supply of the VIHREF mirror, and ground
 
-The tool takes OUT low with switch A on at 41.5 mA and the laser supply at 3.135 V, over every corner it sizes at, with Ma1 at the stage's current there. With the gate AC-coupled, Rg carries no DC current in the on state, so OUT low sits 25 ohm times Ma1's on-state current lower than with the gate held at DC (DR31): 0.618 V at ss_hot with the resistors low, against 0.697 V for the first stage. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 4.8 mm, which the lower OUT low needs; with the earlier 3.6 mm no switch up to twice the narrowest held its margin at ff, 80 C (a scratch run of the sizing while the gate was being coupled, not kept). Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica and level resistor) sets the level resistor and gives the tail node and VIHREF at each corner.
+The tool takes OUT low with switch A on at 41.5 mA and the laser supply at 3.135 V, over every corner it sizes at, with Ma1 at the stage's current there. With the gate AC-coupled, Rg carries no DC current in the on state, so OUT low sits 25 ohm times Ma1's on-state current lower than with the gate held at DC (DR31): 0.618 V at ss_hot with the resistors low, against 0.697 V for the first stage. The tail node's target at tt is the split of OUT low that gives the narrowest switches with a tail of at most 4.8 mm, which the lower OUT low needs; with the earlier 3.6 mm no switch up to twice the narrowest held its margin at ff, 80 C (a scratch run of the sizing while the gate was being coupled, not kept). Both the switch and the tail must stay saturated (gm/gds of 5 or more) 50 mV below their Vds there, with the tail node moved by the level resistor's corners. The switch then grows until VIHREF leaves 0.25 V under VDD for the PMOS mirror at every corner, and the off switch must carry under 1% of Imod. A model of the whole VIHREF branch (tail replica, mirror with its own Vds, switch replica, level resistor and pull-up) sets the level resistor and gives the tail node, TREF and VIHREF at each corner.
 
-.. list-table:: switch_pair, ``reed-match size --kit sky130 --record-unmet`` at 9faade6
+The pull-up is the longest, to 5%, with which both the tail and the reference tail stay saturated 50 mV below their Vds at 10 mA at every corner, with the level resistor set again for the tail node's target each time. The tail's drain there is the tail node under OUT's least level at 10 mA with the laser supply 5% low, and the reference tail's is TREF, where the reference switch carries IMSET from the tail's gate. Switch A's drain sits about a volt higher than the reference switch's at 10 mA, so its lower threshold puts the tail node tens of millivolts over TREF, which a tail near its edge would turn into current. A longer pull-up draws less from VDD. The resistor table runs to 100 um, and the search starts there.
+
+.. list-table:: switch_pair, ``reed-match size --kit sky130 --record-unmet`` at 68b2c83
    :header-rows: 1
 
    * - Device
      - Size
    * - Switches A and B
-     - 200 fingers of 8.95 um at L = 0.15 um each (1790 um)
+     - 200 fingers of 8.65 um at L = 0.15 um each (1730 um)
    * - Tail
      - 1600 fingers of 3 um at L = 0.5 um (4800 um)
    * - Reference switch and tail
      - 1 and 8 fingers of the same
    * - VIHREF switch replica and tail replica
      - 2 and 16 fingers of the same
-   * - Level resistor
-     - res_high_po_5p73, for a tail node of 0.30 V at tt
+   * - Level resistor and pull-up
+     - res_high_po_5p73, 6.08 and 68.75 um, for a tail node of 0.30 V at tt and 41.5 mA, and 0.218 V or more at 10 mA (TREF 0.179 V or more)
 
-By the kit table at tt, each switch has 2.32 pF of gate capacitance when on and 1.53 pF when off, against 2.1 pF for the first stage's 1590 um and the plan's 0.4 to 0.6 pF (DR27), and its drain puts 0.88 pF on OUT when off and 1.03 pF when on. These are a scratch call of the tool's table at 9faade6 (gate) and its own report (drain).
+By the kit table at tt, each switch has 2.24 pF of gate capacitance when on, against 2.1 pF for the first stage's 1590 um and the plan's 0.4 to 0.6 pF (DR27), and its drain puts 0.85 pF on OUT when off and 0.99 pF when on (the tool's own report at 68b2c83).
 
-``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at the tool's OUT low, switch A's gate at VIHREF and B's 0.6 V under it. It holds the tail node and VIHREF to 30 mV of the tool's figures, Imod to 3% of 200 x IMSET at 10 and 40 mA, and switch A's gm/gds to the sizing's 5 with OUT 50 mV lower, at tt, ss_hot and ff_cold. At dd62a02, with the first stage's sizes, the tail node came within 3 mV and VIHREF within 14 mV, and Imod within 1.6%.
+``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at the tool's OUT low, switch A's gate at VIHREF and B's 0.6 V under it. It holds the tail node and VIHREF to 30 mV of the tool's figures, Imod to 3% of 200 x IMSET at 10 and 40 mA, and switch A's gm/gds to the sizing's 5 with OUT 50 mV lower, at tt, ss_hot and ff_cold. At 10 mA it also holds Imod to 3% with OUT at 1.4 and 1.8 V, the range of OUT's low level over the laser supply, at those corners and at ff, 80 C with VDD at 1.62 V and the resistors low, and TREF to 30 mV of the tool's figure. The pull-up's search is checked on made-up tables just either side of its longest length, for either tail, for the worse of two corners in either order, and where no length holds.
 
 The rest of the stage
 ---------------------
@@ -192,18 +194,18 @@ The stage's own checks are: the switches' and the tail's margin at OUT low (the 
 
 Where one of these misses, the tool stops and names the figure, as for any row. With ``--record-unmet`` it writes the design anyway and lists each miss in the design file's ``[unmet]`` table. The committed design is written that way (DR36 in ``doc/design_review.rst``):
 
-.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 67fec36, which writes the committed design
+.. list-table:: The stage's misses, ``reed-match size --kit sky130 --record-unmet`` at 68b2c83, which writes the committed design
    :header-rows: 1
 
    * - Figure
      - Best
    * - The bias driver's margin with VC at its lowest
-     - -19 mV, VC at 0.527 V
+     - -5 mV, VC at 0.527 V
    * - Load at VC beside Rg and Cc, at tt
-     - 212 fF, against a budget of 150 fF
+     - 207 fF, against a budget of 150 fF
    * - AC share of the stage with the bias driver's fixed tail
      - 74.5% at ff_cold
 
-Up to 0d2ad7d the tool took the bias driver's output conductance as the conducting side's whole gds and also missed \|Zout\| (59.8 ohm) and the return loss (7.39 dB) at ss_hot. The side's source sits on the tail node, so the tool now divides its gds by 1 + (gm + gmb) over the tail node's conductance (DR36), and predicts the stage at 26.8 to 28.3 ohm and 11.61 dB at ss_hot. The termination bench reads 24.9 to 25.0 ohm and 13.62 dB there (``doc/design.rst``).
+Up to 0d2ad7d the tool took the bias driver's output conductance as the conducting side's whole gds and also missed \|Zout\| (59.8 ohm) and the return loss (7.39 dB) at ss_hot. The side's source sits on the tail node, so the tool now divides its gds by 1 + (gm + gmb) over the tail node's conductance (DR36), and predicts the stage at 27.1 to 28.6 ohm and 11.65 dB at ss_hot. The termination bench reads 24.8 to 25.0 ohm and 13.57 dB there (``doc/design.rst``).
 
 ``tests/test_stage_sizing.py`` checks VC's load and the bias driver's margin just either side of their limits with and without ``--record-unmet``, the stage's \|Zout\| at both ends of its window, its return loss and its share just either side, the pick of the worst \|Zout\| in both orders, the feed's ratio, divider and filter pole by hand, the replica's saturation just either side of its bar, the thick mirror's finger choice, and OUT low's pick of the least level in both orders. ``tests/test_imset_ramp.py`` checks the ramp's RC by hand and against an ngspice transient. ``tests/test_sizing.py`` checks the MIM at OUT just either side of a step and past its 1.5 pF, and k's bounds just either side. ``tests/test_dc_bench.py`` runs the dc bench on a stand-in stage whose currents, levels and margins are worked by hand, with the two switches on unequal drains so that a bench that read the wrong one in a state would fail, the device voltage picked from either state, and a stand-in whose OUTF cannot settle, which must fail; it holds Ma1's current on the real stage to the tool's prediction within 15% at tt, ss_hot and ff_cold.
