@@ -35,7 +35,7 @@ ximset imset_supply imset imset_source
 xrref rref 0 rref_load
 
 * static data: sel = 1 puts INP at VIHREF (switch A on, OUT low), sel = 0 puts INN there. Port 1 is
-* the pre-driver's 50 ohm at INP, AC-coupled beside the static level.
+* the bench's 50 ohm port at INP, AC-coupled beside the static level.
 vsel sel 0 1
 binp inp_level 0 v = v(vihref) - data_swing*(1 - v(sel))
 linp inp_level inp 1m

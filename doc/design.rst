@@ -325,7 +325,7 @@ The whole stage
    * - OUT, OUTB
      - The active-terminated output to the laser, and the dummy output to its 12.5 ohm load
    * - INP, INN
-     - Data from the pre-driver, each between VIHREF and 0.6 V under it
+     - Data from the pre-driver, each between VIHREF and 0.6 V under it. Rows 5 and 6 need each input driven from about 10 ohm with 30 ps 20-80% edges; through 25 or 50 ohm the stage as built misses both.
    * - IMSET
      - The Imod reference current, Imod = 200 x IMSET
    * - RREF
@@ -454,7 +454,7 @@ Ma1's mean current stays within 5% of its design value at every corner, Imod and
 The termination bench
 ~~~~~~~~~~~~~~~~~~~~~
 
-``benches/termination.sp`` measures rows 1 and 2 on the whole stage. It is a two-port S-parameter analysis with 50 ohm ports: port 1 drives INP through the pre-driver's 50 ohm, AC-coupled beside the input's static level, and port 2 sits at the package plane behind an ideal bias tee, which feeds the laser's DC (the laser supply less 1.2 V behind 25 ohm through 1 mH) as a network analyser would. The dc bench's load, stimulus and OUTF hold are the same, so the operating point is the dc bench's in both states (``tests/test_stage_termination.py`` holds OUT and VGB to 1 mV of it at tt and ss_hot, DR5). Each state's S22 is renormalised to 25 ohm with port 1 left at 50 ohm, which for S22 is the one-port formula. An sp sweep by decades stops on the last point of its grid under the stop frequency, so the grid starts where its 120th step lands on 2.5 GHz. The bench prints \|Zout\| at 100 MHz in each state and the least return loss from 10 MHz to 2.5 GHz over both, with its frequency. It also writes each state's S-parameters, and ``python -m reed_match.measure.touchstone`` turns the off state at tt, 40 mA and 3.3 V into ``views/sky130/output_stage.s2p``, which the sign-off checks as rebuilt and a test reads back against the bench's own return loss at 2.5 GHz.
+``benches/termination.sp`` measures rows 1 and 2 on the whole stage. It is a two-port S-parameter analysis with 50 ohm ports: port 1 drives INP through the bench port's 50 ohm, AC-coupled beside the input's static level, and port 2 sits at the package plane behind an ideal bias tee, which feeds the laser's DC (the laser supply less 1.2 V behind 25 ohm through 1 mH) as a network analyser would. The dc bench's load, stimulus and OUTF hold are the same, so the operating point is the dc bench's in both states (``tests/test_stage_termination.py`` holds OUT and VGB to 1 mV of it at tt and ss_hot, DR5). Each state's S22 is renormalised to 25 ohm with port 1 left at 50 ohm, which for S22 is the one-port formula. An sp sweep by decades stops on the last point of its grid under the stop frequency, so the grid starts where its 120th step lands on 2.5 GHz. The bench prints \|Zout\| at 100 MHz in each state and the least return loss from 10 MHz to 2.5 GHz over both, with its frequency. It also writes each state's S-parameters, and ``python -m reed_match.measure.touchstone`` turns the off state at tt, 40 mA and 3.3 V into ``views/sky130/output_stage.s2p``, which the sign-off checks as rebuilt and a test reads back against the bench's own return loss at 2.5 GHz.
 
 .. list-table:: output_stage on the termination bench, schematic
    :header-rows: 1
@@ -472,7 +472,7 @@ The termination bench
    * - termination_impedance_mismatch (30 samples at tt, 10 and 40 mA)
      - 21.66 to 27.13 ohm
 
-The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83, on the schematic. Rows 1 and 2 hold at every corner, temperature, Imod and laser supply, with 3.2 dB of return loss to spare, far more than the tool's cut of the cell alone promised, because switch A's drain puts 0.85 to 0.99 pF at OUT that cancels the rise of Zin and the bond wire. Over the mismatch samples \|Zout\| follows the constant-gm current, which Ma1's current follows, and that current runs from 106 to 173 uA over the same 30 samples (a sigma of 12.4%, DR37). A draw with a weaker bias current can therefore pass 30 ohm, and the spread itself misses its own row (dc_ma1_current_spread).
+The figures come from ``signoff run signoff/output_stage_sky130.toml`` at 68b2c83, on the stage with the termination's schematic in place of its layout. With the laid-out termination in the stage the return loss reads markedly lower near 2.5 GHz, which the project has not measured. On the schematic rows 1 and 2 hold at every corner, temperature, Imod and laser supply, more than the tool's cut of the cell alone promised, because switch A's drain puts 0.85 to 0.99 pF at OUT that cancels the rise of Zin and the bond wire. Over the mismatch samples \|Zout\| follows the constant-gm current, which Ma1's current follows, and that current runs from 106 to 173 uA over the same 30 samples (a sigma of 12.4%, DR37). A draw with a weaker bias current can therefore pass 30 ohm, and the spread itself misses its own row (dc_ma1_current_spread).
 
 The tool reads the stage 0.5 to 3.8 ohm higher than the bench and its return loss 1.5 to 1.9 dB lower at tt and ss_hot, against the 1.5 ohm and 1 dB that ``tests/test_stage_termination.py`` allows, so that test stands as a listed miss. With Ma1 at the stage's own current of 8.5 mA the cell's bench reads 24.94 and 26.33 ohm at tt, close to the tool, so the difference lies in what the stage adds at OUT. Switch A's output admittance when on, about 0.8 mS at 100 MHz by the kit tables with its source on the tail node, and Ma2 at 4.72 ohm in the stage against the 4.93 ohm that the tool takes from the bias tables, account for about 0.8 ohm of the 2.6 ohm at tt in the on state. These come from a scratch run of the cell bench with Ma1 at 8.53 mA, a scratch operating point of the stage bench and a scratch calculation from the kit tables, on the design of ce638e4, none of them kept. The rest is not yet accounted for.
 
