@@ -272,11 +272,15 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
     # search is skipped, and a switch too narrow stops before it.
     longest = resistor.lengths[-1]
     if pullup is not None:
-        trial = level_for(pullup)
-        checks = at_sizing_current(trial)
-        longer = min(longest, round(pullup * 1.05, 2))
-        if least_miss(trial) is None and (longer == pullup or least_miss(level_for(longer, trial["level_l"]))):
-            return finish_least(trial, checks)
+        try:
+            trial = level_for(pullup)
+        except SizingError:
+            trial = None
+        if trial is not None:
+            checks = at_sizing_current(trial)
+            longer = min(longest, round(pullup * 1.05, 2))
+            if least_miss(trial) is None and (longer == pullup or least_miss(level_for(longer, trial["level_l"]))):
+                return finish_least(trial, checks)
     trial = level_for(longest)
     miss = least_miss(trial)
     if miss is not None:
@@ -290,7 +294,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
             try:
                 trial = level_for(passing, trial["level_l"])
             except SizingError as error:
-                raise SizingError(f"{error}; at {passing:g} um of pull-up {miss}") from None
+                raise SizingError(f"{error}; with the last pull-up that had a level, {miss}") from None
             found = least_miss(trial)
             if found is not None:
                 failing, miss = passing, found

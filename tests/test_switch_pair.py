@@ -275,7 +275,7 @@ LEAST_IMOD = 10e-3
 
 
 def stand_in_finish(monkeypatch, vt=0.3, level=lambda length: 0.1 + 0.004 * length, least=lambda corner, pullup: {},
-                    corner_list=STAND_IN_CORNERS, pullup=None, **at_ss_hot):
+                    corner_list=STAND_IN_CORNERS, pullup=None, level_by_pullup=None, **at_ss_hot):
     """finish on the made-up kit with OUT low at 0.62 V: at tt the tail node follows the level
     resistor's length by level, every other corner has the tail node at 0.3 V, VIHREF at 1.2 V, 0.1 mA
     in the off switch and room for twice the devices' current; at_ss_hot sets ss_hot's own. At the
@@ -288,6 +288,8 @@ def stand_in_finish(monkeypatch, vt=0.3, level=lambda length: 0.1 + 0.004 * leng
         if imod == LEAST_IMOD:
             return dict({"tail_v": 0.2, "tref_v": 0.2, "vihref_v": 0.9}, **least(corner.name, sizes["pullup_l"]))
         if corner.name == "tt":
+            if level_by_pullup:
+                return {"tail_v": level_by_pullup(sizes["level_l"], sizes["pullup_l"]), "vihref_v": 1.2}
             return {"tail_v": level(sizes["level_l"]), "vihref_v": 1.2}
         own = ss_hot if corner.name == "ss_hot" else figures
         return {"tail_v": own["tail_v"], "vihref_v": own["vihref_v"]}
@@ -465,6 +467,14 @@ def test_pullup_from_an_earlier_switch(monkeypatch, given, kept):
         assert sizes["pullup_l"] == given
     else:
         assert 71.4 <= sizes["pullup_l"] < 75.05 and sizes["pullup_l"] != given
+
+
+def test_pullup_without_a_level_goes_to_the_search(monkeypatch):
+    # no level resistor reaches the tail node's target with the given 72 um, so the search runs
+    def level(length, pullup):
+        return 0.9 if pullup == 72.0 else 0.1 + 0.004 * length
+    sizes, _ = stand_in_finish(monkeypatch, least=rising(0.0201), pullup=72.0, level_by_pullup=level)
+    assert 71.4 <= sizes["pullup_l"] < 75.05 and sizes["pullup_l"] != 72.0
 
 
 def test_narrow_switch_carries_its_pullup(monkeypatch):
