@@ -150,8 +150,7 @@ if abs(outf_residual_mv) > 1
   let unsettled = outf_not_settled
 end
 
-* Imod where the laser sees it, switch A's current with switch A on, against 200 x IMSET; the
-* dummy side's difference beside it
+* Imod at OUT and at the dummy, against 200 x IMSET
 let imod_error_pct = 100*(switch_a_ma - imod*1000)/(imod*1000)
 let imod_dummy_error_pct = 100*((outb_ma[1] - outb_ma[0]) - imod*1000)/(imod*1000)
 print imod_error_pct imod_dummy_error_pct

@@ -136,7 +136,7 @@ def pair_point(kit, corner, sizes, imod, out_v):
     else:
         raise SizingError(f"switch_pair at {corner.name}: the tail node does not settle, last at {node:.3f} V")
 
-    # the reference switch carries IMSET from the tail's gate down to TREF
+    # TREF under the reference switch
     copies = sizes["imset_ratio"]
 
     def reference(tref):
@@ -177,8 +177,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
              "mirror": (settings.mirror_l, settings.mirror_finger_w, mirror_fingers),
              "vihref_ratio": settings.vihref_ratio, "imset_ratio": settings.imset_ratio}
 
-    # the level resistor that puts the tail node on its target at tt, through the whole VIHREF branch;
-    # near, a level found before, brackets the search where it can
+    # level resistor for the tail node's target at tt
     def level_for(pullup_l, near=None):
         def tail_error(level_l):
             return pair_point(kit, tt, dict(sizes, level_l=level_l, pullup_l=pullup_l), imod, vo_low)["tail_v"] - vt
@@ -204,7 +203,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
                               f"{min(reached):.3f} to {max(reached):.3f} V")
         return dict(sizes, pullup_l=pullup_l, level_l=round(brentq(tail_error, *brackets[0], xtol=0.005), 2))
 
-    # both tails at the least Imod, each with its margin over the edge
+    # both tails' margin at the least Imod
     least_imod, least_out = least
     least_density = least_imod / (tail_fingers * settings.tail_finger_w)
     order = list(corners)
@@ -216,7 +215,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
             for name, vds in (("reference tail", op["tref_v"]), ("tail", op["tail_v"])):
                 if not (vds - settings.margin > 0.02
                         and least_density <= saturated_density(table, vds - settings.margin, settings.gain)):
-                    # the corner that failed is tried first next time
+                    # failed corner first next time
                     order.remove(corner)
                     order.insert(0, corner)
                     return f"the {name} at {corner.name} sits at {vds:.3f} V"
@@ -258,7 +257,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
             figures[corner.name] = dict(vihref_v=gate, tail_v=tail_v, off_ma=off * 1e3)
         return figures
 
-    # the least Imod's figures beside the checks
+    # least-Imod figures
     def finish_least(trial, checks):
         for corner in corners:
             op = pair_point(kit, corner, trial, least_imod, least_out)
@@ -266,10 +265,9 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
                                        least_vihref_v=op["vihref_v"])
         return trial, checks
 
-    # The pull-up from VDD lifts the level node by a share of VDD, so that the tail node falls less
-    # than Imod does. The longest pull-up that keeps both tails saturated, to 5%, draws the least from
-    # VDD. A length from an earlier switch goes first: where it still holds and 5% more does not, the
-    # search is skipped, and a switch too narrow stops before it.
+    # pull-up from an earlier switch
+    # It is kept where it still holds and 5% more does not, and a switch too narrow stops before the
+    # search below.
     longest = resistor.lengths[-1]
     if pullup is not None:
         try:
@@ -281,6 +279,7 @@ def finish(kit, limits, corners, settings, imod, vo_low, vt, switch, tail_finger
             longer = min(longest, round(pullup * 1.05, 2))
             if least_miss(trial) is None and (longer == pullup or least_miss(level_for(longer, trial["level_l"]))):
                 return finish_least(trial, checks)
+    # longest pull-up that holds, to 5%
     trial = level_for(longest)
     miss = least_miss(trial)
     if miss is not None:

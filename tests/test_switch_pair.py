@@ -74,7 +74,7 @@ def test_imod_follows_imset(tmp_path, corner, imod_ma):
     assert figures["off_ma"] < 0.01 * imod_ma
 
 
-# ff at 80 C with the lowest VDD and the resistors low, where the tail once sat 35 to 46 mV over TREF
+# ff at 80 C with the lowest VDD and the resistors low
 HOT_FAST = (("ff", "low", 80), 1.62)
 
 
@@ -89,7 +89,7 @@ def test_imod_follows_imset_with_out_high(tmp_path, corner, vdd, out_v):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_tref_at_the_least_imod(tmp_path, corner):
-    # TREF hangs from VIHREF through the reference switch, whatever OUT does
+    # TREF, whatever OUT does
     figures = run_pair(tmp_path, corner, 10, 1.4)
     assert figures["tref_v"] == pytest.approx(PREDICTED[corner]["switch_least_tref_v"], abs=0.03)
 
