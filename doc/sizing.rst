@@ -167,7 +167,7 @@ The pull-up is the longest, to 5%, with which both the tail and the reference ta
 
 By the kit table at tt, each switch has 2.24 pF of gate capacitance when on, against 2.1 pF for the first stage's 1590 um and the plan's 0.4 to 0.6 pF (DR27), and its drain puts 0.85 pF on OUT when off and 0.99 pF when on (the tool's own report at 68b2c83).
 
-``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at the tool's OUT low, switch A's gate at VIHREF and B's 0.6 V under it. It holds the tail node and VIHREF to 30 mV of the tool's figures, Imod to 3% of 200 x IMSET at 10 and 40 mA, and switch A's gm/gds to the sizing's 5 with OUT 50 mV lower, at tt, ss_hot and ff_cold. At 10 mA it also holds Imod to 3% with OUT at 1.4 and 1.8 V, the range of OUT's low level over the laser supply, at those corners and at ff, 80 C with VDD at 1.62 V and the resistors low, and TREF to 30 mV of the tool's figure. The pull-up's search is checked on made-up tables just either side of its longest length, for either tail, for the worse of two corners in either order, and where no length holds.
+``tests/test_switch_pair.py`` runs the emitted netlist in ngspice with OUT held at the tool's OUT low, switch A's gate at VIHREF and B's 0.6 V under it. It holds the tail node and VIHREF to 30 mV of the tool's figures, Imod to 3% of 200 x IMSET at 10 and 40 mA, and switch A's gm/gds to the sizing's 5 with OUT 50 mV lower, at tt, ss_hot and ff_cold. At 10 mA it also holds Imod to 3% with OUT at 1.4 and 1.8 V, the range of OUT's low level over the laser supply, at those corners and at ff, 80 C with VDD at 1.62 V and the resistors low. With OUT at its least level at 10 mA it holds the tail node and TREF to 30 mV of the tool's figures, which they met within 2 mV at tt, ss_hot and ff_cold (the test's own deck at 68b2c83). The pull-up's search is checked on made-up tables just either side of its longest length, for either tail, for the worse of two corners in either order, and where no length holds.
 
 The rest of the stage
 ---------------------

@@ -87,10 +87,17 @@ def test_imod_follows_imset_with_out_high(tmp_path, corner, vdd, out_v):
     assert figures["imod_ma"] == pytest.approx(10, rel=0.03)
 
 
+@pytest.fixture(scope="module")
+def least_out():
+    """OUT's least level at 10 mA with the laser supply 5% low, where the tool takes the tail node."""
+    limits = corners.read_limits(LIMITS)
+    return switch_pair.out_low(KIT, limits, stage(), termination.cell_of(DESIGN), 3.135, 10e-3)[0]
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_tref_at_the_least_imod(tmp_path, corner):
-    # TREF, whatever OUT does
-    figures = run_pair(tmp_path, corner, 10, 1.4)
+def test_tail_node_and_tref_at_the_least_imod(tmp_path, least_out, corner):
+    figures = run_pair(tmp_path, corner, 10, least_out)
+    assert figures["tail_v"] == pytest.approx(PREDICTED[corner]["switch_least_tail_v"], abs=0.03)
     assert figures["tref_v"] == pytest.approx(PREDICTED[corner]["switch_least_tref_v"], abs=0.03)
 
 
